@@ -1,0 +1,159 @@
+Design review findings
+======================
+
+This table follows the findings of the plan's design review and the second
+review's cases, in the project's words. Each row gives the case that fails,
+its severity, the fix, and the test or run that covers it. Where that test or
+run is not built yet, the row says so, and the same item stands in
+``signoff/pending`` under the key in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 22 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - R1
+     - Both plates of Cs2 end phase 1 on charge-conserving nodes, so the
+       charge that its input switch leaves at PHI1D is integrated. A
+       transmission gate there makes the gain signal-dependent (0.4 % to
+       1.2 %) and raises HD3 to between -80 dB and -69 dB at 0 dBFS.
+     - blocker
+     - A constant-Vgs (bootstrapped) NMOS drives the Cs2 input. The Cs1 input
+       stays a transmission gate, since the DAC level flushes its charge.
+     - Linearity bench (gain_error_pct, hd3_db at each corner). Not built yet.
+     - review:R1
+   * - R2
+     - The ratio row named the realised gain, while its bench measured the
+       capacitors with every switch open, so middle-node junctions of 14 fF
+       to 84 fF went unseen.
+     - blocker
+     - The ratio row is the capacitor ratio (Cs1 + Cs2)/(2 Ci2), measured by
+       .ac between the labelled plate nets. The realised input and DAC gains
+       belong to the linearity bench and feed the behavioural loop.
+     - Ratio bench against the sum of extracted MIM values, linearity bench
+       against the ratio plus junction capacitance. Not built yet.
+     - review:R2
+   * - R3
+     - A CMFB control node pinned to a value read from a transient leaves the
+       CM loop open at DC. A 160 uV read-back error moves the output common
+       mode by 0.5 V, so gain and noise would come from a stage in triode.
+     - blocker
+     - Bench-only DC servos close the CM loop (1 GH inductor into the control
+       node) and the DM loop (1 TOhm feedback). Each deck prints its CM and DM
+       errors and is void above 10 mV.
+     - Operating-point lines of the ac, noise and offset benches, and a test
+       that rejects a deck with a 20 mV error. Not built yet.
+     - review:R3
+   * - R4
+     - Clocked transients for every mismatch sample would need about 200 CPU
+       minutes for offset and ratio alone, beyond a 60-minute CI on two cores.
+     - blocker
+     - Mismatch samples are .op or .ac runs, transients start from the
+       servo-settled state and run once a corner, and each bench has a run
+       budget.
+     - CI prints the wall time of each step (scripts/timed). The per-bench
+       budgets come with the benches. Not built yet.
+     - review:R4
+   * - R5
+     - An NMOS virtual-ground switch turns off when the DAC edge kicks its
+       node by about 1 V at ss, 3.0 V (41 kOhm at 125 C, 1 MOhm at -40 C).
+     - blocker
+     - Transmission gates on the virtual-ground side, sized at ss, 3.0 V, at
+       both 125 C and -40 C. ss_cold is a CI corner, and no node may leave
+       -0.3 V to VDD + 0.3 V.
+     - Settle bench at ss_cold and ss_hot (error_pct, vg_peak_v). The
+       ss_cold corner is in the locked limits now. The bench is not built yet.
+     - review:R5
+   * - R6
+     - With the output unheld at the DAC edge, each side travels about
+       1.33 V and must move about 7 pC. Class-A outputs then need about
+       0.35 mA a side, which breaks the current row.
+     - major
+     - The budget computes kick, wrong-way jump, slew distance and tau at
+       ss_hot and ss_cold with cap wcs. The optimiser's current bound is the
+       1.0 mA row, and a class-AB output is offered.
+     - Budget tests against a hand calculation, and the settle bench. Not
+       built yet.
+     - review:R6
+   * - R7
+     - Sampling folds the OTA's white noise into the band (about 2.5 uVrms to
+       6 uVrms at the input). A loop fed from .noise over 20 kHz alone would
+       report about 100.3 dB where the design gives about 99 dB.
+     - major (stretch row)
+     - The budget and the behavioural loop carry the sampled white term and
+       kT/C at 125 C, and Cs and the OTA noise target come from the full sum.
+     - Modulator bench against the budget's noise sum, and the sampled-noise
+       formula against a trnoise transient. Not built yet.
+     - review:R7
+   * - R8
+     - The area quoted was a lower bound. The cmim PCell draws Metal5 0.6 um
+       beyond the MIM and TopMetal1 needs 1.64 um width and space, so units
+       sit at a wider pitch than their size.
+     - minor (stretch row)
+     - The array floor plan is drawn from the kit rules before any area is
+       quoted, and the area row is listed as unmet once it does not close.
+     - The cap_array generator's floor-plan report (``make layout``) and
+       signoff's cap_array.area_um2. The integrator's area comes with its
+       layout, which is not built yet.
+     - review:R8
+   * - R9
+     - Under a layout fault signoff reaches only nets labelled in the top
+       cell, and most plate nets were inner nets, so the ratio run would be
+       void rather than fail.
+     - blocker
+     - Every net that a bench touches is labelled in the top cell, and a test
+       checks that the extracted netlist keeps those names.
+     - tests/test_extract_labels.py on cap_array, and the missing_cf_unit
+       fault with fails = "lvs:cap_array". Its spec:ratio twin needs the
+       ratio bench, which is not built yet.
+     - fault:missing_cf_unit:spec
+
+Second review
+-------------
+
+Both cases concern parts that are not built yet. Their rules are written into
+the bench descriptions in :doc:`benches`, and each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - 5.1
+     - The modulator bench sized its noise from .noise plus the sampled OTA
+       white term only, so kT/C of the sampling network was left out. With
+       the plan's figures at 125 C (kT/C 4.6 uVrms, OTA in band 4.0, sampled
+       OTA 2.5, quantization 4.0) the sum is 7.7 uVrms with kT/C and
+       6.2 uVrms without, and the bench would report about 1.9 dB too much.
+     - major (stretch row)
+     - The modulator bench adds 4kT/(Cs OSR) from the extracted Cs at each
+       corner's temperature, and its total noise is compared with the
+       budget's full sum.
+     - Modulator bench against the budget sum. Not built yet.
+     - case:5.1
+   * - 5.2
+     - The DC servos force the output common mode to VCM, so a CMFB that
+       settles at the wrong level passes the ac, noise and offset benches.
+       Settle and linearity start from the servo's state, and the startup
+       figures had no limit, so a block that settles off VCM or never starts
+       would pass.
+     - major
+     - The startup bench runs with no servo and gets the project's own rows
+       on settled_us and vcm_error_mv at every corner. Settle and linearity
+       start from the common-mode state that the block's own CMFB reaches.
+     - Startup bench and its rows. Not built yet.
+     - case:5.2

@@ -1,0 +1,372 @@
+"""Tests of the centroid and guard-ring proof."""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from cases import layout_cases as cases
+from trowelsize import design
+from trowelsize import layoutcheck
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "gds"
+
+# A 3 x 3 active core in a ring of dummies; CS1P is the cross, CS1N the corners
+SYMMETRIC = [
+    "D D    D    D    D",
+    "D CS1N CS1P CS1N D",
+    "D CS1P CS1P CS1P D",
+    "D CS1N CS1P CS1N D",
+    "D D    D    D    D",
+]
+SYMMETRIC_COUNTS = {"CS1P": 5, "CS1N": 4}
+CENTRE = (2, 2)
+CORNER = (1, 1)
+
+
+def measure(tmp_path, units, counts):
+    path = cases.draw_array(tmp_path / "cap_array.gds", units)
+    return layoutcheck.measure_array(cases.point_with(counts), path)
+
+
+def centroid_failure(tmp_path, units, counts):
+    cases.draw_array(tmp_path / "cap_array.gds", units)
+    with pytest.raises(layoutcheck.LayoutCheckError) as failure:
+        layoutcheck.check_centroid(cases.point_with(counts), tmp_path)
+    print(f"centroid fails as it should: {failure.value}")
+    return str(failure.value)
+
+
+def ring_failure(tmp_path, **options):
+    cases.draw_pair(tmp_path / "input_pair.gds", **options)
+    with pytest.raises(layoutcheck.LayoutCheckError) as failure:
+        layoutcheck.check_guard_ring(cases.point_with(SYMMETRIC_COUNTS), tmp_path)
+    print(f"guard ring fails as it should: {failure.value}")
+    return str(failure.value)
+
+
+def run_main(tmp_path, capsys, counts=SYMMETRIC_COUNTS):
+    code = layoutcheck.main(cases.point_with(counts), tmp_path)
+    output = capsys.readouterr().out
+    print(output)
+    return code, output.splitlines()
+
+
+# Centroid limit
+
+@pytest.mark.parametrize(
+    "shift, offset, passes",
+    [((0.33, 0.44), 0.11, False), ((0.3, 0.4), 0.10, True), ((0.27, 0.36), 0.09, True)],
+    ids=["0.11um_fails", "0.10um_passes", "0.09um_passes"],
+)
+def test_centroid_just_past_the_limit(tmp_path, shift, offset, passes):
+    # Move the middle of five CS1P units by five times the offset, on a 3-4-5 diagonal.
+    # An offset of exactly 0.1 um passes, since only more than the limit fails.
+    units = cases.grid(SYMMETRIC, {CENTRE: shift})
+    result = measure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    print(f"CS1P offset {result.offsets['CS1P']:.6f} um, expected {offset} um")
+    assert result.offsets["CS1P"] == pytest.approx(offset, abs=1e-9)
+    assert result.offsets["CS1N"] == pytest.approx(0.0, abs=1e-9)
+    assert result.worst == "CS1P"
+    assert result.passed is passes
+
+
+# Worst group and read order
+
+@pytest.mark.parametrize("order", [("CS1P", "CS1N"), ("CS1N", "CS1P")], ids=["CS1P_first", "CS1N_first"])
+@pytest.mark.parametrize(
+    "centre_shift, corner_shift, worst",
+    [(1.5, 0.8, "CS1P"), (1.0, 1.2, "CS1N"), (1.0, 0.8, "CS1P")],
+    ids=["CS1P_worse", "CS1N_worse", "tie"],
+)
+def test_worst_group_in_either_order(tmp_path, capsys, order, centre_shift, corner_shift, worst):
+    # Shift CS1P by centre_shift / 5 and CS1N by corner_shift / 4; a tie goes to the first group of GROUPS
+    units = cases.grid(SYMMETRIC, {CENTRE: (centre_shift, 0.0), CORNER: (corner_shift, 0.0)})
+    path = cases.draw_array(tmp_path / "cap_array.gds", cases.ordered(units, order))
+    result = layoutcheck.measure_array(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"drawn {' then '.join(order)}, offsets {result.offsets}, worst {result.worst}")
+    assert result.offsets["CS1P"] == pytest.approx(centre_shift / 5, abs=1e-9)
+    assert result.offsets["CS1N"] == pytest.approx(corner_shift / 4, abs=1e-9)
+    assert result.worst == worst
+
+    # Check that the failure names the same group
+    with pytest.raises(layoutcheck.LayoutCheckError, match=f"worst group {worst}"):
+        layoutcheck.check_centroid(cases.point_with(SYMMETRIC_COUNTS), tmp_path)
+
+
+# Hand calculation
+
+def test_centroid_matches_a_hand_calculation(tmp_path):
+    # Array of 5 x 5 units at a 22.5 um pitch, each 18.26 um square, units
+    # drawn from (22.5 c, 22.5 r) with c and r counted from the lower left.
+    #
+    #   D D    D    D    D        row 4
+    #   D CS1N CS2P CS1N D        row 3
+    #   D CS1P CS1P CS1P D        row 2, the right CS1P moved 1.2 um right
+    #   D CS1N CS1P CS1N D        row 1
+    #   D D    D    D    D        row 0
+    #
+    # The units span 0 to 4 x 22.5 + 18.26 = 108.26 um both ways, so the
+    # array centre is (54.13, 54.13) um. Unit centres are 9.13 + 22.5 c.
+    #
+    # CS1P x = (31.63 + 54.13 + 77.83 + 54.13) / 4 = 217.72 / 4 = 54.43, dx = 0.30 um
+    # CS1P y = (54.13 + 54.13 + 54.13 + 31.63) / 4 = 194.02 / 4 = 48.505, dy = -5.625 um
+    # CS1P offset = sqrt(0.30^2 + 5.625^2) = sqrt(31.730625) = 5.632994 um
+    # CS2P is the one unit at (54.13, 76.63), 22.5 um above the centre
+    # CS1N sits on the four corners of the core, 0 um
+    rows = [
+        "D D    D    D    D",
+        "D CS1N CS2P CS1N D",
+        "D CS1P CS1P CS1P D",
+        "D CS1N CS1P CS1N D",
+        "D D    D    D    D",
+    ]
+    units = cases.grid(rows, {(3, 2): (1.2, 0.0)})
+    result = measure(tmp_path, units, {"CS1P": 4, "CS1N": 4, "CS2P": 1})
+
+    print(f"centre {result.centre}, offsets {result.offsets}")
+    assert result.centre == pytest.approx((54.13, 54.13), abs=1e-3)
+    assert result.offsets["CS1P"] == pytest.approx(5.632994, abs=1e-3)
+    assert result.offsets["CS2P"] == pytest.approx(22.5, abs=1e-3)
+    assert result.offsets["CS1N"] == pytest.approx(0.0, abs=1e-3)
+    assert result.worst == "CS2P"
+    assert not result.passed
+
+
+# Missing or garbled array input
+
+def test_no_gds_fails_both_checks(tmp_path, capsys):
+    code, lines = run_main(tmp_path, capsys)
+
+    assert code == 1
+    assert any(line.startswith("FAIL centroid: no GDS file") for line in lines)
+    assert any(line.startswith("FAIL guard ring: no GDS file") for line in lines)
+    assert lines[-1] == "check-layout FAIL"
+
+
+def test_garbled_gds_fails(tmp_path):
+    (tmp_path / "cap_array.gds").write_bytes(b"this is no GDS stream\n" * 8)
+
+    with pytest.raises(layoutcheck.LayoutCheckError, match="cannot read"):
+        layoutcheck.check_centroid(cases.point_with(SYMMETRIC_COUNTS), tmp_path)
+
+
+def test_missing_cell_fails(tmp_path):
+    cases.draw_array(tmp_path / "cap_array.gds", cases.grid(SYMMETRIC), cell_name="other_array")
+
+    with pytest.raises(layoutcheck.LayoutCheckError, match="has no cell cap_array"):
+        layoutcheck.check_centroid(cases.point_with(SYMMETRIC_COUNTS), tmp_path)
+
+
+def test_array_without_units_fails(tmp_path):
+    cases.draw_array(tmp_path / "cap_array.gds", cases.grid(SYMMETRIC), with_mim=False)
+
+    with pytest.raises(layoutcheck.LayoutCheckError, match="no unit capacitor"):
+        layoutcheck.check_centroid(cases.point_with(SYMMETRIC_COUNTS), tmp_path)
+
+
+def test_missing_group_fails(tmp_path):
+    message = centroid_failure(tmp_path, cases.grid(SYMMETRIC), {**SYMMETRIC_COUNTS, "CS2P": 4})
+
+    assert "no unit of group CS2P" in message
+
+
+def test_active_unit_on_the_edge_fails(tmp_path):
+    rows = [
+        "D    D    D    D    D",
+        "D    CS1N CS1P CS1N D",
+        "CS1P CS1P CS1P CS1P CS1P",
+        "D    CS1N CS1P CS1N D",
+        "D    D    D    D    D",
+    ]
+    message = centroid_failure(tmp_path, cases.grid(rows), {"CS1P": 7, "CS1N": 4})
+
+    assert "active unit of CS1P at (9.130, 54.130) um is on the array edge" in message
+    assert "active unit of CS1P at (99.130, 54.130) um is on the array edge" in message
+
+
+def test_plates_of_different_groups_fail(tmp_path):
+    units = [
+        cases.Unit(unit.column, unit.row, unit.top, "CS1N_BOT") if (unit.column, unit.row) == CENTRE else unit
+        for unit in cases.grid(SYMMETRIC)
+    ]
+    message = centroid_failure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    assert "unit at (54.130, 54.130) um has plates that disagree, top CS1P_TOP and bottom CS1N_BOT" in message
+
+
+def test_dummy_with_one_plate_on_a_group_fails(tmp_path):
+    units = [
+        cases.Unit(unit.column, unit.row, "CS1P_TOP", unit.bottom) if (unit.column, unit.row) == (0, 0) else unit
+        for unit in cases.grid(SYMMETRIC)
+    ]
+    message = centroid_failure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    assert "top CS1P_TOP and bottom VCM" in message
+
+
+def test_plate_without_label_fails(tmp_path):
+    units = [
+        cases.Unit(unit.column, unit.row, None, unit.bottom) if (unit.column, unit.row) == CENTRE else unit
+        for unit in cases.grid(SYMMETRIC)
+    ]
+    message = centroid_failure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    assert "unit at (54.130, 54.130) um has a top plate that reaches no label" in message
+
+
+def test_labels_below_the_top_cell_do_not_count(tmp_path):
+    cases.draw_array(tmp_path / "cap_array.gds", cases.grid(SYMMETRIC), labels_in_top=False)
+
+    with pytest.raises(layoutcheck.LayoutCheckError, match="reaches no label"):
+        layoutcheck.check_centroid(cases.point_with(SYMMETRIC_COUNTS), tmp_path)
+
+
+def test_label_of_no_group_fails(tmp_path):
+    units = [
+        cases.Unit(unit.column, unit.row, "CS9P_TOP", "CS9P_BOT") if (unit.column, unit.row) == CENTRE else unit
+        for unit in cases.grid(SYMMETRIC)
+    ]
+    message = centroid_failure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    assert "label CS9P_TOP names no group" in message
+    assert "which names no group" in message
+
+
+def test_swapped_plate_labels_fail(tmp_path):
+    units = [
+        cases.Unit(unit.column, unit.row, "CS1P_BOT", "CS1P_TOP") if (unit.column, unit.row) == CENTRE else unit
+        for unit in cases.grid(SYMMETRIC)
+    ]
+    message = centroid_failure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    assert "label CS1P_BOT on its top plate, which belongs on the other plate" in message
+
+
+def test_unit_count_against_the_design_point(tmp_path):
+    message = centroid_failure(tmp_path, cases.grid(SYMMETRIC), {"CS1P": 6, "CS1N": 4})
+
+    assert "CS1P has 5 units, the design point has 6" in message
+
+
+# Guard ring
+
+def test_closed_ring_passes(tmp_path):
+    path = cases.draw_pair(tmp_path / "input_pair.gds")
+    result = layoutcheck.measure_ring(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"ring {result.width_um} um wide, {result.contacts} contacts, farthest {result.farthest_um} um")
+    assert result.devices == cases.GATES
+    assert result.width_um == pytest.approx(cases.RING_UM, abs=1e-9)
+    assert result.farthest_um < float(layoutcheck.CONTACT_REACH_UM)
+
+
+@pytest.mark.parametrize("count, passes", [(40, True), (39, False)], ids=["1.47um_passes", "1.51um_fails"])
+def test_contact_spacing_just_past_the_limit(tmp_path, count, passes):
+    # Place contacts evenly round the centre line; the farthest point is halfway between two
+    pitch = cases.CENTRE_LINE_UM / count
+    farthest = (pitch - cases.CONTACT_UM) / 2
+    print(f"{count} contacts at {pitch:.4f} um, farthest point {farthest:.4f} um from a contact")
+    path = cases.draw_pair(tmp_path / "input_pair.gds", contact_pitch=pitch)
+
+    if passes:
+        result = layoutcheck.measure_ring(cases.point_with(SYMMETRIC_COUNTS), path)
+        assert result.farthest_um == pytest.approx(farthest, abs=0.011)
+    else:
+        with pytest.raises(layoutcheck.LayoutCheckError, match="farther than 1.5 um from a contact"):
+            layoutcheck.measure_ring(cases.point_with(SYMMETRIC_COUNTS), path)
+
+
+def test_missing_ring_says_guard_ring(tmp_path):
+    message = ring_failure(tmp_path, ring=False)
+
+    assert "no guard ring" in message
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_ring_with_a_gap_fails(tmp_path, layer):
+    assert "the guard ring has a gap" in ring_failure(tmp_path, ring_gap=layer)
+
+
+def test_ring_without_contacts_fails(tmp_path):
+    assert "the guard ring has no contact" in ring_failure(tmp_path, contacts=False)
+
+
+def test_ring_without_metal_fails(tmp_path):
+    assert "the guard ring has no Metal1 over it" in ring_failure(tmp_path, metal=False)
+
+
+def test_ring_metal_with_a_gap_fails(tmp_path):
+    assert "the Metal1 over the guard ring has a gap" in ring_failure(tmp_path, metal_gap=True)
+
+
+def test_device_outside_the_ring_fails(tmp_path):
+    assert "1 of 21 input devices lie outside the guard ring" in ring_failure(tmp_path, device_outside=True)
+
+
+def test_ring_without_vss_label_fails(tmp_path):
+    assert "reaches no VSS label, it reaches no label" in ring_failure(tmp_path, ring_label=None)
+
+
+def test_ring_on_another_net_fails(tmp_path):
+    assert "reaches no VSS label, it reaches VDD" in ring_failure(tmp_path, ring_label="VDD")
+
+
+def test_pair_without_devices_fails(tmp_path):
+    assert "no input device" in ring_failure(tmp_path, devices=False)
+
+
+def test_pair_without_its_cell_fails(tmp_path):
+    assert "has no cell input_pair" in ring_failure(tmp_path, cell_name="other_pair")
+
+
+# Whole command
+
+def test_main_passes_and_prints_a_line_per_check(tmp_path, capsys):
+    cases.draw_array(tmp_path / "cap_array.gds", cases.grid(SYMMETRIC))
+    cases.draw_pair(tmp_path / "input_pair.gds")
+    code, lines = run_main(tmp_path, capsys)
+
+    assert code == 0
+    assert sum(line.strip().startswith(("CS1P ", "CS1N ")) for line in lines) == 2
+    assert any(line.startswith("PASS centroid:") and "worst group CS1P" in line for line in lines)
+    assert any(line.startswith("PASS guard ring:") for line in lines)
+    assert lines[-1] == "check-layout PASS"
+
+
+def test_main_fails_if_either_check_fails(tmp_path, capsys):
+    cases.draw_array(tmp_path / "cap_array.gds", cases.grid(SYMMETRIC))
+    cases.draw_pair(tmp_path / "input_pair.gds", ring=False)
+    code, lines = run_main(tmp_path, capsys)
+
+    assert code == 1
+    assert any(line.startswith("PASS centroid:") for line in lines)
+    assert any(line.startswith("FAIL guard ring:") and "guard ring" in line[len("FAIL guard ring:"):] for line in lines)
+    assert lines[-1] == "check-layout FAIL"
+
+
+# Real layouts
+
+def test_real_layouts_pass(capsys):
+    generators = [ROOT / "trowelsize" / "layout" / f"{cell}.py" for cell in ("cap_array", "input_pair")]
+    absent = [path.name for path in generators if not path.is_file()]
+    if absent or importlib.util.find_spec("trowelsize.layout.cap_array") is None:
+        pytest.skip(f"the layout generators are not there yet ({', '.join(absent)} missing)")
+
+    # Fail rather than skip once the generators exist, since the layouts can then be built
+    missing = [name for name in ("cap_array.gds", "input_pair.gds") if not (BUILD / name).is_file()]
+    assert not missing, f"{', '.join(missing)} not in {BUILD}; run python3 -m trowelsize layout first"
+
+    point = design.load(ROOT / "designs" / "cp_integrator.toml")
+    code = layoutcheck.main(point, BUILD)
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0, output
+    assert output.splitlines()[-1] == "check-layout PASS"
+    offsets = [float(line.split()[-2]) for line in output.splitlines() if line.startswith("  ")]
+    assert len(offsets) == len(design.GROUPS)
+    assert all(math.isfinite(offset) for offset in offsets)

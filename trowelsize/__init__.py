@@ -1,0 +1,3 @@
+"""trowelsize: sizing and layout of switched-capacitor blocks on IHP SG13G2."""
+
+__version__ = "0.1.0"

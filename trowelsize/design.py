@@ -1,0 +1,188 @@
+"""Design point reader."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import pdk
+
+GROUPS = ("CS1P", "CS1N", "CS2P", "CS2N", "CI2P", "CI2N")
+PATTERNS = ("ABBA",)
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class UnitCap:
+    w_um: float
+    l_um: float
+
+    @property
+    def farads(self):
+        return self.w_um * self.l_um * pdk.MIM_CSPEC
+
+
+@dataclass(frozen=True)
+class CapArray:
+    units: dict
+    upper_halves: tuple
+    dummy_rings: int
+
+    @property
+    def columns(self):
+        return len(self.upper_halves)
+
+    @property
+    def rows(self):
+        return sum(self.units.values()) // self.columns
+
+    @property
+    def half_rows(self):
+        return self.rows // 2
+
+    def lower_halves(self):
+        return tuple(reversed(self.upper_halves))
+
+    def grid(self):
+        """Group of each active unit, indexed [row][column], row 0 at the top."""
+        upper, lower = self.upper_halves, self.lower_halves()
+        return [
+            [upper[c] if r < self.half_rows else lower[c] for c in range(self.columns)]
+            for r in range(self.rows)
+        ]
+
+
+@dataclass(frozen=True)
+class InputPair:
+    finger_w_um: float
+    l_um: float
+    fingers_per_side: int
+    pattern: str
+    dummy_gates_per_end: int
+    guard_ring_w_um: float
+
+    def finger_order(self):
+        """Side of each active finger, left to right: 'A' (INP) or 'B' (INN)."""
+        order = []
+        repeats = self.fingers_per_side // 4
+        for _ in range(repeats):
+            for side in self.pattern:
+                order += [side, side]
+        return order
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    status: str
+    path: Path
+    unit_cap: UnitCap
+    cap_array: CapArray
+    input_pair: InputPair
+
+
+def _table(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise DesignError(f"{where}: missing table [{key}]")
+    return value
+
+
+def _number(table, key, where, positive=True):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: {key} must be a number, got {value!r}")
+    if positive and value <= 0:
+        raise DesignError(f"{where}: {key} must be positive, got {value}")
+    return value
+
+
+def _integer(table, key, where, least=1):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DesignError(f"{where}: {key} must be an integer, got {value!r}")
+    if value < least:
+        raise DesignError(f"{where}: {key} must be at least {least}, got {value}")
+    return value
+
+
+def _read_unit_cap(data):
+    table = _table(data, "unit_cap", "unit_cap")
+    return UnitCap(_number(table, "w_um", "unit_cap"), _number(table, "l_um", "unit_cap"))
+
+
+def _read_cap_array(data):
+    table = _table(data, "cap_array", "cap_array")
+    units = _table(table, "units", "cap_array")
+
+    # Check group names and counts
+    if set(units) != set(GROUPS):
+        raise DesignError(f"cap_array.units: groups must be {', '.join(GROUPS)}, got {', '.join(sorted(units))}")
+    counts = {group: _integer(units, group, "cap_array.units") for group in GROUPS}
+
+    # Check the half-column floor plan
+    upper = table.get("upper_halves")
+    if not isinstance(upper, list) or not upper or any(name not in GROUPS for name in upper):
+        raise DesignError(f"cap_array.upper_halves: a list of group names is needed, got {upper!r}")
+    columns = len(upper)
+    total = sum(counts.values())
+    if total % (2 * columns):
+        raise DesignError(f"cap_array: {total} units do not fill {columns} columns of two equal halves")
+    half = total // (2 * columns)
+    for group in GROUPS:
+        halves = upper.count(group) * 2
+        if halves * half != counts[group]:
+            raise DesignError(
+                f"cap_array: {group} has {counts[group]} units but {halves} half-columns of {half}"
+            )
+    rings = _integer(table, "dummy_rings", "cap_array")
+    return CapArray(counts, tuple(upper), rings)
+
+
+def _read_input_pair(data):
+    table = _table(data, "input_pair", "input_pair")
+    where = "input_pair"
+    pattern = table.get("pattern")
+    if pattern not in PATTERNS:
+        raise DesignError(f"{where}: pattern must be one of {PATTERNS}, got {pattern!r}")
+    pair = InputPair(
+        finger_w_um=_number(table, "finger_w_um", where),
+        l_um=_number(table, "l_um", where),
+        fingers_per_side=_integer(table, "fingers_per_side", where),
+        pattern=pattern,
+        dummy_gates_per_end=_integer(table, "dummy_gates_per_end", where),
+        guard_ring_w_um=_number(table, "guard_ring_w_um", where),
+    )
+
+    # Check sizes against the model's range and the pattern
+    limits = pdk.DEVICE_LIMITS["sg13_hv_nmos"]
+    if pair.l_um < limits["l_min"] or pair.finger_w_um < limits["w_min"]:
+        raise DesignError(f"{where}: W {pair.finger_w_um} um, L {pair.l_um} um is outside the hv nmos model")
+    if pair.fingers_per_side % 4:
+        raise DesignError(f"{where}: ABBA needs fingers_per_side in multiples of 4, got {pair.fingers_per_side}")
+    return pair
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no design point at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from error
+
+    head = _table(data, "design", "design")
+    name = head.get("name")
+    if not isinstance(name, str) or not name:
+        raise DesignError("design: name is missing")
+    return Design(
+        name=name,
+        status=str(head.get("status", "")),
+        path=path,
+        unit_cap=_read_unit_cap(data),
+        cap_array=_read_cap_array(data),
+        input_pair=_read_input_pair(data),
+    )

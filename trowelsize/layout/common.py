@@ -1,0 +1,49 @@
+"""Layout helpers shared by the generators."""
+
+import klayout.db as db
+
+from .. import pdk
+
+DBU = 0.001
+
+
+def new_layout():
+    """Return an empty layout in the kit's database unit, PCells loaded."""
+    pdk.pcell_library()
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def layer(layout, name):
+    number, datatype = pdk.LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def um(value):
+    """Convert um to database units."""
+    return int(round(value / DBU))
+
+
+def pcell(layout, name, params):
+    """Place-ready variant of an SG13_dev PCell, sizes given as strings such as '2u'."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def box(cell, layout, name, left, bottom, right, top):
+    """Draw a rectangle, coordinates in um."""
+    cell.shapes(layer(layout, name)).insert(db.Box(um(left), um(bottom), um(right), um(top)))
+
+
+def label(cell, layout, metal, text, x, y):
+    """Put a pin label on a metal's text layer, at a point in um."""
+    cell.shapes(layer(layout, f"{metal}.text")).insert(db.Text(text, db.Trans(db.Point(um(x), um(y)))))
+
+
+def write(layout, target):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(target), options)

@@ -1,0 +1,110 @@
+# trowelsize
+
+trowelsize sizes the switched-capacitor blocks of an audio delta-sigma
+modulator on IHP SG13G2 and carries each block through layout to sign-off. It
+uses only the kit's thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos and
+cap_cmim) at 3.3 V. The proving block is the charge-pump first integrator of a
+third-order CRFB modulator with a 1.5-bit quantizer, OSR 128 and
+fs = 5.12 MHz.
+
+## The design
+
+One design point, `designs/cp_integrator.toml`, holds every size. The
+schematics in `cells/` and the layouts in `build/gds/` are generated from it
+and from nothing else, so a change of size reaches schematic and layout
+together. The present sizes are the provisional values of the plan's budget
+table, until the budget code replaces them.
+
+| Cell | What it is | Schematic | Layout |
+|---|---|---|---|
+| cap_array | the integrator's MIM array: six groups in common centroid, 64 units of 0.5 pF, a ring of dummy units on VCM | cells/cap_array.spice | build/gds/cap_array.gds |
+| input_pair | the OTA's hv NMOS input pair, interdigitated ABBA with dummy gates, in a closed ptap guard ring | cells/input_pair.spice | build/gds/input_pair.gds |
+| ota_fd | the fully differential two-stage OTA | not built yet | not built yet |
+| cp_integrator | the whole integrator | not built yet | not built yet |
+| quantizer | the 1.5-bit quantizer, schematic level only | not built yet | none |
+
+### cap_array ports
+
+| Port | Plate |
+|---|---|
+| CS1P_TOP, CS1N_TOP | top plates (TopMetal1) of Cs1, positive and negative side |
+| CS1P_BOT, CS1N_BOT | bottom plates (Metal5) of Cs1 |
+| CS2P_TOP, CS2N_TOP | top plates of Cs2 |
+| CS2P_BOT, CS2N_BOT | bottom plates of Cs2 |
+| CI2P_TOP, CI2N_TOP | top plates of Ci2 |
+| CI2P_BOT, CI2N_BOT | bottom plates of Ci2 |
+| VCM | both plates of every dummy unit |
+
+### input_pair ports
+
+| Port | Net |
+|---|---|
+| INP, INN | gates of the A and B fingers |
+| DRP, DRN | drains of the A and B fingers |
+| TAIL | common source, and the dummies' diffusions |
+| VSS | substrate, guard ring and dummy gates |
+
+## Setting up and running
+
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and these
+tools on your PATH: ngspice, KLayout, Magic, Netgen, OpenVAF and `signoff`.
+`signoff` is the project's sign-off command, and the project cannot be signed
+off without it. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF
+OPEN` means that everything that failed stands in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine. Each creates `.venv` and
+installs the Python packages that the code imports.
+
+| Command | What it does |
+|---|---|
+| `make` | The main job. It renders the netlists and layouts from the design point, runs `trowelsize check-layout`, signs off both configurations and prints `signoff/pending`. |
+| `make test` | What CI runs. It does all that `make` does, then runs the tests. |
+
+The Makefile sets `PDK=ihp-sg13g2` for every step, since the machine's default
+kit is another one and ngspice would then look for its models in the wrong
+place. Other targets are `make netlist`, `make layout`, `make check-layout`
+and `make lock`, which copies the locked limits into `signoff/`.
+
+### Python packages
+
+The code imports jinja2 and klayout, and the tests use pytest. The plan also
+names numpy, scipy, optuna or pymoo, and spicelib. They are served by PyPI but
+no code imports them yet, so they are not installed until the budget, the
+behavioural loop and the optimiser arrive.
+
+## Checks
+
+`trowelsize check-layout` proves two properties from the GDS alone. The
+centroid check finds each unit capacitor's group from its labelled plate nets
+and fails if a group's centroid lies more than 0.1 um from the array centre,
+or if an active unit sits on the array's edge. The ring check fails unless a
+closed ring of Activ and pSD, with contacts and Metal1 along it and tied to
+VSS, encloses every input device.
+
+The array generator prints the array's floor plan as it runs: pitch, channel
+widths and the rules that set them, and the area. No area is quoted before
+that report.
+
+## Sign-off
+
+`signoff/cp_integrator.toml` and `signoff/quantizer.toml` include the locked
+limits files unchanged. `signoff run` checks DRC, LVS and extraction of every
+laid-out cell, the specification's rows over the corners, and the planted
+faults below. What is not met or not built yet stands in `signoff/pending`, a
+row each, so the verdict is `SIGNOFF OPEN` until that list is empty.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| missing_cf_unit | one CI2P unit left out of the array generator | lvs of cap_array |
+| no_guard_ring | the guard ring left out of the input-pair generator | trowelsize check-layout |
+
+Each patch under `tests/faults/` says in its first lines that it is a
+deliberate test bug. `signoff` applies it to a copy of the project and
+rebuilds the layout there.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | the review findings, their fixes and what covers them |
+| doc/benches.rst | the benches to come and the rules they must keep |
