@@ -10,9 +10,9 @@ TIMED := scripts/timed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist layout check-layout signoff pending test lock clean
+.PHONY: all venv netlist netlist-check layout check-layout signoff pending test lock clean
 
-all: check-layout signoff pending
+all: netlist check-layout signoff pending
 
 # Install the Python packages the code imports
 $(VENV)/.installed: pyproject.toml
@@ -27,6 +27,13 @@ venv: $(VENV)/.installed
 netlist: venv
 	$(TIMED) netlist $(PYTHON) -m trowelsize netlist $(DESIGN)
 
+# Render them again apart and compare with the committed ones
+netlist-check: venv
+	$(TIMED) netlist-check bash -c '$(PYTHON) -m trowelsize netlist $(DESIGN) --out build/cells && \
+	  for file in build/cells/*.spice; do \
+	    diff -u cells/$$(basename $$file) $$file || { echo "error: cells/$$(basename $$file) is stale; run make netlist and commit it"; exit 1; }; \
+	  done && echo "committed netlists match the design point"'
+
 # Build the layouts
 layout: venv
 	$(TIMED) layout $(PYTHON) -m trowelsize layout --design $(DESIGN) $(LAYOUT_CELLS)
@@ -35,7 +42,7 @@ check-layout: layout
 	$(TIMED) check-layout $(PYTHON) -m trowelsize check-layout $(DESIGN)
 
 # Sign off both configurations
-signoff: netlist layout
+signoff: layout
 	$(TIMED) signoff-cp_integrator signoff run signoff/cp_integrator.toml
 	$(TIMED) signoff-quantizer signoff run signoff/quantizer.toml
 
@@ -43,7 +50,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: check-layout signoff pending
+test: netlist-check check-layout signoff pending
 	$(PYTHON) -m pytest -q tests
 
 # Copy the locked limits into the project

@@ -100,9 +100,12 @@ First review
      - minor (stretch row)
      - The array floor plan is drawn from the kit rules before any area is
        quoted, and the area row is listed as unmet once it does not close.
-     - The cap_array generator's floor-plan report (``make layout``) and
-       signoff's cap_array.area_um2. The integrator's area comes with its
-       layout, which is not built yet.
+     - The cap_array generator's floor-plan report (``make layout``),
+       tests/test_floorplan.py against a hand calculation, and signoff's
+       cap_array.area_um2. The array alone is 59,151 um2 in the signoff run
+       of this release, so the 60,000 um2 row will not close for the whole
+       integrator and stands as unmet. The integrator's own area comes with
+       its layout, which is not built yet.
      - review:R8
    * - R9
      - Under a layout fault signoff reaches only nets labelled in the top

@@ -10,16 +10,48 @@ from ..design import GROUPS, DesignError
 from . import common
 
 CELL = "cap_array"
-GRID = 0.005
+GRID = common.GRID
 
 # The kit's Magic deck keeps Via4 0.81 um from MIM (MIM.i, "Via4 cannot contact
 # MiM cap bottom plate"). The KLayout deck has no such rule; the array keeps it.
 MIM_I = 0.81
 
-# Collector tracks from the array outward, P and N mirrored about the band's middle.
-# Each virtual ground (CI2 top) lies next to CS1's top plate, which sits on VCM in
-# phase 1, and the two sides meet only at Cs2.
-TRACK_ORDER = ("CI2P", "CS1P", "CS2P", "CS2N", "CS1N", "CI2N")
+# Collector tracks of the upper side from the array outward, per plate band,
+# inner band first. VCM tracks are shields, so every plate net has a shield on
+# each side, except where CS1 and CS2 top plates (one node in the integrator)
+# run side by side. The lower side takes the same order with P and N exchanged,
+# so each net of a pair runs once in each place. The bottom-plate band lies
+# next to the array, so that no bottom-plate exit crosses a top-plate track.
+BANDS = ("BOT", "TOP")
+TRACKS = {
+    "BOT": ("CI2P", "VCM", "CS1P", "VCM", "CS2P", "VCM", "CS2N", "VCM", "CS1N", "VCM", "CI2N"),
+    "TOP": ("VCM", "CS1P", "CS2P", "VCM", "CS2N", "CS1N", "VCM", "CI2P", "VCM", "CI2N"),
+}
+
+# Joiner columns from the array outward, in the order of the tracks. A VCM
+# column that no track claims is a bare shield, so that the joiners at both
+# ends of a band see the same neighbours.
+JOINERS = {
+    "BOT": ("VCM",) + TRACKS["BOT"] + ("VCM",),
+    "TOP": TRACKS["TOP"] + ("VCM",),
+}
+
+# Plate nets on the middle node or a virtual ground in some phase: the top
+# plates, and CS2's bottom plates in phase 2. Their capacitance to VCM lowers
+# the gain or the feedback factor, so shields keep this many track spaces from
+# their tracks and joiners, which divides its side-wall part by about as many.
+SENSITIVE = {"TOP": set(GROUPS), "BOT": {"CS2P", "CS2N"}}
+SHIELD_SPACES = 2
+
+# Track and joiner metals of each band, and the side its joiners take
+METALS = {"TOP": ("Metal4", "Metal3", -1), "BOT": ("Metal3", "Metal4", 1)}
+
+
+def exchanged(name):
+    """The same group on the other side of the differential pair."""
+    if name in GROUPS:
+        return name[:-1] + {"P": "N", "N": "P"}[name[-1]]
+    return name
 
 
 class Rules:
@@ -48,8 +80,7 @@ class Rules:
         return f"{metal}.b", self(f"{metal}.b")
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+snap = common.snap
 
 
 def binding(candidates):
@@ -129,7 +160,7 @@ class Plan:
         self.wire_rule = wire_rule
         self.track_rule = track_rule
 
-        # Stack the levels above the ring: dummy tabs, exit jogs, Metal4 band, Metal3 band
+        # Stack the dummy tabs and exit jogs above the ring
         ring_top = (self.rows - 1) * self.pitch_y + self.height
         self.via_row = ring_top + max(rules("MIM.d"), MIM_I)
         self.tab_metal5 = self.via_row + rules("TV1.a") + rules("TV1.c")
@@ -138,8 +169,63 @@ class Plan:
         self.jog_top = self.jog_bottom + self.exit
         self.shift = self.exit + wire_space
         self.track_pitch = self.wire + track_space
-        self.first_track = self.jog_top + wire_space + self.pad / 2
-        self.joiner_clearance = track_space
+        self.track_space = track_space
+
+        # Size the shields, which need one Via3 at each end
+        self.shield_rule, self.shield = binding([("V3.a + 2 V3.c1", rules("V3.a") + 2 * rules("V3.c1"))])
+        self.shield_space_rule, self.shield_space = self.space(self.shield, self.wire)
+
+        # Stack the bands and set out their joiners
+        self.slots = {}
+        self.joiner_slots = {}
+        self.joiner_index = {}
+        self.bare_shields = {}
+        self.band_edges = {}
+        edge = self.jog_top + wire_space + (self.pad - self.wire) / 2
+        for band in BANDS:
+            self.slots[band] = self.lay_out(band, TRACKS[band])
+            self.joiner_slots[band] = self.lay_out(band, JOINERS[band])
+            self.joiner_index[band], self.bare_shields[band] = self.claim(band)
+            self.band_edges[band] = (edge, edge + self.slots[band][-1][2])
+            edge += self.slots[band][-1][2] + track_space
+
+    def space(self, *widths):
+        """Named spacing rule between Metal3 or Metal4 tracks of these widths."""
+        return max(
+            (self.rules.metal_space(metal, max(widths), 10 * self.wire) for metal in ("M3", "M4")),
+            key=lambda item: item[1],
+        )
+
+    def lay_out(self, band, order):
+        """Each track or joiner of a band as (name, bottom, top), in um from the band's inner edge."""
+        slots = []
+        edge = 0.0
+        for index, name in enumerate(order):
+            width = self.shield if name == "VCM" else self.wire
+            if index:
+                pair = {name, slots[-1][0]}
+                gap = self.space(width, slots[-1][2] - slots[-1][1])[1]
+                if "VCM" in pair and pair & SENSITIVE[band]:
+                    gap *= SHIELD_SPACES
+                edge += gap
+            slots.append((name, edge, edge + width))
+            edge += width
+        return slots
+
+    def claim(self, band):
+        """Joiner column of each track, and the bare shield columns left over."""
+        columns = {}
+        free = list(enumerate(JOINERS[band]))
+        for index, name in enumerate(TRACKS[band]):
+            while free and free[0][1] != name and free[0][1] == "VCM":
+                free.pop(0)
+            if not free or free[0][1] != name:
+                raise DesignError(f"cap_array: the {band} joiners {JOINERS[band]} do not follow its tracks")
+            columns[index] = free.pop(0)[0]
+        bare = [column for column, name in enumerate(JOINERS[band]) if column not in columns.values()]
+        if any(JOINERS[band][column] != "VCM" for column in bare):
+            raise DesignError(f"cap_array: the {band} joiners {JOINERS[band]} do not follow its tracks")
+        return columns, bare
 
     def x(self, column):
         return column * self.pitch_x
@@ -152,13 +238,33 @@ class Plan:
         """Centre of the channel to the right of a grid column."""
         return self.x(column) + self.width + self.channel / 2
 
-    def track(self, index):
-        """Centre of collector track index above the array (0 next to the array).
+    def order(self, band, flip):
+        """Track order of a band on the upper side, or on the lower side if flip."""
+        if flip:
+            return tuple(exchanged(name) for name in TRACKS[band])
+        return TRACKS[band]
 
-        The Metal3 band starts one track after the Metal4 band, so that no
-        top-plate track runs beside a bottom-plate track.
-        """
-        return self.first_track + index * self.track_pitch
+    def track(self, band, index):
+        """Bottom and top of a band's track index, in um on the drawn side."""
+        _, bottom, top = self.slots[band][index]
+        start = self.band_edges[band][0]
+        return start + bottom, start + top
+
+    def column(self, band, index):
+        """Left and right of the joiner of a band's track index."""
+        return self.joiner(band, self.joiner_index[band][index])
+
+    def joiner(self, band, column):
+        """Left and right of a band's joiner column."""
+        _, bottom, top = self.joiner_slots[band][column]
+        _, _, side = METALS[band]
+        outline = self.outline()
+
+        # Leave a track space from the dummy plates unless a shield comes first
+        clearance = 0.0 if JOINERS[band][0] == "VCM" else self.track_space
+        if side < 0:
+            return outline[0] - clearance - top, outline[0] - clearance - bottom
+        return outline[2] + clearance + bottom, outline[2] + clearance + top
 
     def group(self, row, column):
         """Group at a grid position, or None for a dummy."""
@@ -201,18 +307,10 @@ class Canvas:
 
     def cuts(self, name, size, space, margin, left, bottom, right, top):
         """Fill a rectangle, less a margin, with a centred array of square cuts."""
-        pitch = size + space
-        columns = math.floor((right - left - 2 * margin + space) / pitch + 1e-9)
-        rows = math.floor((top - bottom - 2 * margin + space) / pitch + 1e-9)
-        if columns < 1 or rows < 1:
-            raise DesignError(f"no room for {name} in {right - left:.3f} x {top - bottom:.3f} um")
-        x0 = snap((left + right - (columns * pitch - space)) / 2)
-        y0 = snap((bottom + top - (rows * pitch - space)) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = x0 + column * pitch, y0 + row * pitch
-                self.rect(name, x, y, x + size, y + size)
-        return columns * rows
+        corners = common.cut_array(name, size, space, margin, left, bottom, right, top)
+        for x, y in corners:
+            self.rect(name, x, y, x + size, y + size)
+        return len(corners)
 
     def text(self, metal, name, x, y):
         if self.flip:
@@ -298,7 +396,6 @@ def draw_ring_edge(canvas, plan):
 def draw_exit(canvas, plan, column, group):
     """Lead one half-column's plates out through the channel on its right."""
     rules = plan.rules
-    index = TRACK_ORDER.index(group)
     left = plan.x(column)
     end = plan.y(plan.rings) + plan.height
     centre = plan.channel_centre(column)
@@ -306,8 +403,8 @@ def draw_exit(canvas, plan, column, group):
     jog = end - plan.inset - plan.exit
 
     # Draw the top-plate exit and drop it onto its Metal4 collector
-    track = plan.track(index)
-    low, high = track - plan.wire / 2, track + plan.wire / 2
+    low, high = plan.track("TOP", plan.order("TOP", canvas.flip).index(group))
+    track = (low + high) / 2
     cut = rules("TV1.a") / 2
     inner = half - rules("TV1.d")
     canvas.rect("TopMetal1", left + plan.width - plan.inset - plan.exit, jog, centre + half, end - plan.inset)
@@ -317,8 +414,7 @@ def draw_exit(canvas, plan, column, group):
     canvas.cuts("Via4", rules("V4.a"), rules("V4.b"), rules("V4.c1"), centre - half, low, centre + half, high)
 
     # Draw the bottom-plate exit, step it aside and drop it onto its Metal3 collector
-    track = plan.track(len(TRACK_ORDER) + 1 + index)
-    low, high = track - plan.wire / 2, track + plan.wire / 2
+    low, high = plan.track("BOT", plan.order("BOT", canvas.flip).index(group))
     aside = centre + plan.shift
     canvas.rect("Metal5", left + plan.width, jog, centre + half, end + plan.overhang)
     canvas.rect("Metal5", centre - half, jog, centre + half, plan.jog_top)
@@ -331,40 +427,85 @@ def draw_exit(canvas, plan, column, group):
 
 
 def draw_collectors(canvas, plan, exits):
-    """Run one Metal4 track per top-plate net and one Metal3 track per bottom-plate net."""
+    """Run each plate net and each shield of both bands along its track to its joiner.
+
+    Returns the joiner of every track as (band, upper-side index) with its metal,
+    left, right and the outer edge of the track on this side.
+    """
     rules = plan.rules
     joiners = {}
-    outline = plan.outline()
-    for index, group in enumerate(TRACK_ORDER):
-        centres = exits[group]
-        if not centres:
-            raise DesignError(f"cap_array: {group} has no half-column on this side")
+    for band in BANDS:
+        metal, joiner_metal, side = METALS[band]
+        order = plan.order(band, canvas.flip)
+        upper = plan.order(band, False)
 
-        # Run the top-plate track to its joiner on the left
-        track = plan.track(index)
-        low, high = track - plan.wire / 2, track + plan.wire / 2
-        right = outline[0] - plan.joiner_clearance - index * plan.track_pitch
-        left = right - plan.wire
-        canvas.rect("Metal4", left, low, max(centres) + plan.exit / 2, high)
-        canvas.cuts("Via3", rules("V3.a"), rules("V3.b"), rules("V3.c1"), left, low, right, high)
-        joiners[f"{group}_TOP"] = ("Metal3", left, right, high)
+        # Find each net's reach
+        reach = {}
+        for name in order:
+            if name in GROUPS:
+                centres = exits[name]
+                if not centres:
+                    raise DesignError(f"cap_array: {name} has no half-column on this side")
+                if side < 0:
+                    reach[name] = max(centres) + plan.exit / 2
+                else:
+                    reach[name] = min(centres) + plan.shift - plan.exit / 2
+        farthest = max(reach.values()) if side < 0 else min(reach.values())
 
-        # Run the bottom-plate track to its joiner on the right
-        track = plan.track(len(TRACK_ORDER) + 1 + index)
-        low, high = track - plan.wire / 2, track + plan.wire / 2
-        left = outline[2] + plan.joiner_clearance + index * plan.track_pitch
-        right = left + plan.wire
-        canvas.rect("Metal3", min(centres) + plan.shift - plan.exit / 2, low, right, high)
-        canvas.cuts("Via3", rules("V3.a"), rules("V3.b"), rules("V3.c1"), left, low, right, high)
-        joiners[f"{group}_BOT"] = ("Metal4", left, right, high)
+        # Run each track to its joiner, shields as far as the farthest net
+        for index, name in enumerate(order):
+            claimed = upper.index(name) if name in GROUPS else index
+            left, right = plan.column(band, claimed)
+            low, high = plan.track(band, index)
+            end = reach.get(name, farthest)
+            canvas.rect(metal, min(left, end), low, max(right, end), high)
+            canvas.cuts("Via3", rules("V3.a"), rules("V3.b"), rules("V3.c1"), left, low, right, high)
+            net = f"{name}_{band}" if name in GROUPS else None
+            joiners[(band, claimed)] = (joiner_metal, left, right, high, net)
     return joiners
 
 
-def draw_joiners(canvas, plan, joiners):
-    """Join each net's upper and lower collectors and label the joiner."""
-    for net, (metal, left, right, top) in joiners.items():
-        canvas.rect(metal, left, 2 * plan.centre_y - top, right, top)
-        canvas.text(metal, net, (left + right) / 2, plan.centre_y)
+def draw_joiners(canvas, plan, upper, lower):
+    """Join each track's upper and lower collectors, label the plate nets and draw the bare shields."""
+    for key, (metal, left, right, top, net) in upper.items():
+        bottom = lower[key][3]
+        canvas.rect(metal, left, 2 * plan.centre_y - bottom, right, top)
+        if net:
+            canvas.text(metal, net, (left + right) / 2, plan.centre_y)
+    for band in BANDS:
+        top = plan.band_edges[band][1]
+        for column in plan.bare_shields[band]:
+            left, right = plan.joiner(band, column)
+            canvas.rect(METALS[band][1], left, 2 * plan.centre_y - top, right, top)
+
+
+def tie_shields(canvas, plan):
+    """Tie the shield joiners to the VCM strap.
+
+    Metal4 shield tracks have Metal3 joiners on the left, which the strap,
+    carried on along its row, reaches with Via3. Metal3 shield tracks have
+    Metal4 joiners on the right, which the Metal4 joiners of the plate nets
+    fence in, so a Metal3 jumper under the strap reaches them.
+    """
+    rules = plan.rules
+    bottom, top = plan.via_row, plan.via_row + rules("TV1.a")
+    strap_right = plan.x(plan.columns - 1) + plan.width
+    for band in BANDS:
+        _, _, side = METALS[band]
+        shields = [plan.joiner_index[band][index] for index, name in enumerate(TRACKS[band]) if name == "VCM"]
+        columns = [plan.joiner(band, column) for column in shields + plan.bare_shields[band]]
+        if not columns:
+            continue
+
+        # Reach the shield joiners
+        if side < 0:
+            canvas.rect("Metal4", min(left for left, _ in columns), bottom, 0, top)
+        else:
+            tie = (strap_right - plan.wire, strap_right)
+            canvas.rect("Metal3", tie[0], bottom, max(right for _, right in columns), top)
+            columns.append(tie)
+        for left, right in columns:
+            canvas.cuts("Via3", rules("V3.a"), rules("V3.b"), rules("V3.c1"), left, bottom, right, top)
 
 
 def group_map(plan):
@@ -396,7 +537,27 @@ def floor_plan(plan, cell_box):
         "track_width_um": round(plan.wire, 3),
         "track_pitch_um": round(plan.track_pitch, 3),
         "track_space_rule": plan.track_rule,
-        "track_order": list(TRACK_ORDER),
+        "shield_width_um": round(plan.shield, 3),
+        "shield_width_rule": plan.shield_rule,
+        "shield_space_um": round(plan.shield_space, 3),
+        "shield_space_rule": plan.shield_space_rule,
+        "sensitive_space_um": round(SHIELD_SPACES * plan.shield_space, 3),
+        "sensitive_space_rule": f"{SHIELD_SPACES} {plan.shield_space_rule}",
+        "sensitive_nets": sorted(f"{name}_{band}" for band in BANDS for name in SENSITIVE[band]),
+        "bands": [
+            {
+                "plate": band,
+                "metal": METALS[band][0],
+                "joiner_metal": METALS[band][1],
+                "joiners": "left" if METALS[band][2] < 0 else "right",
+                "upper": list(plan.order(band, False)),
+                "lower": list(plan.order(band, True)),
+                "joiner_order": list(JOINERS[band]),
+                "height_um": round(plan.band_edges[band][1] - plan.band_edges[band][0], 3),
+                "joiner_width_um": round(plan.joiner_slots[band][-1][2], 3),
+            }
+            for band in BANDS
+        ],
         "grid": [plan.columns, plan.rows],
         "active_grid": [plan.array.columns, plan.array.rows],
         "dummy_rings": plan.rings,
@@ -428,8 +589,26 @@ def print_floor_plan(report):
     )
     print(
         f"  collectors    {report['track_width_um']:.2f} um tracks at {report['track_pitch_um']:.2f} um pitch "
-        f"({report['track_space_rule']}), outward {' '.join(report['track_order'])}"
+        f"({report['track_space_rule']})"
     )
+    print(
+        f"  shields       {report['shield_width_um']:.2f} um VCM tracks ({report['shield_width_rule']}), "
+        f"{report['shield_space_um']:.2f} um from a track ({report['shield_space_rule']})"
+    )
+    print(
+        f"                {report['sensitive_space_um']:.2f} um ({report['sensitive_space_rule']}) from the "
+        f"middle-node and virtual-ground nets: {' '.join(report['sensitive_nets'])}"
+    )
+    for place, band in enumerate(report["bands"]):
+        where = "inner" if place == 0 else "outer"
+        print(
+            f"  {band['plate']} band      {where}, {band['metal']} tracks over {band['height_um']:.2f} um, "
+            f"{band['joiner_metal']} joiners over {band['joiner_width_um']:.2f} um on the {band['joiners']}"
+        )
+        print(f"    upper side  outward {' '.join(band['upper'])}")
+        print(f"    lower side  outward {' '.join(band['lower'])}")
+        print(f"    joiners     outward {' '.join(band['joiner_order'])}")
+    print("  shield ties   VCM strap carried on in Metal4 to the left, Metal3 jumper under it to the right, Via3")
     active_columns, active_rows = report["active_grid"]
     rings = report["dummy_rings"]
     print(f"  grid          {columns} x {rows} units ({active_columns} x {active_rows} active, dummy rings {rings})")
@@ -445,8 +624,10 @@ def print_floor_plan(report):
 
 def generate(point, target):
     array = point.cap_array
-    if sorted(TRACK_ORDER) != sorted(GROUPS):
-        raise DesignError(f"cap_array: the collector order {TRACK_ORDER} does not list the groups {GROUPS}")
+    for band in BANDS:
+        nets = [name for name in TRACKS[band] if name != "VCM"]
+        if sorted(nets) != sorted(GROUPS):
+            raise DesignError(f"cap_array: the {band} collector order {TRACKS[band]} does not list the groups {GROUPS}")
     rules = Rules()
     layout = common.new_layout()
     top = layout.create_cell(CELL)
@@ -461,18 +642,19 @@ def generate(point, target):
     strips = draw_plates(canvas, plan)
 
     # Draw the upper side, then the lower side as its mirror image
-    joiners = {}
+    joiners = []
     for flip, halves in ((False, array.upper_halves), (True, array.lower_halves())):
         canvas.flip = flip
         draw_ring_edge(canvas, plan)
+        tie_shields(canvas, plan)
         exits = {group: [] for group in GROUPS}
         for column, group in enumerate(halves):
             exits[group].append(draw_exit(canvas, plan, plan.rings + column, group))
-        joiners = draw_collectors(canvas, plan, exits)
+        joiners.append(draw_collectors(canvas, plan, exits))
     canvas.flip = False
 
     # Join the sides and label the ports
-    draw_joiners(canvas, plan, joiners)
+    draw_joiners(canvas, plan, *joiners)
     canvas.text("Metal4", "VCM", plan.centre_x, plan.via_row + rules("TV1.a") / 2)
     canvas.commit()
 

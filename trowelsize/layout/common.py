@@ -1,10 +1,16 @@
 """Layout helpers shared by the generators."""
 
+import math
+
 import klayout.db as db
 
 from .. import pdk
+from ..design import DesignError
 
 DBU = 0.001
+
+# Manufacturing grid of the kit, um
+GRID = 0.005
 
 
 def new_layout():
@@ -23,6 +29,24 @@ def layer(layout, name):
 def um(value):
     """Convert um to database units."""
     return int(round(value / DBU))
+
+
+def snap(value):
+    """Round a length in um to the manufacturing grid."""
+    return round(value / GRID) * GRID
+
+
+def cut_array(name, size, space, margin, left, bottom, right, top):
+    """Lower-left corners of a centred array of square cuts filling a rectangle less a margin."""
+    pitch = size + space
+    columns = math.floor((right - left - 2 * margin + space) / pitch + 1e-9)
+    rows = math.floor((top - bottom - 2 * margin + space) / pitch + 1e-9)
+    if columns < 1 or rows < 1:
+        raise DesignError(f"no room for {name} in {right - left:.3f} x {top - bottom:.3f} um")
+
+    x0 = snap((left + right - (columns * pitch - space)) / 2)
+    y0 = snap((bottom + top - (rows * pitch - space)) / 2)
+    return [(x0 + column * pitch, y0 + row * pitch) for column in range(columns) for row in range(rows)]
 
 
 def pcell(layout, name, params):

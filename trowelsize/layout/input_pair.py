@@ -1,14 +1,11 @@
 """Input pair layout."""
 
-import math
-
 import klayout.db as db
 
 from ..design import DesignError
 from . import common
 
 CELL = "input_pair"
-GRID = 0.005
 
 # Kit rules, um
 CONT = 0.16
@@ -34,8 +31,7 @@ RING_GAP = 1.0
 TRACK = 1.0
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+snap = common.snap
 
 
 def rectangle(cell, layout, name, left, bottom, right, top):
@@ -49,20 +45,10 @@ def grow(bounds, amount):
 
 def fill(cell, layout, name, size, space, enclosure, bounds):
     """Fill a rectangle with a centred array of square cuts and return the count."""
-    left, bottom, right, top = bounds
-    pitch = size + space
-    columns = math.floor((right - left - 2 * enclosure + space) / pitch + 1e-9)
-    rows = math.floor((top - bottom - 2 * enclosure + space) / pitch + 1e-9)
-    if columns < 1 or rows < 1:
-        raise DesignError(f"no room for {name} in {right - left:.3f} x {top - bottom:.3f} um")
-    x0 = snap((left + right - (columns * pitch - space)) / 2)
-    y0 = snap((bottom + top - (rows * pitch - space)) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x = x0 + column * pitch
-            y = y0 + row * pitch
-            rectangle(cell, layout, name, x, y, x + size, y + size)
-    return columns * rows
+    corners = common.cut_array(name, size, space, enclosure, *bounds)
+    for x, y in corners:
+        rectangle(cell, layout, name, x, y, x + size, y + size)
+    return len(corners)
 
 
 def contacts(cell, layout, *bounds):
