@@ -18,7 +18,7 @@ table, until the budget code replaces them.
 | Cell | What it is | Schematic | Layout |
 |---|---|---|---|
 | cap_array | the integrator's MIM array: six groups in common centroid, 64 units of 0.5 pF, a ring of dummy units on VCM | cells/cap_array.spice | build/gds/cap_array.gds |
-| input_pair | the OTA's hv NMOS input pair, interdigitated ABBA with dummy gates, in a closed ptap guard ring, drawn from plain shapes with the kit's rules | cells/input_pair.spice | build/gds/input_pair.gds |
+| input_pair | the OTA's hv NMOS input pair, interdigitated ABBA with dummy gates, in a closed ptap guard ring, from the kit's nmosHV, ptap1 and via_stack PCells | cells/input_pair.spice | build/gds/input_pair.gds |
 | ota_fd | the fully differential two-stage OTA | not built yet | not built yet |
 | cp_integrator | the whole integrator | not built yet | not built yet |
 | quantizer | the 1.5-bit quantizer, schematic level only | not built yet | none |
