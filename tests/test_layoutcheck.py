@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -187,6 +188,14 @@ def test_active_unit_on_the_edge_fails(tmp_path):
 
     assert "active unit of CS1P at (9.130, 54.130) um is on the array edge" in message
     assert "active unit of CS1P at (99.130, 54.130) um is on the array edge" in message
+
+
+@pytest.mark.parametrize("grow", [0.05, 1.0], ids=["5nm_wider", "1um_wider"])
+def test_unit_of_another_size_fails(tmp_path, grow):
+    units = [replace(unit, grow=grow) if (unit.column, unit.row) == CORNER else unit for unit in cases.grid(SYMMETRIC)]
+    message = centroid_failure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    assert f"unit at ({9.13 + 22.5 + grow / 2:.3f}, 31.630) um is {18.26 + grow:.3f} x 18.260 um" in message
 
 
 def test_plates_of_different_groups_fail(tmp_path):

@@ -146,6 +146,7 @@ def measure_array(point, path):
             continue
         box = polygon.bbox()
         units.append(Unit(polygon, Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), group))
+    faults += _size_faults(units, scale)
     if faults:
         raise LayoutCheckError(_join(faults))
 
@@ -186,6 +187,31 @@ def measure_array(point, path):
     faults += _edge_faults(units, scale)
     centre = (float(centre_x * scale), float(centre_y * scale))
     return ArrayResult(units, centre, counts, offsets, worst, faults)
+
+
+def _size_faults(units, scale):
+    """Units that are no rectangle of the most common size, since each counts alike in its centroid."""
+    sizes = {}
+    for unit in units:
+        box = unit.polygon.bbox()
+        size = (box.width(), box.height()) if unit.polygon.is_box() else None
+        sizes.setdefault(size, []).append(unit)
+    if len(sizes) == 1 and None not in sizes:
+        return []
+
+    # Name the units apart from the most common size
+    common = max((size for size in sizes if size is not None), key=lambda size: len(sizes[size]), default=None)
+    faults = []
+    for size, members in sizes.items():
+        if size == common:
+            continue
+        for unit in members:
+            shape = "not a rectangle" if size is None else f"{float(size[0] * scale):.3f} x {float(size[1] * scale):.3f} um"
+            faults.append(
+                f"unit at ({float(unit.x * scale):.3f}, {float(unit.y * scale):.3f}) um is {shape}, "
+                f"unlike the other units"
+            )
+    return faults
 
 
 def measure_ring(point, path):

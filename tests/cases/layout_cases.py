@@ -43,6 +43,7 @@ class Unit:
     top: str | None
     bottom: str | None
     shift: tuple = (0.0, 0.0)
+    grow: float = 0.0
 
 
 def point_with(units):
@@ -122,6 +123,10 @@ def draw_array(path, units, cell_name="cap_array", labels_in_top=True, with_mim=
         x = unit.column * PITCH_UM + unit.shift[0]
         y = unit.row * PITCH_UM + unit.shift[1]
         top.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(db.Point(_um(x), _um(y)))))
+
+        # Widen this unit's MIM, if asked, on its right side
+        if unit.grow:
+            _box(top, layout, "MIM", x + UNIT_UM, y, x + UNIT_UM + unit.grow, y + UNIT_UM)
 
         # Lead the top plate down to Metal4 in the channel on the right
         tab = x + UNIT_UM + 1.5
