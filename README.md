@@ -77,7 +77,7 @@ behavioural loop and the optimiser arrive.
 `trowelsize check-layout` proves two properties from the GDS alone. The
 centroid check finds each unit capacitor's group from its labelled plate nets
 and fails if a group's centroid lies more than 0.1 um from the array centre,
-or if an active unit sits on the array's edge. The ring check fails unless a
+if an active unit sits on the array's edge, or if the units differ in size. The ring check fails unless a
 closed ring of Activ and pSD, with contacts and Metal1 along it and tied to
 VSS, encloses every input device.
 
