@@ -10,7 +10,7 @@ TIMED := scripts/timed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist netlist-check layout check-layout signoff pending test lock clean
+.PHONY: all venv netlist layout check-layout signoff pending test lock clean
 
 all: netlist check-layout signoff pending
 
@@ -26,13 +26,6 @@ venv: $(VENV)/.installed
 # Render the schematics
 netlist: venv
 	$(TIMED) netlist $(PYTHON) -m trowelsize netlist $(DESIGN)
-
-# Render them again apart and compare with the committed ones
-netlist-check: venv
-	$(TIMED) netlist-check bash -c '$(PYTHON) -m trowelsize netlist $(DESIGN) --out build/cells && \
-	  for file in build/cells/*.spice; do \
-	    diff -u cells/$$(basename $$file) $$file || { echo "error: cells/$$(basename $$file) is stale; run make netlist and commit it"; exit 1; }; \
-	  done && echo "committed netlists match the design point"'
 
 # Build the layouts
 layout: venv
@@ -50,7 +43,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlist-check check-layout signoff pending
+test: check-layout signoff pending
 	$(PYTHON) -m pytest -q tests
 
 # Copy the locked limits into the project

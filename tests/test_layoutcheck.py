@@ -195,7 +195,10 @@ def test_unit_of_another_size_fails(tmp_path, grow):
     units = [replace(unit, grow=grow) if (unit.column, unit.row) == CORNER else unit for unit in cases.grid(SYMMETRIC)]
     message = centroid_failure(tmp_path, units, SYMMETRIC_COUNTS)
 
-    assert f"unit at ({9.13 + 22.5 + grow / 2:.3f}, 31.630) um is {18.26 + grow:.3f} x 18.260 um" in message
+    assert (
+        f"unit at ({9.13 + 22.5 + grow / 2:.3f}, 31.630) um is {18.26 + grow:.3f} x 18.260 um, "
+        "the design point's unit is 18.260 x 18.260 um"
+    ) in message
 
 
 def test_plates_of_different_groups_fail(tmp_path):

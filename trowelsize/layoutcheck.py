@@ -146,7 +146,7 @@ def measure_array(point, path):
             continue
         box = polygon.bbox()
         units.append(Unit(polygon, Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), group))
-    faults += _size_faults(units, scale)
+    faults += _size_faults(units, point, scale)
     if faults:
         raise LayoutCheckError(_join(faults))
 
@@ -189,28 +189,20 @@ def measure_array(point, path):
     return ArrayResult(units, centre, counts, offsets, worst, faults)
 
 
-def _size_faults(units, scale):
-    """Units that are no rectangle of the most common size, since each counts alike in its centroid."""
-    sizes = {}
+def _size_faults(units, point, scale):
+    """Units that are not the design point's unit rectangle, since each counts alike in its centroid."""
+    width = round(point.unit_cap.w_um / scale)
+    height = round(point.unit_cap.l_um / scale)
+    faults = []
     for unit in units:
         box = unit.polygon.bbox()
-        size = (box.width(), box.height()) if unit.polygon.is_box() else None
-        sizes.setdefault(size, []).append(unit)
-    if len(sizes) == 1 and None not in sizes:
-        return []
-
-    # Name the units apart from the most common size
-    common = max((size for size in sizes if size is not None), key=lambda size: len(sizes[size]), default=None)
-    faults = []
-    for size, members in sizes.items():
-        if size == common:
+        if unit.polygon.is_box() and (box.width(), box.height()) == (width, height):
             continue
-        for unit in members:
-            shape = "not a rectangle" if size is None else f"{float(size[0] * scale):.3f} x {float(size[1] * scale):.3f} um"
-            faults.append(
-                f"unit at ({float(unit.x * scale):.3f}, {float(unit.y * scale):.3f}) um is {shape}, "
-                f"unlike the other units"
-            )
+        shape = f"{float(box.width() * scale):.3f} x {float(box.height() * scale):.3f} um" if unit.polygon.is_box() else "not a rectangle"
+        faults.append(
+            f"unit at ({float(unit.x * scale):.3f}, {float(unit.y * scale):.3f}) um is {shape}, "
+            f"the design point's unit is {point.unit_cap.w_um:.3f} x {point.unit_cap.l_um:.3f} um"
+        )
     return faults
 
 

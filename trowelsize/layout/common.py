@@ -36,11 +36,16 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def cut_count(span, size, space, margin):
+    """Square cuts of this size and space that fit in a span less a margin at both ends."""
+    return math.floor((span - 2 * margin + space) / (size + space) + 1e-9)
+
+
 def cut_array(name, size, space, margin, left, bottom, right, top):
     """Lower-left corners of a centred array of square cuts filling a rectangle less a margin."""
     pitch = size + space
-    columns = math.floor((right - left - 2 * margin + space) / pitch + 1e-9)
-    rows = math.floor((top - bottom - 2 * margin + space) / pitch + 1e-9)
+    columns = cut_count(right - left, size, space, margin)
+    rows = cut_count(top - bottom, size, space, margin)
     if columns < 1 or rows < 1:
         raise DesignError(f"no room for {name} in {right - left:.3f} x {top - bottom:.3f} um")
 

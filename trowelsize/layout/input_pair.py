@@ -61,8 +61,8 @@ def boxes(layout, cell, name):
 
 def head_columns(length):
     """Cuts across a gate head, as many as both Cont and Via1 fit into the gate length."""
-    contacts = math.floor((length - 2 * GATE_CONT_ENCLOSURE + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-9)
-    vias = math.floor((length - 2 * VIA1_ENDCAP + VIA1_SPACE) / (VIA1 + VIA1_SPACE) + 1e-9)
+    contacts = common.cut_count(length, CONT, CONT_SPACE, GATE_CONT_ENCLOSURE)
+    vias = common.cut_count(length, VIA1, VIA1_SPACE, VIA1_ENDCAP)
     columns = min(contacts, vias)
     if columns < 1:
         raise DesignError(f"gate length {length} um takes no Cont and Via1 on its head")
@@ -171,7 +171,7 @@ def draw_gate_buses(cell, layout, row):
 def draw_tracks(cell, layout, row):
     # Widen the PCell's strips only where a track takes them up
     _, low, high = row.tracks()[0]
-    rows = math.floor((high - low - 2 * VIA1_ENDCAP + VIA1_SPACE) / (VIA1 + VIA1_SPACE) + 1e-9)
+    rows = common.cut_count(high - low, VIA1, VIA1_SPACE, VIA1_ENDCAP)
     stack = via_stack(layout, "Metal1", "Metal2", 1, rows)
     reach = stack.dbbox().width() / 2
     left = row.strip_centre(0) - reach

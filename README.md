@@ -58,7 +58,7 @@ installs the Python packages that the code imports.
 | Command | What it does |
 |---|---|
 | `make` | The main job. It renders the netlists and layouts from the design point, runs `trowelsize check-layout`, signs off both configurations and prints `signoff/pending`. |
-| `make test` | What CI runs. It does all that `make` does, then runs the tests. |
+| `make test` | What CI runs. It builds the layouts, runs `trowelsize check-layout`, signs off both configurations and prints `signoff/pending` as `make` does, then runs the tests. It leaves the committed netlists as they are, and a test fails if they no longer match the design point. |
 
 The Makefile sets `PDK=ihp-sg13g2` for every step, since the machine's default
 kit is another one and ngspice would then look for its models in the wrong
