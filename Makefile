@@ -10,7 +10,7 @@ TIMED := scripts/timed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlist layout check-layout signoff pending test lock clean
+.PHONY: all venv netlist layout check-layout budget budget-check bench-loop trend signoff pending test lock clean
 
 all: netlist check-layout signoff pending
 
@@ -34,6 +34,22 @@ layout: venv
 check-layout: layout
 	$(TIMED) check-layout $(PYTHON) -m trowelsize check-layout $(DESIGN)
 
+# Size Cs, Ci2 and the OTA targets into the design point
+budget: venv
+	$(TIMED) budget $(PYTHON) -m trowelsize budget $(DESIGN)
+
+# Recompute the budget and compare it with the design point
+budget-check: venv
+	$(TIMED) budget-check $(PYTHON) -m trowelsize budget --check $(DESIGN)
+
+# Time the vectorised loop against a plain per-sample loop
+bench-loop: venv
+	$(TIMED) bench-loop $(PYTHON) -m trowelsize.modulator.benchmark
+
+# Recompute the reference report's noise-budget trend into doc/
+trend: venv
+	$(TIMED) trend $(PYTHON) -m trowelsize.modulator.trend --out doc
+
 # Sign off both configurations
 signoff: layout
 	$(TIMED) signoff-cp_integrator signoff run signoff/cp_integrator.toml
@@ -43,7 +59,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: check-layout signoff pending
+test: check-layout budget-check signoff pending
 	$(PYTHON) -m pytest -q tests
 
 # Copy the locked limits into the project

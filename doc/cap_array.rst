@@ -12,7 +12,7 @@ Floor plan
 
 Each active column is split into two half-columns of one group each. The
 upper half of column c holds ``upper_halves[c]`` of the design point, and the
-lower half holds the group of upper half 7 - c. Every group is then point
+lower half holds the group of upper half (columns - 1 - c). Every group is then point
 symmetric about the array centre, and its centroid falls on the centre in
 both directions. Within a half-column the units' bottom plates are merged
 into one Metal5 strip and their top plates into one TopMetal1 strip, so no
@@ -20,16 +20,18 @@ wire crosses another group's unit.
 
 .. code-block:: text
 
-   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
-   VCM  CI2P CS1P CS2P CI2P CI2N CS2N CS1N CI2N VCM
-   VCM  CI2P CS1P CS2P CI2P CI2N CS2N CS1N CI2N VCM
-   VCM  CI2P CS1P CS2P CI2P CI2N CS2N CS1N CI2N VCM
-   VCM  CI2P CS1P CS2P CI2P CI2N CS2N CS1N CI2N VCM
-   VCM  CI2N CS1N CS2N CI2N CI2P CS2P CS1P CI2P VCM
-   VCM  CI2N CS1N CS2N CI2N CI2P CS2P CS1P CI2P VCM
-   VCM  CI2N CS1N CS2N CI2N CI2P CS2P CS1P CI2P VCM
-   VCM  CI2N CS1N CS2N CI2N CI2P CS2P CS1P CI2P VCM
-   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
+   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
 
 The generator reads the rule values from the kit's rule table. These figures
 are the ones ``make layout`` prints for the present design point.
@@ -51,11 +53,14 @@ are the ones ``make layout`` prints for the present design point.
    * - Pitch down
      - 20.06 um
      - M5.f between the Metal5 plates of two half-columns
+   * - Grid
+     - 18 x 12 units, 16 x 10 active
+     - design point, one dummy ring
    * - Array outline
-     - 222.50 x 200.00 um, 44,500 um2
+     - 402.98 x 240.12 um, 96,764 um2
      - the unit Metal5 plates
    * - Cell
-     - 242.54 x 243.88 um, 59,151 um2
+     - 423.02 x 284.00 um, 120,138 um2
      - collectors, shields and joiners included
 
 Exits and collectors
@@ -83,38 +88,39 @@ Coupling
 --------
 
 The figures below come from the extracted netlist of ``signoff run
-signoff/cp_integrator.toml`` on this design point
-(``build/signoff/cp_integrator/netlists/cap_array.spice``), summed over the
-wiring capacitors between each pair of nets. The first column is the same
-extraction of the earlier layout with unshielded tracks at 0.94 um pitch.
+signoff/cp_integrator.toml`` (``build/signoff/cp_integrator/netlists/cap_array.spice``),
+summed over the wiring capacitors between each pair of nets. The first column
+is the 8 x 8 array of the first release, the second the 16 x 10 array of this
+design point.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Nets (P side, N is the same within 0.1 fF)
-     - Unshielded
-     - Shielded
+     - 8 x 8
+     - 16 x 10
    * - Middle node to virtual ground
-     - 101.9 fF
      - 10.3 fF
+     - 13.5 fF
    * - Cs1 bottom to Ci2 bottom (output)
-     - 86.6 fF
      - 3.8 fF
+     - 4.7 fF
    * - Cs1 bottom to Cs2 bottom
-     - 82.9 fF
      - 3.4 fF
+     - 4.1 fF
    * - Middle node P to middle node N
-     - 82.7 fF
+     - 4.6 fF
      - 4.6 fF
    * - Virtual ground to output
-     - 40.6 fF
      - 39.3 fF
+     - 145.6 fF
 
 The virtual ground to output figure is the edge capacitance of Ci2 itself,
-which no routing change moves. The shields add capacitance to VCM instead:
-the middle node carries 197 fF of wiring in all and the virtual ground 201 fF,
-both less than before, while the output carries 296 fF.
+about 2.4 fF a unit, which no routing change moves. In the 16 x 10 array the
+middle node carries 260 fF to all other nets, the virtual ground 305 fF and
+the output 546 fF, each without the Ci2 edge capacitance, and most of it to
+the VCM shields and the substrate.
 
 Pins
 ----

@@ -80,7 +80,11 @@ First review
      - The budget computes kick, wrong-way jump, slew distance and tau at
        ss_hot and ss_cold with cap wcs. The optimiser's current bound is the
        1.0 mA row, and a class-AB output is offered.
-     - Budget tests against a hand calculation, and the settle bench. Not
+     - ``trowelsize budget`` computes these at ss_hot with cap wcs
+       (doc/budget.rst), and tests/test_budget.py and
+       tests/test_budget_design.py check them against hand calculations.
+       The budget gives class A 1.043 mA and class AB 0.493 mA, so it
+       chooses class AB. The settle bench and the class-AB stage are not
        built yet.
      - review:R6
    * - R7
@@ -90,8 +94,12 @@ First review
      - major (stretch row)
      - The budget and the behavioural loop carry the sampled white term and
        kT/C at 125 C, and Cs and the OTA noise target come from the full sum.
-     - Modulator bench against the budget's noise sum, and the sampled-noise
-       formula against a trnoise transient. Not built yet.
+     - The budget and the behavioural loop carry both terms at 125 C, and
+       Cs (10 pF a side) and the OTA targets come from the full sum
+       (doc/budget.rst). tests/test_sampled_noise.py checks the sampled
+       formula against an ngspice transient of a switched RC, driven by
+       trrandom since trnoise does not repeat for a seed in ngspice-45. The
+       modulator bench is not built yet.
      - review:R7
    * - R8
      - The area quoted was a lower bound. The cmim PCell draws Metal5 0.6 um
@@ -102,10 +110,11 @@ First review
        quoted, and the area row is listed as unmet once it does not close.
      - The cap_array generator's floor-plan report (``make layout``),
        tests/test_floorplan.py against a hand calculation, and signoff's
-       cap_array.area_um2. The array alone is 59,151 um2 in the signoff run
-       of this release, so the 60,000 um2 row will not close for the whole
-       integrator and stands as unmet. The integrator's own area comes with
-       its layout, which is not built yet.
+       cap_array.area_um2. The budget builds the chosen array and quotes its
+       area from that floor plan. The array alone is 120,138 um2 in the
+       signoff run of this release, so the 60,000 um2 row will not close for
+       the whole integrator and stands as unmet. The integrator's own area
+       comes with its layout, which is not built yet.
      - review:R8
    * - R9
      - Under a layout fault signoff reaches only nets labelled in the top

@@ -43,7 +43,13 @@ def test_cap_array_has_one_instance_per_unit():
         print(f"{group}: {len(members)} units")
         assert len(members) == count
     dummies = [words for words in lines if words[1:3] == ["VCM", "VCM"]]
-    assert len(dummies) == 10 * 10 - 64
+
+    # Count the ring of dummies around the active grid
+    array = point.cap_array
+    edge = 2 * array.dummy_rings
+    ring = (array.rows + edge) * (array.columns + edge) - array.rows * array.columns
+    print(f"dummies: {len(dummies)}, {array.columns + edge} x {array.rows + edge} less {array.columns} x {array.rows}")
+    assert len(dummies) == ring
 
 
 def test_input_pair_sides_are_equal():

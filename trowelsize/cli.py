@@ -44,6 +44,29 @@ def command_check_layout(args):
     return layoutcheck.main(point, Path(args.gds_dir))
 
 
+def command_budget(args):
+    from . import budget, limits
+
+    point = design_module.load(args.design)
+    print(f"budget of {args.design} against {args.limits}")
+    result = budget.design_budget(limits.load(args.limits), point.unit_cap.farads)
+
+    # Build the chosen array for its floor-plan area
+    area = budget.floor_plan_area(budget.design_text(result, point), args.work)
+    text = budget.design_text(result, point, area)
+    budget.print_budget(result, area)
+
+    if args.check:
+        found = budget.differences(point.path.read_text(), text)
+        for line in found:
+            print(f"  differs: {line}")
+        print(f"budget check {'FAIL' if found else 'PASS'}: {args.design} {'does not match' if found else 'matches'} the budget")
+        return 1 if found else 0
+    point.path.write_text(text)
+    print(f"wrote {point.path}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="trowelsize", description=__doc__)
     sub = top.add_subparsers(dest="command", required=True)
@@ -63,6 +86,13 @@ def parser():
     check.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     check.add_argument("--gds-dir", default="build/gds")
     check.set_defaults(run=command_check_layout)
+
+    budget = sub.add_parser("budget", help="size Cs, Ci2 and the OTA targets and write them into the design point")
+    budget.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
+    budget.add_argument("--limits", default="signoff/cp_integrator.limits.toml")
+    budget.add_argument("--work", default="build/budget", help="folder for the array built for its area")
+    budget.add_argument("--check", action="store_true", help="compare with the design point instead of writing it")
+    budget.set_defaults(run=command_budget)
     return top
 
 
@@ -70,6 +100,6 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (design_module.DesignError, pdk.KitError) as error:
+    except (design_module.DesignError, pdk.KitError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,6 @@
 """Design point reader."""
 
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -186,3 +187,52 @@ def load(path):
         cap_array=_read_cap_array(data),
         input_pair=_read_input_pair(data),
     )
+
+
+HEADER = re.compile(r"^\[([A-Za-z0-9_.]+)\]\s*$")
+
+
+def toml_value(value):
+    """A number, string or list of strings written as TOML."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(round(value, 6)) if abs(value) >= 1e-3 or value == 0 else f"{value:.6g}"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise DesignError(f"cannot write {value!r} to a design point")
+
+
+def replace_tables(text, tables, comments=None):
+    """Design-point text with the given tables' keys rewritten, and missing tables appended.
+
+    A table's comment lines above its header are kept; its body up to the
+    next table's comments is replaced by the new keys.
+    """
+    comments = comments or {}
+    lines = text.splitlines()
+    headers = [(index, HEADER.match(line).group(1)) for index, line in enumerate(lines) if HEADER.match(line)]
+    bodies = {}
+    for place, (index, name) in enumerate(headers):
+        if name in bodies:
+            raise DesignError(f"table [{name}] appears twice")
+        end = headers[place + 1][0] if place + 1 < len(headers) else len(lines)
+        while end > index + 1 and (not lines[end - 1].strip() or lines[end - 1].lstrip().startswith("#")):
+            end -= 1
+        bodies[name] = (index + 1, end)
+
+    # Replace from the bottom up so earlier places stay valid
+    def body(keys):
+        return [f"{key} = {toml_value(value)}" for key, value in keys.items()]
+
+    for name in sorted((name for name in tables if name in bodies), key=lambda name: -bodies[name][0]):
+        start, end = bodies[name]
+        lines[start:end] = body(tables[name])
+    for name, keys in tables.items():
+        if name not in bodies:
+            lines += ["", *(f"# {line}" for line in comments.get(name, ()))] + [f"[{name}]"] + body(keys)
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,934 @@
+"""Budget of the CP integrator."""
+
+import math
+from dataclasses import dataclass
+from numbers import Integral, Real
+from pathlib import Path
+
+import numpy as np
+
+from . import design as design_module
+
+BOLTZMANN = 1.380649e-23
+KELVIN_OFFSET = 273.15
+
+
+def _number(name, value):
+    """Return value as a float, refusing None, text, booleans, NaN and infinity."""
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return value
+
+
+def _positive(name, value):
+    """Return value as a float, refusing anything not above zero."""
+    value = _number(name, value)
+    if value <= 0.0:
+        raise ValueError(f"{name} must be positive, got {value!r}")
+    return value
+
+
+def _non_negative(name, value):
+    """Return value as a float, refusing anything below zero."""
+    value = _number(name, value)
+    if value < 0.0:
+        raise ValueError(f"{name} must not be negative, got {value!r}")
+    return value
+
+
+def _fraction(name, value):
+    """Return value as a float, refusing anything outside 0 < value < 1."""
+    value = _positive(name, value)
+    if value >= 1.0:
+        raise ValueError(f"{name} must be below 1, got {value!r}")
+    return value
+
+
+def _feedback(name, value):
+    """Return value as a float, refusing anything outside 0 < value <= 1."""
+    value = _positive(name, value)
+    if value > 1.0:
+        raise ValueError(f"{name} must not exceed 1, got {value!r}")
+    return value
+
+
+def _kelvin(temp_c):
+    """Return the absolute temperature of temp_c in degrees C."""
+    kelvin = _number("temp_c", temp_c) + KELVIN_OFFSET
+    if kelvin <= 0.0:
+        raise ValueError(f"temp_c must be above absolute zero, got {temp_c!r}")
+    return kelvin
+
+
+def _series(first, second):
+    """Return the series value of two capacitances."""
+    return first * second / (first + second)
+
+
+def ktc_noise_v2(cs_side, temp_c, osr):
+    """In-band kT/C noise of the CP integrator at its differential input, 4kT/(Cs OSR).
+
+    Both phases give kT/Cs a side at the input. In phase 1 each Cs/2 samples
+    kT/(Cs/2), and the series Cs/4 passes charge variance (Cs/4)^2 x 2kT/(Cs/2)
+    = kT Cs/4 against a signal charge of (Cs/4) x 2 Vin = (Cs/2) Vin. In phase 2
+    the switches leave kT Cs/4 of charge on the same Cs/4 against the same Cs/2
+    per volt. Two phases and two sides give 4kT/Cs, and OSR takes the band.
+    """
+    cs_side = _positive("cs_side", cs_side)
+    osr = _positive("osr", osr)
+    return 4.0 * BOLTZMANN * _kelvin(temp_c) / (cs_side * osr)
+
+
+def cs_for_ktc_noise(noise_v2, temp_c, osr):
+    """Cs per side whose in-band kT/C noise is noise_v2, the inverse of ktc_noise_v2."""
+    noise_v2 = _positive("noise_v2", noise_v2)
+    osr = _positive("osr", osr)
+    return 4.0 * BOLTZMANN * _kelvin(temp_c) / (noise_v2 * osr)
+
+
+def inband_noise_v2(white_v2_per_hz, flicker_corner_hz, f_low=20.0, f_high=20e3):
+    """Integral of white (1 + fc/f) from f_low to f_high."""
+    white = _positive("white_v2_per_hz", white_v2_per_hz)
+    corner = _non_negative("flicker_corner_hz", flicker_corner_hz)
+    f_low = _positive("f_low", f_low)
+    f_high = _positive("f_high", f_high)
+    if f_high <= f_low:
+        raise ValueError(f"f_high {f_high!r} must be above f_low {f_low!r}")
+    return white * ((f_high - f_low) + corner * math.log(f_high / f_low))
+
+
+def flicker_fit(density_low, f_low, density_high, f_high):
+    """White density (V^2/Hz) and corner (Hz) of white (1 + fc/f) through two V/sqrt(Hz) points."""
+    density_low = _positive("density_low", density_low)
+    density_high = _positive("density_high", density_high)
+    f_low = _positive("f_low", f_low)
+    f_high = _positive("f_high", f_high)
+    if f_high <= f_low:
+        raise ValueError(f"frequencies must increase, got {f_low!r} then {f_high!r}")
+    if density_low < density_high:
+        raise ValueError(
+            f"density {density_low!r} at {f_low!r} Hz is below {density_high!r} at {f_high!r} Hz"
+        )
+
+    # Solve S f = white (f + fc) at both points
+    power_low = density_low**2
+    power_high = density_high**2
+    white = (power_high * f_high - power_low * f_low) / (f_high - f_low)
+
+    # A spectrum falling faster than 1/f leaves no white floor in this model.
+    if white <= 0.0:
+        raise ValueError("densities fall faster than 1/f, so no white floor fits")
+    corner = (power_low / white - 1.0) * f_low
+    return white, max(corner, 0.0)
+
+
+def sampled_ota_noise_v2(density_v2_per_hz, beta, unity_hz, osr):
+    """In-band OTA white noise folded by sampling, density x (pi/2) x beta x unity_hz / osr."""
+    density = _positive("density_v2_per_hz", density_v2_per_hz)
+    beta = _feedback("beta", beta)
+    unity_hz = _positive("unity_hz", unity_hz)
+    osr = _positive("osr", osr)
+    return density * (math.pi / 2.0) * beta * unity_hz / osr
+
+
+def at_modulator_input(noise_v2):
+    """OTA noise power referred to the modulator input, a quarter of noise_v2."""
+    noise_v2 = _non_negative("noise_v2", noise_v2)
+
+    # The CP integrator doubles the sampled signal, while the OTA's noise sits once at
+    # the virtual ground.
+    return noise_v2 / 4.0
+
+
+def noise_sum_v2(*terms_v2):
+    """Sum of noise powers, refusing an empty list and any negative or non-finite term."""
+    if not terms_v2:
+        raise ValueError("noise_sum_v2 needs at least one term")
+    return sum(_non_negative(f"term {index}", term) for index, term in enumerate(terms_v2))
+
+
+def sndr_db(signal_rms_v, noise_v2):
+    """Signal to noise and distortion ratio in dB of an rms signal over a noise power."""
+    signal_rms_v = _positive("signal_rms_v", signal_rms_v)
+    noise_v2 = _positive("noise_v2", noise_v2)
+    return 10.0 * math.log10(signal_rms_v**2 / noise_v2)
+
+
+def integrator_pole(a0, c_ratio):
+    """Pole of the SC integrator with finite DC gain, (1 + a0)/(1 + a0 + c_ratio)."""
+    a0 = _positive("a0", a0)
+    c_ratio = _positive("c_ratio", c_ratio)
+    return (1.0 + a0) / (1.0 + a0 + c_ratio)
+
+
+def shaping_corner_hz(pole, fs):
+    """Corner below which finite gain flattens the noise shaping, fs/(2 pi) x |ln pole|."""
+    pole = _feedback("pole", pole)
+    fs = _positive("fs", fs)
+    return fs / (2.0 * math.pi) * abs(math.log(pole))
+
+
+def gain_for_corner(osr, c_ratio, margin):
+    """Least DC gain (ratio) putting the shaping corner margin times below fs/(2 osr)."""
+    osr = _positive("osr", osr)
+    c_ratio = _positive("c_ratio", c_ratio)
+    margin = _positive("margin", margin)
+
+    # Solve ln(1 + c_ratio/(1 + a0)) = pi/(margin osr), in which fs cancels.
+    log_limit = math.pi / (margin * osr)
+    a0 = c_ratio / math.expm1(log_limit) - 1.0
+    if a0 <= 0.0:
+        raise ValueError(
+            f"margin {margin!r} at OSR {osr!r} is met by any gain, so no least gain exists"
+        )
+    return a0
+
+
+def gain_for_corner_db(osr, c_ratio, margin):
+    """The gain of gain_for_corner in dB, 20 log10 of the ratio."""
+    return 20.0 * math.log10(gain_for_corner(osr, c_ratio, margin))
+
+
+def static_error(a0, beta):
+    """Charge left untransferred by finite gain, 1/(1 + a0 beta)."""
+    a0 = _positive("a0", a0)
+    beta = _feedback("beta", beta)
+    return 1.0 / (1.0 + a0 * beta)
+
+
+def feedback_factor(ci2, cs_side, c_vg):
+    """Phase-2 feedback factor Ci2/(Ci2 + Cs/4 + C_vg)."""
+    ci2 = _positive("ci2", ci2)
+    cs_side = _positive("cs_side", cs_side)
+    c_vg = _non_negative("c_vg", c_vg)
+    return ci2 / (ci2 + cs_side / 4.0 + c_vg)
+
+
+def dac_step_v(vin_peak_v=0.6, vref_v=1.2):
+    """Largest step across the series Cs/4 at the DAC edge, |vdac - 2 vin| at its worst.
+
+    In phase 2 Cs1's bottom plate sits at Vdac and its top at Vdac + VCM - VIN.
+    Cs2's top shares that middle node, so its bottom plate comes to
+    Vdac + 2 (VCM - VIN) before any charge moves, against a settled virtual
+    ground at VCM. With vin = VIN - VCM and vdac = Vdac - VCM the step is
+    vdac - 2 vin, largest with the input at one peak and the DAC at the other
+    level, vref + 2 vin_peak (2.4 V at +0.6 V and -1.2 V).
+    """
+    vin_peak_v = _positive("vin_peak_v", vin_peak_v)
+    vref_v = _positive("vref_v", vref_v)
+    steps = [
+        abs(level - 2.0 * vin)
+        for level in (-vref_v, 0.0, vref_v)
+        for vin in (-vin_peak_v, vin_peak_v)
+    ]
+    return max(steps)
+
+
+def kick_v(step_v, cs_side, c_vg, ci2, cl):
+    """Virtual-ground kick at the DAC edge, step x (Cs/4)/(Cs/4 + C_vg + Ci2 CL/(Ci2 + CL))."""
+    step_v = _non_negative("step_v", step_v)
+    cs_side = _positive("cs_side", cs_side)
+    c_vg = _non_negative("c_vg", c_vg)
+    ci2 = _positive("ci2", ci2)
+    cl = _positive("cl", cl)
+    series = cs_side / 4.0
+    return step_v * series / (series + c_vg + _series(ci2, cl))
+
+
+def wrong_way_jump_v(kick, ci2, cl):
+    """First output jump against the settled direction, kick x Ci2/(Ci2 + CL)."""
+    kick = _non_negative("kick", kick)
+    ci2 = _positive("ci2", ci2)
+    cl = _positive("cl", cl)
+    return kick * ci2 / (ci2 + cl)
+
+
+def output_step_v(step_v, cs_side, ci2):
+    """Settled output change a side, step x (Cs/4)/Ci2."""
+    step_v = _non_negative("step_v", step_v)
+    cs_side = _positive("cs_side", cs_side)
+    ci2 = _positive("ci2", ci2)
+    return step_v * (cs_side / 4.0) / ci2
+
+
+def slew_travel_v(step_v, cs_side, c_vg, ci2, cl):
+    """Output travel a side, the settled step plus the wrong-way jump."""
+    kick = kick_v(step_v, cs_side, c_vg, ci2, cl)
+    return output_step_v(step_v, cs_side, ci2) + wrong_way_jump_v(kick, ci2, cl)
+
+
+def packet_charge_c(step_out_v, ci2, cl):
+    """Charge the OTA output delivers a side, (CL + Ci2) x the settled output step."""
+    step_out_v = _non_negative("step_out_v", step_out_v)
+    ci2 = _positive("ci2", ci2)
+    cl = _positive("cl", cl)
+    return (cl + ci2) * step_out_v
+
+
+def slew_current_a(charge, slew_time):
+    """Current that moves charge in slew_time."""
+    charge = _non_negative("charge", charge)
+    slew_time = _positive("slew_time", slew_time)
+    return charge / slew_time
+
+
+def settling_taus(error):
+    """Time constants of single-pole settling to a relative error, ln(1/error)."""
+    error = _fraction("error", error)
+    return math.log(1.0 / error)
+
+
+def tau_budget_s(half_period, gap, slew_time, error):
+    """Largest tau that settles to error in the half period left after the gap and slewing."""
+    half_period = _positive("half_period", half_period)
+    gap = _non_negative("gap", gap)
+    slew_time = _non_negative("slew_time", slew_time)
+    left = half_period - gap - slew_time
+    if left <= 0.0:
+        raise ValueError(
+            f"no time left to settle: {half_period!r} - {gap!r} - {slew_time!r} = {left!r} s"
+        )
+    return left / settling_taus(error)
+
+
+def unity_for_tau_hz(tau, beta):
+    """OTA unity-gain frequency that gives tau at feedback factor beta, 1/(2 pi beta tau)."""
+    tau = _positive("tau", tau)
+    beta = _feedback("beta", beta)
+    return 1.0 / (2.0 * math.pi * beta * tau)
+
+
+def single_pole_error(time, tau):
+    """Relative error of single-pole settling after time, exp(-time/tau)."""
+    time = _non_negative("time", time)
+    tau = _positive("tau", tau)
+    return math.exp(-time / tau)
+
+
+def gm_for_white_density(density_v2_per_hz, temp_c, gamma=2 / 3, excess=1.0):
+    """Input-pair gm a side for a differential density of 2 x 4kT gamma (1 + excess)/gm."""
+    density = _positive("density_v2_per_hz", density_v2_per_hz)
+    gamma = _positive("gamma", gamma)
+    excess = _non_negative("excess", excess)
+    return 8.0 * BOLTZMANN * _kelvin(temp_c) * gamma * (1.0 + excess) / density
+
+
+def tail_current_a(gm, gm_over_id):
+    """Tail current of the input pair, 2 gm/(gm/Id), both halves."""
+    gm = _positive("gm", gm)
+    gm_over_id = _positive("gm_over_id", gm_over_id)
+    return 2.0 * gm / gm_over_id
+
+
+def supply_current_a(tail, fold_ratio, output_side, bias, cmfb=0.0, clocks=0.0):
+    """Supply current, tail (1 + fold_ratio) + 2 output_side + bias + cmfb + clocks.
+
+    Each folding source carries the half-tail of its input device plus the
+    cascode branch, tail/2 + fold_ratio x tail/2. The tail current returns
+    through those two sources, so the first stage draws
+    2 x (tail/2 + fold_ratio x tail/2) = tail + 2 x fold_ratio x tail/2.
+    """
+    tail = _positive("tail", tail)
+    fold_ratio = _positive("fold_ratio", fold_ratio)
+    output_side = _positive("output_side", output_side)
+    bias = _non_negative("bias", bias)
+    cmfb = _non_negative("cmfb", cmfb)
+    clocks = _non_negative("clocks", clocks)
+
+    # Sum the branches
+    folding_sources = 2.0 * (tail / 2.0 + fold_ratio * tail / 2.0)
+    return folding_sources + 2.0 * output_side + bias + cmfb + clocks
+
+
+def output_current_a(slew_current, style, ab_ratio=4.0):
+    """Quiescent output current a side, slew_current in class A, slew_current/ab_ratio in AB."""
+    slew_current = _positive("slew_current", slew_current)
+    if style == "A":
+        return slew_current
+    if style == "AB":
+        ab_ratio = _number("ab_ratio", ab_ratio)
+        if ab_ratio < 1.0:
+            raise ValueError(f"ab_ratio is peak over quiescent, at least 1, got {ab_ratio!r}")
+        return slew_current / ab_ratio
+    raise ValueError(f"output style must be 'A' or 'AB', got {style!r}")
+
+
+def clock_current_a(gate_cap_f, vdd, fs):
+    """Average supply current of clock drivers, C V f."""
+    gate_cap_f = _positive("gate_cap_f", gate_cap_f)
+    vdd = _positive("vdd", vdd)
+    fs = _positive("fs", fs)
+    return gate_cap_f * vdd * fs
+
+
+def units_for(cap, unit_cap):
+    """Whole number of unit capacitors nearest cap, halves rounding up."""
+    cap = _positive("cap", cap)
+    unit_cap = _positive("unit_cap", unit_cap)
+    units = math.floor(cap / unit_cap + 0.5)
+    if units == 0:
+        raise ValueError(f"{cap!r} F is nearer zero units than one unit of {unit_cap!r} F")
+    return units
+
+
+def realisable_gain(a1_target, choices):
+    """Pair (cs1_units, ci2_units) of largest ratio not above a1_target, more units on a tie."""
+    a1_target = _positive("a1_target", a1_target)
+    if choices is None or isinstance(choices, (str, bytes)) or not hasattr(choices, "__iter__"):
+        raise ValueError(f"choices must be a list of (cs1_units, ci2_units), got {choices!r}")
+    choices = list(choices)
+    if not choices:
+        raise ValueError("choices is empty")
+
+    # Check every pair
+    for choice in choices:
+        if isinstance(choice, (str, bytes)) or not hasattr(choice, "__len__") or len(choice) != 2:
+            raise ValueError(f"choice must be (cs1_units, ci2_units), got {choice!r}")
+        for units in choice:
+            if isinstance(units, bool) or not isinstance(units, Integral) or units <= 0:
+                raise ValueError(f"unit counts must be positive whole numbers, got {choice!r}")
+
+    # Pick the greatest allowed ratio
+    allowed = [choice for choice in choices if choice[0] / choice[1] <= a1_target]
+    if not allowed:
+        raise ValueError(f"no choice has a ratio at or below {a1_target!r}")
+    return tuple(max(allowed, key=lambda choice: (choice[0] / choice[1], choice[0])))
+
+
+# Design budget of the integrator, from the equations above and the loop
+
+FS = 5.12e6
+OSR = 128
+VREF = 1.2
+VIN_PEAK = 0.6
+BAND_LOW = 20.0
+BAND_HIGH = 20e3
+ORDER = 3
+H_INF = 1.5
+TONE_HZ = 1e3
+SAMPLES = 65536
+SEED = 1
+
+# Runs of each size and amplitude, whose noise powers are averaged
+REPEATS = 4
+
+# Largest Ci2 half-columns per Cs1 half-column offered to the array
+MOST_CI2_HALVES = 8
+
+# Amplitudes of the peak search and of the dynamic-range line, dBFS
+PEAK_AMPLITUDES = tuple(-4.0 + 0.5 * step for step in range(8))
+LOW_AMPLITUDES = (-100.0, -90.0, -80.0, -70.0, -60.0, -50.0, -40.0)
+
+
+@dataclass(frozen=True)
+class Assumptions:
+    """Values the budget takes before the OTA and switches exist; the benches replace them."""
+
+    load_f: float = 3.3e-12
+    virtual_ground_f: float = 0.5e-12
+    slew_time_s: float = 20e-9
+    gap_s: float = 3e-9
+    cap_spread: float = 0.10
+    flicker_corner_hz: float = 10e3
+    gamma: float = 2 / 3
+    noise_excess: float = 1.0
+    gm_over_id: float = 12.0
+    fold_ratio: float = 1.0
+    bias_a: float = 40e-6
+    clock_cap_f: float = 2e-12
+    ab_ratio: float = 4.0
+    ota_share: float = 0.5
+    margin_db: float = 1.0
+    jitter_s: float = 10e-12
+    swing_v: float = 2.4
+    later_gain_db: float = 60.0
+    most_units: int = 8
+
+    def rows(self):
+        return [
+            ("load a side (next-stage sampling, CMFB, wiring)", f"{self.load_f * 1e12:.2f} pF"),
+            ("virtual-ground capacitance (pair gates, switch junctions)", f"{self.virtual_ground_f * 1e12:.2f} pF"),
+            ("slewing time of the largest packet", f"{self.slew_time_s * 1e9:.0f} ns"),
+            ("non-overlap gap", f"{self.gap_s * 1e9:.0f} ns"),
+            ("MIM spread at cap wcs (cornerCAP.lib)", f"+{self.cap_spread * 100:.0f} %"),
+            ("OTA flicker corner", f"{self.flicker_corner_hz / 1e3:.0f} kHz"),
+            ("input-pair gamma, folding and cascode excess", f"{self.gamma:.2f}, {self.noise_excess:.1f}"),
+            ("input-pair gm/Id", f"{self.gm_over_id:.0f} /V"),
+            ("cascode branch over half-tail", f"{self.fold_ratio:.1f}"),
+            ("bias branches", f"{self.bias_a * 1e6:.0f} uA"),
+            ("switched gate capacitance", f"{self.clock_cap_f * 1e12:.1f} pF"),
+            ("class-AB peak over quiescent", f"{self.ab_ratio:.0f}"),
+            ("OTA share of the thermal noise power", f"{self.ota_share:.2f}"),
+            ("SNDR margin over the goal", f"{self.margin_db:.1f} dB"),
+            ("clock jitter, rms", f"{self.jitter_s * 1e12:.0f} ps"),
+            ("integrator output swing, differential", f"+-{self.swing_v:.1f} V"),
+            ("DC gain of integrators 2 and 3", f"{self.later_gain_db:.0f} dB"),
+        ]
+
+
+@dataclass(frozen=True)
+class Goals:
+    """Limits the budget answers to, read from the locked specification."""
+
+    settling_error: float
+    current_a: float
+    ota_noise_v: float
+    dc_gain_db: float
+    sndr_db: float
+    hot_c: float
+    cold_c: float
+
+    @classmethod
+    def from_limits(cls, limits):
+        return cls(
+            settling_error=limits.bound("settling", "max") / 100,
+            current_a=limits.bound("current", "max") * 1e-3,
+            ota_noise_v=limits.bound("noise", "max") * 1e-6,
+            dc_gain_db=limits.bound("ota_gain", "min"),
+            sndr_db=limits.bound("sndr", "min"),
+            hot_c=max(corner.temp for corner in limits.corners.values()),
+            cold_c=min(corner.temp for corner in limits.corners.values()),
+        )
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """One array size: units per half-column and the figures that follow."""
+
+    half_units: int
+    ci2_halves: int
+    unit_f: float
+    figures: dict
+
+    @property
+    def cs_side(self):
+        return 4 * self.half_units * self.unit_f
+
+    @property
+    def ci2(self):
+        return 2 * self.half_units * self.ci2_halves * self.unit_f
+
+
+def array_pattern(ci2_halves):
+    """Upper half-columns of the array, positive side left of the centre, for one Cs1 half-column."""
+    if isinstance(ci2_halves, bool) or not isinstance(ci2_halves, Integral) or ci2_halves < 1:
+        raise ValueError(f"Ci2 half-columns must be a positive whole number, got {ci2_halves!r}")
+    before = (ci2_halves + 1) // 2
+    after = ci2_halves // 2
+    positive = ["CI2P"] * before + ["CS1P", "CS2P"] + ["CI2P"] * after
+    negative = ["CI2N"] * after + ["CS2N", "CS1N"] + ["CI2N"] * before
+    return positive + negative
+
+
+def phase_two(cs_side, ci2, goals, assumptions):
+    """Kick, slewing and settling of the largest packet at cap wcs."""
+    spread = 1 + assumptions.cap_spread
+    cs, ci, load = cs_side * spread, ci2 * spread, assumptions.load_f * spread
+    c_vg = assumptions.virtual_ground_f
+    step = dac_step_v(VIN_PEAK, VREF)
+    kick = kick_v(step, cs, c_vg, ci, load)
+    jump = wrong_way_jump_v(kick, ci, load)
+    out = output_step_v(step, cs, ci)
+    travel = out + jump
+    charge = packet_charge_c(out, ci, load)
+    beta = feedback_factor(ci, cs, c_vg)
+    tau = tau_budget_s(0.5 / FS, assumptions.gap_s, assumptions.slew_time_s, goals.settling_error)
+    return {
+        "step_v": step,
+        "kick_v": kick,
+        "jump_v": jump,
+        "out_step_v": out,
+        "travel_v": travel,
+        "packet_c": charge,
+        "slew_current_a": slew_current_a(charge, assumptions.slew_time_s),
+        "slew_rate_v_per_s": travel / assumptions.slew_time_s,
+        "beta": beta,
+        "tau_s": tau,
+        "unity_hz": unity_for_tau_hz(tau, beta),
+    }
+
+
+def ota_noise(ktc_v2, beta, unity_hz, goals, assumptions):
+    """OTA white density, in-band and sampled noise that fill the OTA's share at the modulator input."""
+    share = _fraction("ota_share", assumptions.ota_share)
+    allowance = ktc_v2 * share / (1 - share)
+
+    # Solve 4 x allowance = S x (in-band bandwidth + sampled noise bandwidth / OSR)
+    inband_per_density = inband_noise_v2(1.0, assumptions.flicker_corner_hz, BAND_LOW, BAND_HIGH)
+    sampled_per_density = sampled_ota_noise_v2(1.0, beta, unity_hz, OSR)
+    density = 4 * allowance / (inband_per_density + sampled_per_density)
+    inband = inband_noise_v2(density, assumptions.flicker_corner_hz, BAND_LOW, BAND_HIGH)
+    sampled = sampled_ota_noise_v2(density, beta, unity_hz, OSR)
+    if math.sqrt(inband) > goals.ota_noise_v:
+        raise ValueError(
+            f"the OTA's share gives {math.sqrt(inband) * 1e6:.1f} uVrms in band, above the "
+            f"{goals.ota_noise_v * 1e6:.0f} uVrms row"
+        )
+    return {
+        "density_v2_per_hz": density,
+        "inband_v2": inband,
+        "sampled_v2": sampled,
+        "inband_at_input_v2": at_modulator_input(inband),
+        "sampled_at_input_v2": at_modulator_input(sampled),
+    }
+
+
+def ota_current(density, phase, goals, assumptions):
+    """Input-pair tail, Miller capacitor and supply current for class-A and class-AB outputs."""
+    gm = gm_for_white_density(density, goals.hot_c, assumptions.gamma, assumptions.noise_excess)
+    miller = gm / (2 * math.pi * phase["unity_hz"])
+
+    # Take the larger tail: for noise, or to slew the Miller capacitor as fast as the output
+    tail = max(tail_current_a(gm, assumptions.gm_over_id), phase["slew_rate_v_per_s"] * miller)
+    clocks = clock_current_a(assumptions.clock_cap_f, 3.3, FS)
+    totals = {}
+    for style in ("A", "AB"):
+        output = output_current_a(phase["slew_current_a"], style, assumptions.ab_ratio)
+        totals[style] = supply_current_a(tail, assumptions.fold_ratio, output, assumptions.bias_a, clocks=clocks)
+    return {"gm_s": gm, "miller_f": miller, "tail_a": tail, "clocks_a": clocks, "class_a_a": totals["A"], "class_ab_a": totals["AB"]}
+
+
+def output_stage(currents, goals):
+    """Class A where it meets the current row with a tenth to spare, else class AB, else neither."""
+    if currents["class_a_a"] <= 0.9 * goals.current_a:
+        return "A"
+    if currents["class_ab_a"] <= goals.current_a:
+        return "AB"
+    raise ValueError(
+        f"neither output meets the {goals.current_a * 1e3:.1f} mA row: class A "
+        f"{currents['class_a_a'] * 1e3:.3f} mA, class AB {currents['class_ab_a'] * 1e3:.3f} mA"
+    )
+
+
+def pick_capacitance(candidates, peaks_db, goal_db):
+    """Smallest Cs whose loop peak SNDR reaches the goal."""
+    if len(candidates) != len(peaks_db) or not candidates:
+        raise ValueError("one peak SNDR is needed for each candidate")
+    ranked = sorted(zip(candidates, peaks_db), key=lambda pair: pair[0].cs_side)
+    for candidate, peak in ranked:
+        if _number("peak SNDR", peak) >= goal_db:
+            return candidate, peak
+    best = max(peaks_db)
+    raise ValueError(f"no candidate reaches {goal_db:.1f} dB; the best gives {best:.1f} dB")
+
+
+def loop_design():
+    """NTF, CRFB coefficients scaled to the swing limit, and the realisable first gain."""
+    from .modulator import crfb, ntf, scale
+
+    function = ntf.synthesize(ORDER, OSR, H_INF)
+    scaling = scale.scale(crfb.realize(function), VREF, FS, OSR, (VREF, VREF), seed=SEED)
+
+    # Round a1 down to whole half-columns, so the first integrator stays inside its swing
+    choices = [(1, halves) for halves in range(1, MOST_CI2_HALVES + 1)]
+    _, ci2_halves = realisable_gain(scaling.coefficients.a[0], choices)
+    coefficients = scaling.coefficients.with_first_gain(1 / ci2_halves)
+    return function, scaling, ci2_halves, coefficients
+
+
+def candidate(half_units, ci2_halves, unit_f, goals, assumptions):
+    """Figures of one array size at the hot corner and cap wcs."""
+    cs_side = 4 * half_units * unit_f
+    ci2 = 2 * half_units * ci2_halves * unit_f
+    phase = phase_two(cs_side, ci2, goals, assumptions)
+    ktc = ktc_noise_v2(cs_side, goals.hot_c, OSR)
+    noise = ota_noise(ktc, phase["beta"], phase["unity_hz"], goals, assumptions)
+    currents = ota_current(noise["density_v2_per_hz"], phase, goals, assumptions)
+    figures = {"ktc_v2": ktc, **phase, **noise, **currents}
+    return Candidate(half_units=half_units, ci2_halves=ci2_halves, unit_f=unit_f, figures=figures)
+
+
+def nonideal_rows(candidates, repeats, goals, assumptions):
+    """Loop non-idealities, one row per candidate, amplitude and repeat."""
+    from .modulator.loop import Integrator, Nonideal
+
+    def column(key):
+        return np.repeat([item.figures[key] for item in candidates], repeats)
+
+    ratio = np.repeat([item.cs_side / (4 * item.ci2) for item in candidates], repeats)
+    first = Integrator(
+        dc_gain=10 ** (goals.dc_gain_db / 20),
+        gbw_hz=column("unity_hz"),
+        slew_v_per_s=2 * column("slew_rate_v_per_s"),
+        beta=column("beta"),
+        saturation_v=assumptions.swing_v,
+        capacitor_ratio=ratio,
+    )
+    later = Integrator(dc_gain=10 ** (assumptions.later_gain_db / 20), saturation_v=assumptions.swing_v)
+    return Nonideal(
+        integrators=(first, later, later),
+        ktc_v2=column("ktc_v2"),
+        ota_inband_v2=column("inband_at_input_v2"),
+        ota_sampled_v2=column("sampled_at_input_v2"),
+        jitter_s=assumptions.jitter_s,
+    )
+
+
+def loop_sndr(coefficients, candidates, amplitudes_dbfs, goals, assumptions):
+    """SNDR of the loop with every non-ideality, rows candidates by amplitudes.
+
+    Each point runs REPEATS times with its own noise, and the signal and noise
+    powers are averaged before the ratio is taken. An unstable run voids its point.
+    """
+    from .modulator import loop, spectrum
+
+    tone_bin = spectrum.coherent_bin(SAMPLES, FS, TONE_HZ)
+    waves, slopes = [], []
+    for level in amplitudes_dbfs:
+        wave, slope = spectrum.Tone(SAMPLES, tone_bin, VREF * 10 ** (level / 20)).wave(FS)
+        waves += [wave] * REPEATS
+        slopes += [slope] * REPEATS
+    rows = len(amplitudes_dbfs) * REPEATS
+    nonideal = nonideal_rows(candidates, rows, goals, assumptions)
+    waves = np.tile(np.array(waves), (len(candidates), 1))
+    slopes = np.tile(np.array(slopes), (len(candidates), 1))
+    run = loop.simulate(coefficients, waves, VREF, FS, OSR, nonideal, slopes, seed=SEED)
+
+    # Average each point's repeats
+    shape = (len(candidates), len(amplitudes_dbfs), REPEATS)
+    stable = run.stable.reshape(shape).all(axis=2)
+    figures = spectrum.figures(run.output_v, tone_bin, OSR)
+    signal = figures.signal_v2.reshape(shape).mean(axis=2)
+    noise = figures.noise_v2.reshape(shape).mean(axis=2)
+    sndr = np.where(stable, 10 * np.log10(signal / noise), -np.inf)
+    peaks = run.state_peaks.reshape(shape + (3,)).max(axis=2)
+    return sndr, peaks
+
+
+@dataclass
+class Budget:
+    """The chosen design and the figures behind it."""
+
+    assumptions: Assumptions
+    goals: Goals
+    ntf: object
+    scaling: object
+    coefficients: object
+    chosen: Candidate
+    candidates: list
+    peaks_db: list
+    peak_amplitude_dbfs: float
+    dynamic_range_db: float
+    first_peak_v: float
+    output_stage: str
+    gain_need_db: float
+    static_error: float
+    peak_db: float
+
+
+def design_budget(limits, unit_f, assumptions=None):
+    """Size Cs, Ci2 and the OTA's noise, bandwidth and current from the noise sum and the loop."""
+    from .modulator import spectrum
+
+    assumptions = assumptions or Assumptions()
+    goals = Goals.from_limits(limits)
+    function, scaling, ci2_halves, coefficients = loop_design()
+
+    # Size each candidate array
+    candidates = []
+    for half_units in range(2, assumptions.most_units + 1):
+        try:
+            candidates.append(candidate(half_units, ci2_halves, unit_f, goals, assumptions))
+        except ValueError as error:
+            print(f"  {half_units} units a half-column left out: {error}")
+    if not candidates:
+        raise ValueError("no array size meets the noise and settling equations")
+
+    # Find each candidate's peak SNDR with the loop
+    print(f"running the loop: {len(candidates)} sizes x {len(PEAK_AMPLITUDES)} amplitudes, {SAMPLES} samples")
+    sndr, _ = loop_sndr(coefficients, candidates, PEAK_AMPLITUDES, goals, assumptions)
+    peaks = [float(np.max(row)) for row in sndr]
+    chosen, _ = pick_capacitance(candidates, peaks, goals.sndr_db + assumptions.margin_db)
+
+    # Sweep the chosen size down to the noise floor
+    amplitudes = LOW_AMPLITUDES + PEAK_AMPLITUDES
+    print(f"running the loop: {len(amplitudes)} amplitudes of the chosen size")
+    sweep, state_peaks = loop_sndr(coefficients, [chosen], amplitudes, goals, assumptions)
+    peak, peak_amplitude, intercept = spectrum.peak_and_range(amplitudes, sweep[0])
+    first_peak = float(state_peaks[0, amplitudes.index(peak_amplitude), 0])
+
+    # Check the finite-gain corner and static error at the gain row
+    c_ratio = chosen.cs_side / (4 * chosen.ci2)
+    gain = 10 ** (goals.dc_gain_db / 20)
+    return Budget(
+        assumptions=assumptions,
+        goals=goals,
+        ntf=function,
+        scaling=scaling,
+        coefficients=coefficients,
+        chosen=chosen,
+        candidates=candidates,
+        peaks_db=peaks,
+        peak_amplitude_dbfs=peak_amplitude,
+        dynamic_range_db=intercept,
+        first_peak_v=first_peak,
+        output_stage=output_stage(chosen.figures, goals),
+        gain_need_db=gain_for_corner_db(OSR, c_ratio, 10.0),
+        static_error=static_error(gain, chosen.figures["beta"]),
+        peak_db=peak,
+    )
+
+
+def group_units(half_units, ci2_halves):
+    """Units per group of the array: two half-columns of Cs1 and Cs2, 2 ci2_halves of Ci2."""
+    cs = 2 * half_units
+    ci2 = 2 * half_units * ci2_halves
+    return {"CS1P": cs, "CS1N": cs, "CS2P": cs, "CS2N": cs, "CI2P": ci2, "CI2N": ci2}
+
+
+def budget_table(budget, area):
+    """The [budget] table of the design point."""
+    chosen, figures = budget.chosen, budget.chosen.figures
+    coefficients = budget.coefficients
+
+    def signed(value, digits=4):
+        return float(f"{value:.{digits}g}")
+
+    return {
+        "order": ORDER,
+        "osr": OSR,
+        "h_inf": H_INF,
+        "crfb_a": [signed(value) for value in coefficients.a],
+        "crfb_c": [signed(value) for value in coefficients.c],
+        "crfb_g": signed(coefficients.g),
+        "a1": signed(coefficients.a[0]),
+        "a1_scaled": signed(budget.scaling.coefficients.a[0]),
+        "msa_dbfs": budget.scaling.msa_dbfs,
+        "cs_side_pf": signed(chosen.cs_side * 1e12),
+        "ci2_pf": signed(chosen.ci2 * 1e12),
+        "ktc_uvrms_hot": signed(math.sqrt(figures["ktc_v2"]) * 1e6, 3),
+        "ota_white_nv": signed(math.sqrt(figures["density_v2_per_hz"]) * 1e9, 3),
+        "ota_inband_uvrms": signed(math.sqrt(figures["inband_v2"]) * 1e6, 3),
+        "ota_sampled_uvrms": signed(math.sqrt(figures["sampled_v2"]) * 1e6, 3),
+        "ota_unity_mhz": signed(figures["unity_hz"] / 1e6, 3),
+        "beta": signed(figures["beta"], 3),
+        "tau_ns": signed(figures["tau_s"] * 1e9, 3),
+        "kick_v": signed(figures["kick_v"], 3),
+        "travel_v": signed(figures["travel_v"], 3),
+        "packet_pc": signed(figures["packet_c"] * 1e12, 3),
+        "tail_ua": signed(figures["tail_a"] * 1e6, 3),
+        "current_class_a_ma": signed(figures["class_a_a"] * 1e3, 3),
+        "current_class_ab_ma": signed(figures["class_ab_a"] * 1e3, 3),
+        "output_stage": budget.output_stage,
+        "peak_sndr_db": signed(budget.peak_db, 4),
+        "peak_amplitude_dbfs": budget.peak_amplitude_dbfs,
+        "dynamic_range_db": signed(budget.dynamic_range_db, 4),
+        "first_swing_v": signed(budget.first_peak_v, 3),
+        "array_cell_area_um2": signed(area, 4),
+        "seed": SEED,
+        "samples": SAMPLES,
+    }
+
+
+def design_text(budget, point, area=None):
+    """The design point rewritten with the budget's array and [budget] table."""
+    chosen = budget.chosen
+    tables = {
+        "design": {
+            "name": point.name,
+            "status": "budget",
+            "basis": "trowelsize budget: Cs from the noise sum and the behavioural loop, a1 from CRFB scaling",
+        },
+        "cap_array.units": group_units(chosen.half_units, chosen.ci2_halves),
+        "cap_array": {"upper_halves": array_pattern(chosen.ci2_halves), "dummy_rings": point.cap_array.dummy_rings},
+    }
+    if area is not None:
+        tables["budget"] = budget_table(budget, area)
+    comments = {"budget": ("Written by trowelsize budget; the figures behind the sizes above",)}
+    return design_module.replace_tables(point.path.read_text(), tables, comments)
+
+
+def floor_plan_area(text, folder):
+    """Cell area of the array the design-point text describes, built by the layout generator."""
+    from .layout import cap_array
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    candidate_point = folder / "design.toml"
+    candidate_point.write_text(text)
+    report = cap_array.generate(design_module.load(candidate_point), folder / "cap_array.gds")
+    return report["cell_area_um2"]
+
+
+def print_budget(budget, area):
+    """The budget table as the command prints it."""
+    chosen, figures, goals = budget.chosen, budget.chosen.figures, budget.goals
+    scaling = budget.scaling
+
+    def line(name, value):
+        print(f"  {name:<58} {value}")
+
+    print("loop")
+    line("NTF", f"order {ORDER}, OSR {OSR}, H_inf {H_INF}, optimised zeros, fs {FS / 1e6:.2f} MHz")
+    line("maximum stable amplitude", f"{scaling.msa_dbfs:.2f} dBFS (full scale {VREF} V differential peak)")
+    line("a1 scaled to +-1.2 V at that amplitude", f"{scaling.coefficients.a[0]:.4f}")
+    line("a1 realised (Cs1 half-columns : Ci2)", f"{budget.coefficients.a[0]:.4f} (1 : {chosen.ci2_halves})")
+    line("CRFB a, c, g", f"{fmt(budget.coefficients.a)}, {fmt(budget.coefficients.c)}, {budget.coefficients.g:.4g}")
+    print("capacitors")
+    line("Cs a side, Ci2 a side", f"{chosen.cs_side * 1e12:.1f} pF, {chosen.ci2 * 1e12:.1f} pF")
+    line("units per group", " ".join(f"{name} {count}" for name, count in group_units(chosen.half_units, chosen.ci2_halves).items()))
+    line("array cell area (layout generator)", f"{area:.0f} um2")
+    print(f"noise at the modulator input, {goals.hot_c:.0f} C")
+    line("kT/C, 4kT/(Cs OSR)", f"{math.sqrt(figures['ktc_v2']) * 1e6:.2f} uVrms")
+    line("OTA in band, halved", f"{math.sqrt(figures['inband_at_input_v2']) * 1e6:.2f} uVrms")
+    line("OTA sampled white term, halved", f"{math.sqrt(figures['sampled_at_input_v2']) * 1e6:.2f} uVrms")
+    print("OTA targets")
+    line("white density", f"{math.sqrt(figures['density_v2_per_hz']) * 1e9:.1f} nV/rtHz")
+    line("in band 20 Hz to 20 kHz (noise row)", f"{math.sqrt(figures['inband_v2']) * 1e6:.2f} uVrms (row {goals.ota_noise_v * 1e6:.0f})")
+    line("unity-gain frequency at beta", f"{figures['unity_hz'] / 1e6:.1f} MHz at {figures['beta']:.3f}")
+    line("gain for the shaping corner 10x below band", f"{budget.gain_need_db:.1f} dB (row {goals.dc_gain_db:.0f} dB)")
+    line("static error at the gain row", f"{budget.static_error * 100:.4f} %")
+    print("phase 2, largest packet, cap wcs")
+    line("DAC-edge step, kick, wrong-way jump", f"{figures['step_v']:.2f} V, {figures['kick_v']:.3f} V, {figures['jump_v']:.3f} V")
+    line("settled step, travel a side", f"{figures['out_step_v']:.3f} V, {figures['travel_v']:.3f} V")
+    line("packet a side, slew current", f"{figures['packet_c'] * 1e12:.2f} pC, {figures['slew_current_a'] * 1e3:.3f} mA")
+    line("tau for the settling row", f"{figures['tau_s'] * 1e9:.2f} ns")
+    print("supply current")
+    line("tail, Miller capacitor", f"{figures['tail_a'] * 1e6:.1f} uA, {figures['miller_f'] * 1e12:.2f} pF")
+    line("class A, class AB", f"{figures['class_a_a'] * 1e3:.3f} mA, {figures['class_ab_a'] * 1e3:.3f} mA (row {goals.current_a * 1e3:.1f} mA)")
+    line("output stage", budget.output_stage)
+    print(f"loop check, every non-ideality, {goals.hot_c:.0f} C, {REPEATS} runs a point")
+    for item, peak in zip(budget.candidates, budget.peaks_db):
+        mark = "  chosen" if item is chosen else ""
+        line(f"Cs {item.cs_side * 1e12:.0f} pF peak SNDR", f"{peak:.2f} dB{mark}")
+    line("chosen: peak SNDR, amplitude", f"{budget.peak_db:.2f} dB at {budget.peak_amplitude_dbfs:.1f} dBFS (goal {goals.sndr_db:.0f} + {budget.assumptions.margin_db:.1f} dB)")
+    line("chosen: dynamic range", f"{budget.dynamic_range_db:.1f} dB")
+    line("chosen: first integrator peak at that amplitude", f"{budget.first_peak_v:.3f} V differential")
+    print("assumptions")
+    for name, value in budget.assumptions.rows():
+        line(name, value)
+
+
+def fmt(values):
+    return "(" + ", ".join(f"{value:.4g}" for value in values) + ")"
+
+
+def differences(committed, computed, tolerance=1e-3):
+    """Keys of the design-point tables that differ between two texts, numbers to a relative tolerance."""
+    import tomllib
+
+    old, new = tomllib.loads(committed), tomllib.loads(computed)
+    found = []
+    for table in ("design", "unit_cap", "cap_array", "budget"):
+        before, after = old.get(table), new.get(table)
+        if not isinstance(before, dict) or not isinstance(after, dict):
+            found.append(f"[{table}] missing")
+            continue
+        for key in sorted(set(before) | set(after)):
+            if not same(before.get(key), after.get(key), tolerance):
+                found.append(f"[{table}] {key}: committed {before.get(key)!r}, computed {after.get(key)!r}")
+    return found
+
+
+def same(first, second, tolerance):
+    if isinstance(first, dict) and isinstance(second, dict):
+        return set(first) == set(second) and all(same(first[key], second[key], tolerance) for key in first)
+    if isinstance(first, list) and isinstance(second, list):
+        return len(first) == len(second) and all(same(a, b, tolerance) for a, b in zip(first, second))
+    numbers = (int, float)
+    if isinstance(first, numbers) and isinstance(second, numbers) and not isinstance(first, bool):
+        return math.isclose(first, second, rel_tol=tolerance, abs_tol=1e-12)
+    return first == second

@@ -12,12 +12,14 @@ fs = 5.12 MHz.
 One design point, `designs/cp_integrator.toml`, holds every size. The
 schematics in `cells/` and the layouts in `build/gds/` are generated from it
 and from nothing else, so a change of size reaches schematic and layout
-together. The present sizes are the provisional values of the plan's budget
-table, until the budget code replaces them.
+together. The capacitor sizes come from `trowelsize budget` (see
+doc/budget.rst), which sizes Cs from the noise sum and the behavioural loop and
+the integrating capacitor from the scaled CRFB coefficients. The input pair
+keeps its first-release sizes until the OTA is sized.
 
 | Cell | What it is | Schematic | Layout |
 |---|---|---|---|
-| cap_array | the integrator's MIM array: six groups in common centroid, 64 units of 0.5 pF, a ring of dummy units on VCM | cells/cap_array.spice | build/gds/cap_array.gds |
+| cap_array | the integrator's MIM array: six groups in common centroid, 160 active units of 0.5 pF (Cs 10 pF and Ci2 30 pF a side), a ring of dummy units on VCM | cells/cap_array.spice | build/gds/cap_array.gds |
 | input_pair | the OTA's hv NMOS input pair, interdigitated ABBA with dummy gates, in a closed ptap guard ring, from the kit's nmosHV, ptap1 and via_stack PCells | cells/input_pair.spice | build/gds/input_pair.gds |
 | ota_fd | the fully differential two-stage OTA | not built yet | not built yet |
 | cp_integrator | the whole integrator | not built yet | not built yet |
@@ -58,19 +60,29 @@ installs the Python packages that the code imports.
 | Command | What it does |
 |---|---|
 | `make` | The main job. It renders the netlists and layouts from the design point, runs `trowelsize check-layout`, signs off both configurations and prints `signoff/pending`. |
-| `make test` | What CI runs. It builds the layouts, runs `trowelsize check-layout`, signs off both configurations and prints `signoff/pending` as `make` does, then runs the tests. It leaves the committed netlists as they are, and a test fails if they no longer match the design point. |
+| `make test` | What CI runs. It builds the layouts, runs `trowelsize check-layout`, recomputes the budget and fails if the design point no longer matches it, signs off both configurations and prints `signoff/pending` as `make` does, then runs the tests. It leaves the committed netlists as they are, and a test fails if they no longer match the design point. |
 
 The Makefile sets `PDK=ihp-sg13g2` for every step, since the machine's default
 kit is another one and ngspice would then look for its models in the wrong
-place. Other targets are `make netlist`, `make layout`, `make check-layout`
-and `make lock`, which copies the locked limits into `signoff/`.
+place. Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make netlist` | renders `cells/*.spice` from the design point |
+| `make layout` | builds the GDS of the laid-out cells |
+| `make check-layout` | runs the centroid and guard-ring proof |
+| `make budget` | sizes the capacitors and the OTA targets and writes them into the design point |
+| `make budget-check` | recomputes the budget and compares it with the design point |
+| `make bench-loop` | times the vectorised loop against a plain per-sample loop |
+| `make trend` | recomputes the reference report's noise-budget trend into `doc/` |
+| `make lock` | copies the locked limits into `signoff/` |
 
 ### Python packages
 
-The code imports jinja2 and klayout, and the tests use pytest. The plan also
-names numpy, scipy, optuna or pymoo, and spicelib. They are served by PyPI but
-no code imports them yet, so they are not installed until the budget, the
-behavioural loop and the optimiser arrive.
+The code imports jinja2, klayout, numpy, scipy and matplotlib (for the trend
+plots), and the tests use pytest. The plan also names optuna or pymoo, and
+spicelib. No code imports them yet, so they are not installed until the
+optimiser and the ngspice runner arrive.
 
 ## Checks
 
@@ -106,6 +118,8 @@ rebuilds the layout there.
 
 | Document | Contents |
 |---|---|
+| doc/budget.rst | the budget: how Cs, a1 and the OTA targets are chosen, the chosen figures and the assumptions |
+| doc/noise_budget_trend.rst | the reference report's noise-budget trend recomputed with the project's loop |
 | doc/cap_array.rst | the capacitor array's floor plan, collectors, shields and coupling |
 | doc/design_review.rst | the review findings, their fixes and what covers them |
 | doc/benches.rst | the benches to come and the rules they must keep |
