@@ -10,6 +10,9 @@ TIMED := scripts/timed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# Keep matplotlib's font cache in the build folder rather than in HOME
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
 .PHONY: all venv netlist layout check-layout budget budget-check bench-loop trend signoff pending test lock clean
 
 all: netlist check-layout signoff pending

@@ -5,6 +5,7 @@ import math
 import pytest
 
 from trowelsize import budget
+from compare import refuse
 
 K = 1.380649e-23
 PF = 1e-12
@@ -17,12 +18,6 @@ def check(label, value, hand, rel=1e-3):
     print(f"{label}: computed {value:.6g}, hand {hand:.6g}")
     assert value == pytest.approx(hand, rel=rel)
 
-
-def refuse(call, *args):
-    """Expect a ValueError from call and print its message."""
-    with pytest.raises(ValueError) as caught:
-        call(*args)
-    print(f"{call.__name__}{args!r} refused: {caught.value}")
 
 
 def test_ktc_noise_at_27_and_125_c():

@@ -5,23 +5,13 @@ import pytest
 from scipy import signal
 
 from trowelsize.modulator import crfb, ntf
+from compare import check, refuse
 
 TAPS = 30
 # g of the report's third-order loop at OSR 256
 REPORT_G = 9.03e-5
 
 
-def check(label, value, expected, rel=None, abs=None):
-    """Print a value beside the one it should equal and compare them."""
-    print(f"{label}: got {value:.10g}, expected {expected:.10g}")
-    assert value == pytest.approx(expected, rel=rel, abs=abs)
-
-
-def refuse(call, *args):
-    """Expect a ValueError from call and print its message."""
-    with pytest.raises(ValueError) as caught:
-        call(*args)
-    print(f"{call.__name__} refused: {caught.value}")
 
 
 def rebuilt_ntf(coefficients, taps=TAPS):

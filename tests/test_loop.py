@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from trowelsize.modulator import crfb, loop, ntf, scale, spectrum
+from compare import check
 
 VREF = 1.2
 FS = 5.12e6
@@ -16,11 +17,6 @@ LONG = 65536
 NOISE_ROWS = 4
 NOISE_KINDS = ("ktc_v2", "ota_inband_v2", "ota_sampled_v2")
 
-
-def check(label, value, expected, rel=None, abs=None):
-    """Print a value beside the one it should equal and compare them."""
-    print(f"{label}: got {value:.10g}, expected {expected:.10g}")
-    assert value == pytest.approx(expected, rel=rel, abs=abs)
 
 
 def tone(samples, dbfs, frequency=1e3):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from trowelsize.modulator import ntf
+from compare import check, refuse
 
 OSR = 128
 H_INF = 1.5
@@ -11,17 +12,6 @@ H_INF = 1.5
 EDGE = 1e-6
 
 
-def check(label, value, expected, rel=None, abs=None):
-    """Print a value beside the one it should equal and compare them."""
-    print(f"{label}: got {value:.10g}, expected {expected:.10g}")
-    assert value == pytest.approx(expected, rel=rel, abs=abs)
-
-
-def refuse(call, *args):
-    """Expect a ValueError from call and print its message."""
-    with pytest.raises(ValueError) as caught:
-        call(*args)
-    print(f"{call.__name__}{args!r} refused: {caught.value}")
 
 
 @pytest.fixture(scope="module")

@@ -6,22 +6,12 @@ import numpy as np
 import pytest
 
 from trowelsize.modulator import spectrum
+from compare import check, refuse
 
 OSR = 128
 SAMPLES = 16384
 
 
-def check(label, value, expected, rel=None, abs=None):
-    """Print a value beside the one it should equal and compare them."""
-    print(f"{label}: got {value:.10g}, expected {expected:.10g}")
-    assert value == pytest.approx(expected, rel=rel, abs=abs)
-
-
-def refuse(call, *args):
-    """Expect a ValueError from call and print its message."""
-    with pytest.raises(ValueError) as caught:
-        call(*args)
-    print(f"{call.__name__} refused: {caught.value}")
 
 
 def noisy_tone(samples=SAMPLES, bin_=21, amplitude=0.5, sigma=1e-3, seed=5):

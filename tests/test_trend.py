@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from trowelsize.modulator import trend
+from compare import refuse
 
 # Report figures and swept values, tables 8 to 15
 SWEEPS = {
@@ -30,12 +31,6 @@ OVERALL = {
 }
 SMOKE_SAMPLES = 4096
 
-
-def refuse(call, *args, **kwargs):
-    """Expect a ValueError from call and print its message."""
-    with pytest.raises(ValueError) as caught:
-        call(*args, **kwargs)
-    print(f"{call.__name__} refused: {caught.value}")
 
 
 def figures(name):
