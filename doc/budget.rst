@@ -65,7 +65,7 @@ release, loop seed 1, 65,536 samples a run.
      - 7.33 pC
      - cap wcs, 1.11 V of travel after a 0.91 V wrong-way jump
    * - Supply current
-     - class A 1.043 mA, class AB 0.493 mA
+     - class A 1.046 mA, class AB 0.496 mA
      - class AB chosen, since class A misses the 1.0 mA row
    * - Loop peak SNDR at 125 C
      - 101.4 dB at -1.5 dBFS
@@ -193,7 +193,7 @@ replace them.
      - 1.0
    * - Bias branches
      - 40 uA
-   * - Switched gate capacitance
+   * - Switched gate capacitance, driven at the highest corner supply (3.6 V)
      - 2 pF
    * - Class-AB peak over quiescent
      - 4

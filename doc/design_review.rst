@@ -83,7 +83,7 @@ First review
      - ``trowelsize budget`` computes these at ss_hot with cap wcs
        (doc/budget.rst), and tests/test_budget.py and
        tests/test_budget_design.py check them against hand calculations.
-       The budget gives class A 1.043 mA and class AB 0.493 mA, so it
+       The budget gives class A 1.046 mA and class AB 0.496 mA, so it
        chooses class AB. The settle bench and the class-AB stage are not
        built yet.
      - review:R6

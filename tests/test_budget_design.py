@@ -31,6 +31,7 @@ def test_goals_come_from_the_locked_limits():
     assert found.dc_gain_db == 70
     assert found.sndr_db == 100
     assert (found.hot_c, found.cold_c) == (125, -40)
+    assert found.vdd_max == 3.6
 
 
 @pytest.mark.parametrize("halves", [1, 2, 3, 6, 8])
@@ -227,8 +228,9 @@ def test_hot_and_cold_corners_in_any_order(tmp_path, order):
     path = tmp_path / "limits.toml"
     path.write_text("".join(order) + ROWS)
     found = budget.Goals.from_limits(limits.load(path))
-    print(f"hot {found.hot_c} C, cold {found.cold_c} C")
+    print(f"hot {found.hot_c} C, cold {found.cold_c} C, highest supply {found.vdd_max} V")
     assert (found.hot_c, found.cold_c) == (125, -40)
+    assert found.vdd_max == 3.3
 
 
 def test_goals_fail_on_a_missing_row(tmp_path):

@@ -480,6 +480,7 @@ class Goals:
     sndr_db: float
     hot_c: float
     cold_c: float
+    vdd_max: float
 
     @classmethod
     def from_limits(cls, limits):
@@ -491,6 +492,7 @@ class Goals:
             sndr_db=limits.bound("sndr", "min"),
             hot_c=max(corner.temp for corner in limits.corners.values()),
             cold_c=min(corner.temp for corner in limits.corners.values()),
+            vdd_max=max(corner.vdd for corner in limits.corners.values()),
         )
 
 
@@ -583,7 +585,7 @@ def ota_current(density, phase, goals, assumptions):
 
     # Take the larger tail: for noise, or to slew the Miller capacitor as fast as the output
     tail = max(tail_current_a(gm, assumptions.gm_over_id), phase["slew_rate_v_per_s"] * miller)
-    clocks = clock_current_a(assumptions.clock_cap_f, 3.3, FS)
+    clocks = clock_current_a(assumptions.clock_cap_f, goals.vdd_max, FS)
     totals = {}
     for style in ("A", "AB"):
         output = output_current_a(phase["slew_current_a"], style, assumptions.ab_ratio)
