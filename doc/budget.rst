@@ -154,7 +154,11 @@ row. Each candidate and amplitude of the budget is a row of one run.
 The loop's ideal in-band noise agrees with the NTF's analytic quantization
 noise at -10 dBFS (tests/test_loop.py). At lower amplitudes the three-level
 quantizer's gain departs from one and the loop's noise sits about 3 dB above
-the linear model.
+the linear model. With a tone near 3 kHz at -6 dBFS the ideal loop also shows
+a third harmonic at -105 dBc (doc/noise_budget_trend.rst). A white input
+noise 140 dB below the tone left it in place, so it is not an idle pattern
+that noise breaks up. The budget's 1 kHz tone puts the third harmonic at
+3 kHz, where the NTF is lower.
 
 ``make bench-loop`` times the loop on 256 modulators against a plain Python
 loop over one modulator. On the machine that made this release it printed a
