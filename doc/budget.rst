@@ -161,9 +161,10 @@ that noise breaks up. The budget's 1 kHz tone puts the third harmonic at
 3 kHz, where the NTF is lower.
 
 ``make bench-loop`` times the loop on 256 modulators against a plain Python
-loop over one modulator. On the machine that made this release it printed a
-ratio of 7.7 (6.2 million against 0.80 million samples a second), with the
-same levels from both on the first modulator.
+loop over one modulator, and checks that both give the same levels for the
+first modulator. The ratio depends on the machine and its load. One run of
+``make bench-loop`` for this release printed 8.0 (6.1 million against
+0.76 million samples a second), and another 7.7.
 
 Assumptions
 -----------
