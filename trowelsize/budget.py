@@ -1,6 +1,7 @@
 """Budget of the CP integrator."""
 
 import math
+import tomllib
 from dataclasses import dataclass
 from numbers import Integral, Real
 from pathlib import Path
@@ -633,14 +634,13 @@ def loop_design():
 
 def candidate(half_units, ci2_halves, unit_f, goals, assumptions):
     """Figures of one array size at the hot corner and cap wcs."""
-    cs_side = 4 * half_units * unit_f
-    ci2 = 2 * half_units * ci2_halves * unit_f
-    phase = phase_two(cs_side, ci2, goals, assumptions)
-    ktc = ktc_noise_v2(cs_side, goals.hot_c, OSR)
+    size = Candidate(half_units=half_units, ci2_halves=ci2_halves, unit_f=unit_f, figures={})
+    phase = phase_two(size.cs_side, size.ci2, goals, assumptions)
+    ktc = ktc_noise_v2(size.cs_side, goals.hot_c, OSR)
     noise = ota_noise(ktc, phase["beta"], phase["unity_hz"], goals, assumptions)
     currents = ota_current(noise["density_v2_per_hz"], phase, goals, assumptions)
-    figures = {"ktc_v2": ktc, **phase, **noise, **currents}
-    return Candidate(half_units=half_units, ci2_halves=ci2_halves, unit_f=unit_f, figures=figures)
+    size.figures.update({"ktc_v2": ktc, **phase, **noise, **currents})
+    return size
 
 
 def nonideal_rows(candidates, repeats, goals, assumptions):
@@ -910,8 +910,6 @@ def fmt(values):
 
 def differences(committed, computed, tolerance=1e-3):
     """Keys of the design-point tables that differ between two texts, numbers to a relative tolerance."""
-    import tomllib
-
     old, new = tomllib.loads(committed), tomllib.loads(computed)
     found = []
     for table in ("design", "unit_cap", "cap_array", "budget"):

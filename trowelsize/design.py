@@ -193,7 +193,7 @@ HEADER = re.compile(r"^\[([A-Za-z0-9_.]+)\]\s*$")
 
 
 def toml_value(value):
-    """A number, string or list of strings written as TOML."""
+    """A number, string or list of them written as TOML."""
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, int):

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+from ..budget import BOLTZMANN, KELVIN_OFFSET
 from . import crfb, loop, ntf, scale, spectrum
 
 REPORT = "A 107dB DR, 106dB SNDR Sigma-Delta ADC Using a Charge-Pump Integrator for Audio Application"
@@ -18,8 +19,7 @@ COMMAND = "python -m trowelsize.modulator.trend"
 TABLES_FILE = "noise_budget_trend_tables.rst"
 PLOTS_FOLDER = "noise_budget_trend"
 
-BOLTZMANN = 1.380649e-23
-TEMPERATURE_K = 273.15 + 27
+TEMPERATURE_K = KELVIN_OFFSET + 27
 SAMPLES = 65536
 SEED = 1
 # Noise realisations of each row that draws random noise
