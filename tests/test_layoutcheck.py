@@ -1,6 +1,5 @@
 """Tests of the centroid and guard-ring proof."""
 
-import importlib.util
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -190,6 +189,239 @@ def test_active_unit_on_the_edge_fails(tmp_path):
     assert "active unit of CS1P at (99.130, 54.130) um is on the array edge" in message
 
 
+# Array edge
+
+EDGE_ROWS = [
+    "D    D    D    D    D",
+    "D    CS1N CS1P CS1N D",
+    "CS1P CS1P CS1P CS1P CS1P",
+    "D    CS1N CS1P CS1N D",
+    "D    D    D    D    D",
+]
+EDGE_EXPOSED = ["(9.130, 54.130)", "(99.130, 54.130)"]
+
+# The same core with the exposed units at the middle of the bottom and top rows
+TALL_ROWS = [
+    "D D    CS1P D    D",
+    "D CS1N CS1P CS1N D",
+    "D CS1P CS1P CS1P D",
+    "D CS1N CS1P CS1N D",
+    "D D    CS1P D    D",
+]
+TALL_EXPOSED = ["(54.130, 9.130)", "(54.130, 99.130)"]
+
+# Half the 4.24 um space between units, how far a neighbour may sit from its place
+HALF_GAP_UM = (cases.PITCH_UM - cases.UNIT_UM) / 2
+TALL_PITCH_UM = 26.0
+
+
+def edge_faults(result):
+    return [fault for fault in result.faults if "on the array edge" in fault]
+
+
+@pytest.mark.parametrize("origin", [(0.0, 20.0), (20.0, 0.0)], ids=["raised_20um", "moved_right_20um"])
+def test_exposed_unit_of_a_moved_array_fails(tmp_path, origin):
+    # Put one active unit in the middle of the bottom row, with the array's corner off the line x = y
+    rows = SYMMETRIC[:-1] + ["D D    CS1P D    D"]
+    units = cases.grid(rows)
+    path = cases.draw_array(tmp_path / "cap_array.gds", units, origin=origin)
+    result = layoutcheck.measure_array(cases.point_with({"CS1P": 6, "CS1N": 4}), path)
+
+    where = f"({origin[0] + 54.13:.3f}, {origin[1] + 9.13:.3f})"
+    print(f"array at {origin} um, edge faults {edge_faults(result)}")
+    assert len(edge_faults(result)) == 1
+    assert f"active unit of CS1P at {where} um is on the array edge" in edge_faults(result)[0]
+
+
+@pytest.mark.parametrize("origin", [(0.0, 20.0), (20.0, 0.0)], ids=["raised_20um", "moved_right_20um"])
+def test_symmetric_array_moved_away_from_the_origin_passes(tmp_path, origin):
+    path = cases.draw_array(tmp_path / "cap_array.gds", cases.grid(SYMMETRIC), origin=origin)
+    result = layoutcheck.measure_array(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"array at {origin} um, faults {result.faults}")
+    assert result.passed
+
+
+def test_exposed_units_fail_with_corner_dummies_pulled_7um_outward(tmp_path):
+    shifts = {(0, 0): (-7.0, 0.0), (4, 0): (7.0, 0.0)}
+    message = centroid_failure(tmp_path, cases.grid(EDGE_ROWS, shifts), {"CS1P": 7, "CS1N": 4})
+
+    for where in EDGE_EXPOSED:
+        assert f"active unit of CS1P at {where} um is on the array edge" in message
+
+
+@pytest.mark.parametrize("pull", [9.13, 10.0], ids=["9.13um", "10um"])
+@pytest.mark.parametrize(
+    "rows, shifts, exposed",
+    [
+        (EDGE_ROWS, lambda pull: {(0, 0): (-pull, 0.0), (4, 0): (pull, 0.0)}, EDGE_EXPOSED),
+        (TALL_ROWS, lambda pull: {(0, 0): (0.0, -pull), (0, 4): (0.0, pull)}, TALL_EXPOSED),
+    ],
+    ids=["sideways", "vertically"],
+)
+def test_corner_dummies_pulled_outward_hide_no_exposed_unit(tmp_path, rows, shifts, exposed, pull):
+    # Two corner dummies far outside the grid once set the edge line, and the exposed units then passed
+    units = cases.grid(rows, shifts(pull))
+    path = cases.draw_array(tmp_path / "cap_array.gds", units)
+    result = layoutcheck.measure_array(cases.point_with({"CS1P": 7, "CS1N": 4}), path)
+
+    print(f"corner dummies pulled {pull} um, edge faults {edge_faults(result)}")
+    for where in exposed:
+        assert any(f"active unit of CS1P at {where} um is on the array edge" in fault for fault in edge_faults(result))
+
+
+@pytest.mark.parametrize("axis", [0, 1], ids=["sideways", "downward"])
+@pytest.mark.parametrize("past, passes", [(-0.001, True), (0.0, True), (0.001, False)], ids=["1dbu_inside", "on_the_boundary", "1dbu_outside"])
+def test_neighbour_just_past_half_the_gap(tmp_path, axis, past, passes):
+    # Pull the lower-left corner dummy outward; the CS1N unit inside it keeps its neighbour up to half the gap.
+    # The pull also moves the array centre, so only the edge faults are compared.
+    pull = [0.0, 0.0]
+    pull[axis] = -(HALF_GAP_UM + past)
+    units = cases.grid(SYMMETRIC, {(0, 0): tuple(pull)})
+    path = cases.draw_array(tmp_path / "cap_array.gds", units)
+    result = layoutcheck.measure_array(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"corner dummy pulled {-pull[axis]:.3f} um, edge faults {edge_faults(result)}")
+    assert result.pitch_um == pytest.approx((cases.PITCH_UM, cases.PITCH_UM), abs=1e-9)
+    if passes:
+        assert edge_faults(result) == []
+    else:
+        assert edge_faults(result) == [
+            "active unit of CS1N at (31.630, 31.630) um is on the array edge, "
+            "with no unit one pitch away at its bottom left"
+        ]
+
+
+@pytest.mark.parametrize(
+    "pull, passes",
+    [
+        ((-2.12, 0.0), True),
+        ((-2.121, 0.0), False),
+        ((0.0, -2.121), True),
+        ((0.0, -3.87), True),
+        ((0.0, -3.871), False),
+    ],
+    ids=["sideways_2.120um", "sideways_2.121um", "downward_2.121um", "downward_3.870um", "downward_3.871um"],
+)
+def test_neighbour_reach_follows_each_axis_of_a_tall_grid(tmp_path, pull, passes):
+    # Set rows 26 um apart, so half the space is 3.87 um up and down but still 2.12 um sideways
+    pitch = (cases.PITCH_UM, TALL_PITCH_UM)
+    units = cases.grid(SYMMETRIC, {(0, 0): pull})
+    path = cases.draw_array(tmp_path / "cap_array.gds", units, pitch=pitch)
+    result = layoutcheck.measure_array(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"pitch {result.pitch_um} um, corner dummy pulled by {pull} um, edge faults {edge_faults(result)}")
+    assert result.pitch_um == pytest.approx(pitch, abs=1e-9)
+    expected = [] if passes else [
+        "active unit of CS1N at (31.630, 35.130) um is on the array edge, with no unit one pitch away at its bottom left"
+    ]
+    assert edge_faults(result) == expected
+
+
+def test_symmetric_tall_grid_passes(tmp_path):
+    path = cases.draw_array(tmp_path / "cap_array.gds", cases.grid(SYMMETRIC), pitch=(cases.PITCH_UM, TALL_PITCH_UM))
+    result = layoutcheck.measure_array(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"pitch {result.pitch_um} um, faults {result.faults}")
+    assert result.pitch_um == pytest.approx((cases.PITCH_UM, TALL_PITCH_UM), abs=1e-9)
+    assert result.passed
+
+
+@pytest.mark.parametrize("across, pitch", [(4999, 10000), (5000, 25000)], ids=["just_inside_the_row", "on_half_the_size"])
+def test_pitch_counts_a_unit_in_the_row_below_half_its_size_across(across, pitch):
+    # Place three centres of units 10000 units wide; the middle one counts only if less than 5000 across
+    centres = [(0, 0), (10000, across), (25000, 0)]
+    found = layoutcheck._axis_pitch(centres, 10000)
+
+    print(f"middle centre {across} across, pitch {found}")
+    assert found == pitch
+
+
+SIDE_NAMES = {
+    (-1, -1): "bottom left",
+    (-1, 0): "left",
+    (-1, 1): "top left",
+    (0, -1): "bottom",
+    (0, 1): "top",
+    (1, -1): "bottom right",
+    (1, 0): "right",
+    (1, 1): "top right",
+}
+
+
+@pytest.mark.parametrize("site", [(0, 0), (2, 0), (4, 0), (0, 2), (4, 2), (0, 4), (2, 4), (4, 4)])
+def test_each_pulled_dummy_is_missed_by_the_units_beside_it(tmp_path, site):
+    # Pull one dummy of the ring 3 um straight out from the array centre
+    column, row = site
+    outward = ((column > 2) - (column < 2), (row > 2) - (row < 2))
+    units = cases.grid(SYMMETRIC, {site: (3.0 * outward[0], 3.0 * outward[1])})
+    path = cases.draw_array(tmp_path / "cap_array.gds", units)
+    result = layoutcheck.measure_array(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    # List the core units next to it, bottom row first, each missing it on one side
+    expected = []
+    for core_row in (1, 2, 3):
+        for core_column in (1, 2, 3):
+            step = (column - core_column, row - core_row)
+            if step in SIDE_NAMES:
+                group = SYMMETRIC[4 - core_row].split()[core_column]
+                where = f"({9.13 + 22.5 * core_column:.3f}, {9.13 + 22.5 * core_row:.3f})"
+                expected.append(
+                    f"active unit of {group} at {where} um is on the array edge, "
+                    f"with no unit one pitch away at its {SIDE_NAMES[step]}"
+                )
+
+    print(f"dummy at {site} pulled outward, edge faults {edge_faults(result)}")
+    assert edge_faults(result) == expected
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["dummies_last", "dummies_first"])
+def test_pitch_is_the_most_common_spacing_in_either_order(tmp_path, reverse):
+    # Pull the right column of dummies 2.5 um away, so 5 of 20 spacings are 25 um
+    shifts = {(4, row): (2.5, 0.0) for row in range(5)}
+    units = cases.ordered(cases.grid(SYMMETRIC, shifts), ["CS1P", "CS1N"])
+    path = cases.draw_array(tmp_path / "cap_array.gds", units[::-1] if reverse else units)
+    result = layoutcheck.measure_array(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"pitch {result.pitch_um} um, edge faults {edge_faults(result)}")
+    assert result.pitch_um == pytest.approx((cases.PITCH_UM, cases.PITCH_UM), abs=1e-9)
+    assert [fault.split(" um ")[0] for fault in edge_faults(result)] == [
+        "active unit of CS1N at (76.630, 31.630)",
+        "active unit of CS1P at (76.630, 54.130)",
+        "active unit of CS1N at (76.630, 76.630)",
+    ]
+    assert all(fault.endswith("at its bottom right, right and top right") for fault in edge_faults(result))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["active_first", "active_last"])
+def test_pitch_tie_goes_to_the_shorter_spacing(tmp_path, reverse):
+    # Pull the right column of a 3 x 3 array 3 um away, so each row has one spacing of 22.5 um and one of 25.5 um
+    rows = ["D D    D", "D CS1P D", "D D    D"]
+    shifts = {(2, row): (3.0, 0.0) for row in range(3)}
+    units = cases.ordered(cases.grid(rows, shifts), ["CS1P"])
+    path = cases.draw_array(tmp_path / "cap_array.gds", units[::-1] if reverse else units)
+    result = layoutcheck.measure_array(cases.point_with({"CS1P": 1}), path)
+
+    print(f"pitch {result.pitch_um} um, edge faults {edge_faults(result)}")
+    assert result.pitch_um == pytest.approx((cases.PITCH_UM, cases.PITCH_UM), abs=1e-9)
+    assert edge_faults(result) == [
+        "active unit of CS1P at (31.630, 31.630) um is on the array edge, "
+        "with no unit one pitch away at its bottom right, right and top right"
+    ]
+
+
+def test_single_column_array_has_every_active_unit_on_the_edge(tmp_path):
+    path = cases.draw_array(tmp_path / "cap_array.gds", cases.grid(["D", "CS1P", "D"]))
+    result = layoutcheck.measure_array(cases.point_with({"CS1P": 1}), path)
+
+    print(f"pitch {result.pitch_um} um, edge faults {edge_faults(result)}")
+    assert result.pitch_um == (None, cases.PITCH_UM)
+    assert edge_faults(result) == [
+        "active unit of CS1P at (9.130, 31.630) um is on the array edge, with no unit one pitch away "
+        "at its bottom left, left, top left, bottom right, right and top right"
+    ]
+
+
 @pytest.mark.parametrize("grow", [0.05, 1.0], ids=["5nm_wider", "1um_wider"])
 def test_unit_of_another_size_fails(tmp_path, grow):
     units = [replace(unit, grow=grow) if (unit.column, unit.row) == CORNER else unit for unit in cases.grid(SYMMETRIC)]
@@ -287,10 +519,24 @@ def test_contact_spacing_just_past_the_limit(tmp_path, count, passes):
 
     if passes:
         result = layoutcheck.measure_ring(cases.point_with(SYMMETRIC_COUNTS), path)
-        assert result.farthest_um == pytest.approx(farthest, abs=0.011)
+        print(f"figure {result.farthest_um:.3f} um against {farthest:.4f} um from the shapes")
+        assert farthest - 1e-9 <= result.farthest_um <= farthest + 0.011
     else:
         with pytest.raises(layoutcheck.LayoutCheckError, match="farther than 1.5 um from a contact"):
             layoutcheck.measure_ring(cases.point_with(SYMMETRIC_COUNTS), path)
+
+
+@pytest.mark.parametrize("count", [40, 62, 124], ids=["3.1um_pitch", "2um_pitch", "1um_pitch"])
+def test_ring_figure_is_never_below_the_shapes(tmp_path, count):
+    # Space contacts so each lands on the database grid; the farthest point is then exactly halfway between two
+    pitch = cases.CENTRE_LINE_UM / count
+    farthest = (pitch - cases.CONTACT_UM) / 2
+    path = cases.draw_pair(tmp_path / "input_pair.gds", contact_pitch=pitch)
+    result = layoutcheck.measure_ring(cases.point_with(SYMMETRIC_COUNTS), path)
+
+    print(f"{count} contacts, figure {result.farthest_um:.3f} um against {farthest:.4f} um from the shapes")
+    assert result.step_um == pytest.approx(0.02, abs=1e-12)
+    assert farthest - 1e-9 <= result.farthest_um <= farthest + result.step_um / 2 + 0.001 + 1e-9
 
 
 def test_missing_ring_says_guard_ring(tmp_path):
@@ -364,12 +610,6 @@ def test_main_fails_if_either_check_fails(tmp_path, capsys):
 # Real layouts
 
 def test_real_layouts_pass(capsys):
-    generators = [ROOT / "trowelsize" / "layout" / f"{cell}.py" for cell in ("cap_array", "input_pair")]
-    absent = [path.name for path in generators if not path.is_file()]
-    if absent or importlib.util.find_spec("trowelsize.layout.cap_array") is None:
-        pytest.skip(f"the layout generators are not there yet ({', '.join(absent)} missing)")
-
-    # Fail rather than skip once the generators exist, since the layouts can then be built
     missing = [name for name in ("cap_array.gds", "input_pair.gds") if not (BUILD / name).is_file()]
     assert not missing, f"{', '.join(missing)} not in {BUILD}; run python3 -m trowelsize layout first"
 

@@ -1,6 +1,7 @@
 """Centroid and guard-ring proof."""
 
 import math
+from collections import Counter
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
@@ -32,8 +33,23 @@ CIRCLE_SIDES = 64
 LISTED_FAULTS = 6
 
 # Step between sampled points of the ring's centre line, in database units,
-# for the farthest-distance figure only; the verdict is drawn from the shapes
+# for the farthest-distance figure only; the verdict is drawn from the shapes.
+# Every point of the line lies within half a step of a sample, and the
+# distance to the nearest contact changes no faster than the position, so
+# the sampled largest distance plus half a step bounds the true one.
 SAMPLE_STEP = 20
+
+# Eight places around a unit, one pitch away, as (name, columns, rows)
+SIDES = (
+    ("bottom left", -1, -1),
+    ("left", -1, 0),
+    ("top left", -1, 1),
+    ("bottom", 0, -1),
+    ("top", 0, 1),
+    ("bottom right", 1, -1),
+    ("right", 1, 0),
+    ("top right", 1, 1),
+)
 
 
 class LayoutCheckError(Exception):
@@ -59,6 +75,7 @@ class ArrayResult:
     counts: dict
     offsets: dict
     worst: str
+    pitch_um: tuple
     faults: list
 
     @property
@@ -72,6 +89,7 @@ class RingResult:
     contacts: int
     width_um: float
     farthest_um: float
+    step_um: float
 
 
 def main(point, gds_dir):
@@ -103,8 +121,13 @@ def check_centroid(point, gds_dir):
     if not result.passed:
         raise LayoutCheckError(_join(result.faults) + f" (worst group {worst}, {result.offsets[worst]:.4f} um)")
     active = sum(result.counts.values())
+    pitch = " x ".join(f"{value:.3f}" for value in result.pitch_um)
+    play = " x ".join(
+        f"{(value - size) / 2:.3f}" for value, size in zip(result.pitch_um, (point.unit_cap.w_um, point.unit_cap.l_um))
+    )
     return (
-        f"{len(result.units)} units, {active} active, worst group {worst} "
+        f"{len(result.units)} units at a pitch of {pitch} um, {active} active, "
+        f"each with a unit one pitch away on all eight sides within {play} um, worst group {worst} "
         f"{result.offsets[worst]:.4f} um from the array centre (limit {float(CENTROID_LIMIT_UM)} um)"
     )
 
@@ -114,7 +137,8 @@ def check_guard_ring(point, gds_dir):
     return (
         f"{result.devices} devices inside a closed ring {result.width_um:.3f} um wide, "
         f"{result.contacts} contacts, centre line at most {result.farthest_um:.3f} um from a contact "
-        f"(limit {float(CONTACT_REACH_UM)} um), Metal1 on {RING_NET}"
+        f"(sampled every {result.step_um:.3f} um and raised by half a step, limit {float(CONTACT_REACH_UM)} um), "
+        f"Metal1 on {RING_NET}"
     )
 
 
@@ -184,9 +208,11 @@ def measure_array(point, path):
         if counts[group] != point.cap_array.units[group]:
             faults.append(f"{group} has {counts[group]} units, the design point has {point.cap_array.units[group]}")
 
-    faults += _edge_faults(units, scale)
+    pitch = _pitches(units)
+    faults += _edge_faults(units, pitch, scale)
     centre = (float(centre_x * scale), float(centre_y * scale))
-    return ArrayResult(units, centre, counts, offsets, worst, faults)
+    pitch_um = tuple(None if value is None else float(value * scale) for value in pitch)
+    return ArrayResult(units, centre, counts, offsets, worst, pitch_um, faults)
 
 
 def _size_faults(units, point, scale):
@@ -277,8 +303,9 @@ def measure_ring(point, path):
         found = f"it reaches {', '.join(sorted(reached))}" if reached else "it reaches no label"
         raise LayoutCheckError(f"the guard ring's Metal1 reaches no {RING_NET} label, {found}")
 
-    farthest = _um(_farthest(centre_line, contacts, CONTACT_REACH_UM / scale), scale)
-    return RingResult(devices, contacts.count(), _um(width, scale), farthest)
+    # Raise the sampled figure by half a step and round it up to a database unit, so it is never below the truth
+    farthest = math.ceil(_farthest(centre_line, contacts, CONTACT_REACH_UM / scale) + SAMPLE_STEP / 2)
+    return RingResult(devices, contacts.count(), _um(width, scale), _um(farthest, scale), _um(SAMPLE_STEP, scale))
 
 
 def _read(path, name):
@@ -436,30 +463,66 @@ def _unit_group(polygon, extraction, regions, names, expected, scale):
     return plates[0], None
 
 
-def _edge_faults(units, scale):
-    """Name every active unit in the outermost row or column of unit positions."""
-    left = min(unit.x for unit in units)
-    right = max(unit.x for unit in units)
-    bottom = min(unit.y for unit in units)
-    top = max(unit.y for unit in units)
+def _pitches(units):
+    """Pitch of the array along x and along y, None along an axis where no two units sit side by side."""
+    box = units[0].polygon.bbox()
+    across_x = [(unit.x, unit.y) for unit in units]
+    across_y = [(unit.y, unit.x) for unit in units]
+    return _axis_pitch(across_x, box.height()), _axis_pitch(across_y, box.width())
+
+
+def _axis_pitch(centres, size):
+    """Most common distance from a unit to the nearest unit ahead of it in its row, the shorter on a tie.
+
+    Centres are (along, across), and a unit counts as in the row when its
+    centre lies less than half the unit size across from it.
+    """
+    distances = Counter()
+    for along, across in centres:
+        ahead = [other - along for other, beside in centres if other > along and 2 * abs(beside - across) < size]
+        if ahead:
+            distances[min(ahead)] += 1
+    if not distances:
+        return None
+    return max(distances, key=lambda distance: (distances[distance], -distance))
+
+
+def _edge_faults(units, pitch, scale):
+    """Name every active unit without another unit one pitch away on each of its eight sides.
+
+    A neighbour may sit up to half the space between units from its place,
+    along each axis, so an active unit fails once a dummy beside it is
+    pulled away by more than half the space.
+    """
+    box = units[0].polygon.bbox()
+    pitch_x, pitch_y = pitch
+    reach_x = (pitch_x - box.width()) / 2 if pitch_x is not None else 0
+    reach_y = (pitch_y - box.height()) / 2 if pitch_y is not None else 0
+
+    def occupied(x, y):
+        return any(abs(unit.x - x) <= reach_x and abs(unit.y - y) <= reach_y for unit in units)
+
     faults = []
     for unit in sorted(units, key=lambda unit: (unit.y, unit.x)):
         if not unit.active:
             continue
 
-        # Count a unit as on the edge if it sits within half its size of the outermost line
-        box = unit.polygon.bbox()
-        half_width, half_height = Fraction(box.width(), 2), Fraction(box.height(), 2)
-        on_edge = (
-            unit.x - left < half_width
-            or right - unit.x < half_width
-            or unit.y - bottom < half_height
-            or top - unit.y < half_height
-        )
-        if on_edge:
+        # Look for a unit at each of the eight places around this one
+        missing = []
+        for name, columns, rows in SIDES:
+            if (columns and pitch_x is None) or (rows and pitch_y is None):
+                missing.append(name)
+                continue
+            x = unit.x + columns * (pitch_x or 0)
+            y = unit.y + rows * (pitch_y or 0)
+            if not occupied(x, y):
+                missing.append(name)
+
+        if missing:
+            sides = missing[0] if len(missing) == 1 else ", ".join(missing[:-1]) + " and " + missing[-1]
             faults.append(
                 f"active unit of {unit.group} at ({_um(unit.x, scale):.3f}, {_um(unit.y, scale):.3f}) um "
-                f"is on the array edge"
+                f"is on the array edge, with no unit one pitch away at its {sides}"
             )
     return faults
 
@@ -517,7 +580,7 @@ def _reach(contacts, radius):
 
 
 def _farthest(centre_line, contacts, reach):
-    """Largest distance from a point of the centre line to its nearest contact, sampled every step."""
+    """Largest distance from a sampled point of the centre line to its nearest contact, samples at most a step apart."""
     boxes = [polygon.bbox() for polygon in contacts.each()]
 
     # Sort the contacts into square buckets one reach wide

@@ -97,12 +97,16 @@ def _write(layout, path):
     return path
 
 
-def draw_array(path, units, cell_name="cap_array", labels_in_top=True, with_mim=True):
+def draw_array(
+    path, units, cell_name="cap_array", labels_in_top=True, with_mim=True, origin=(0.0, 0.0), pitch=(PITCH_UM, PITCH_UM)
+):
     """Draw units as a subcell at their grid places, with their plates led down the via stack to labels.
 
     The top plate leaves on a TopMetal1 tab to the right and comes down to a
     Metal4 label, and the bottom plate leaves on a Metal5 tab below and
     comes down to a Metal1 label, so every label is reached through vias.
+    The lower-left unit of the grid sits at the origin given, and the units
+    repeat at the pitch given along x and along y.
     """
     layout = db.Layout()
     layout.dbu = DBU
@@ -120,8 +124,8 @@ def draw_array(path, units, cell_name="cap_array", labels_in_top=True, with_mim=
     _box(unit_cell, layout, "TopMetal1", TOP_INSET_UM, TOP_INSET_UM, UNIT_UM - TOP_INSET_UM, UNIT_UM - TOP_INSET_UM)
 
     for unit in units:
-        x = unit.column * PITCH_UM + unit.shift[0]
-        y = unit.row * PITCH_UM + unit.shift[1]
+        x = origin[0] + unit.column * pitch[0] + unit.shift[0]
+        y = origin[1] + unit.row * pitch[1] + unit.shift[1]
         top.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(db.Point(_um(x), _um(y)))))
 
         # Widen this unit's MIM, if asked, on its right side

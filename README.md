@@ -89,9 +89,21 @@ optimiser and the ngspice runner arrive.
 `trowelsize check-layout` proves two properties from the GDS alone. The
 centroid check finds each unit capacitor's group from its labelled plate nets
 and fails if a group's centroid lies more than 0.1 um from the array centre,
-if an active unit sits on the array's edge, or if the units differ in size. The ring check fails unless a
-closed ring of Activ and pSD, with contacts and Metal1 along it and tied to
-VSS, encloses every input device.
+or if the units differ in size. It also fails if an active unit sits on the
+array's edge. An active unit is inside the array only when another unit,
+dummy or active, sits one pitch away on each of its four sides and at each of
+its four corners. The check reads the pitch along each axis from the units
+themselves, as the most common distance from a unit to its nearest neighbour
+in the same row or column, and accepts a neighbour up to half the space
+between units from its place along each axis. On the real array,
+`trowelsize check-layout` reads a pitch of 22.56 um by 20.06 um, so a
+neighbour may sit 2.15 um sideways or 0.90 um up or down from its place.
+
+The ring check fails unless a closed ring of Activ and pSD, with contacts and
+Metal1 along it and tied to VSS, encloses every input device. It prints the
+largest distance from the ring's centre line to a contact. That figure comes
+from points sampled every 20 nm, raised by half a step and rounded up to a
+database unit, so it is never below the distance the shapes give.
 
 The array generator prints the array's floor plan as it runs: pitch, channel
 widths and the rules that set them, and the area. No area is quoted before
