@@ -175,20 +175,6 @@ def test_missing_group_fails(tmp_path):
     assert "no unit of group CS2P" in message
 
 
-def test_active_unit_on_the_edge_fails(tmp_path):
-    rows = [
-        "D    D    D    D    D",
-        "D    CS1N CS1P CS1N D",
-        "CS1P CS1P CS1P CS1P CS1P",
-        "D    CS1N CS1P CS1N D",
-        "D    D    D    D    D",
-    ]
-    message = centroid_failure(tmp_path, cases.grid(rows), {"CS1P": 7, "CS1N": 4})
-
-    assert "active unit of CS1P at (9.130, 54.130) um is on the array edge" in message
-    assert "active unit of CS1P at (99.130, 54.130) um is on the array edge" in message
-
-
 # Array edge
 
 EDGE_ROWS = [
@@ -217,6 +203,13 @@ TALL_PITCH_UM = 26.0
 
 def edge_faults(result):
     return [fault for fault in result.faults if "on the array edge" in fault]
+
+
+def test_active_unit_on_the_edge_fails(tmp_path):
+    message = centroid_failure(tmp_path, cases.grid(EDGE_ROWS), {"CS1P": 7, "CS1N": 4})
+
+    for where in EDGE_EXPOSED:
+        assert f"active unit of CS1P at {where} um is on the array edge" in message
 
 
 @pytest.mark.parametrize("origin", [(0.0, 20.0), (20.0, 0.0)], ids=["raised_20um", "moved_right_20um"])
