@@ -29,6 +29,16 @@ OTA_STAGE_DEVICES = {
 OTA_CAPACITORS = ("CS", "CR")
 OTA_STAGE_CAPACITORS = ("CC",)
 
+# Switches, bootstrap, DAC and clock logic of cp_integrator
+INTEGRATOR_DEVICES = {
+    "sg13_hv_nmos": (
+        "SIN1N", "SCM1", "SCM2", "SBS", "SVGN", "SSEN", "SREFN", "SZN",
+        "BDIS", "BIN", "BLINK", "BOFF", "BCAS", "INVN", "DLYN", "NANDN", "NORN",
+    ),
+    "sg13_hv_pmos": ("SIN1P", "SVGP", "SSEP", "SREFP", "SZP", "BCHG", "BPASS", "BHOLD", "INVP", "DLYP", "NANDP", "NORP"),
+}
+INTEGRATOR_CAPACITORS = ("CB",)
+
 
 class DesignError(ValueError):
     pass
@@ -129,6 +139,12 @@ class Ota:
 
 
 @dataclass(frozen=True)
+class Integrator:
+    devices: dict
+    capacitors: dict
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     status: str
@@ -137,6 +153,7 @@ class Design:
     cap_array: CapArray
     input_pair: InputPair
     ota: Ota
+    integrator: Integrator
 
 
 def _table(data, key, where):
@@ -270,6 +287,14 @@ def _read_ota(data):
     )
 
 
+def _read_integrator(data):
+    table = _table(data, "integrator", "integrator")
+    return Integrator(
+        devices=_read_devices(_table(table, "devices", "integrator"), INTEGRATOR_DEVICES, "integrator.devices"),
+        capacitors=_read_capacitors(_table(table, "capacitors", "integrator"), INTEGRATOR_CAPACITORS, "integrator.capacitors"),
+    )
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -291,6 +316,7 @@ def load(path):
         cap_array=_read_cap_array(data),
         input_pair=_read_input_pair(data),
         ota=_read_ota(data),
+        integrator=_read_integrator(data),
     )
 
 

@@ -7,7 +7,7 @@ import jinja2
 from . import design as design_module
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-CELLS = ("cap_array", "input_pair", "ota_fd")
+CELLS = ("cap_array", "input_pair", "ota_fd", "cp_integrator")
 
 # Devices drawn once a side; both sides take the same size
 PER_SIDE = ("MP1A", "MP1B", "MP2", "MN2", "MN1", "MFN", "MFP", "MPO", "MNO", "RZP", "RZN")
@@ -56,7 +56,25 @@ def ota_fd_context(point, stage=None):
     return {"size": size, "caps": capacitors, "stage": stage}
 
 
-CONTEXTS = {"cap_array": cap_array_context, "input_pair": input_pair_context, "ota_fd": ota_fd_context}
+def cp_integrator_context(point):
+    integrator = point.integrator
+    kind = {name: kind.removeprefix("sg13_hv_").removesuffix("mos")
+            for kind, names in design_module.INTEGRATOR_DEVICES.items() for name in names}
+
+    # Wire each side's input, virtual ground and DAC selects
+    sides = [
+        {"name": "P", "input": "VINP", "ground": "VGP", "refp_gate": "SELPB", "refn_gate": "SELN"},
+        {"name": "N", "input": "VINN", "ground": "VGN", "refp_gate": "SELNB", "refn_gate": "SELP"},
+    ]
+    return {"size": integrator.devices, "kind": kind, "caps": integrator.capacitors, "sides": sides}
+
+
+CONTEXTS = {
+    "cap_array": cap_array_context,
+    "input_pair": input_pair_context,
+    "ota_fd": ota_fd_context,
+    "cp_integrator": cp_integrator_context,
+}
 
 
 def render(cell, point, source, stage=None):

@@ -16,6 +16,7 @@ from . import limits as limits_module
 from . import pdk
 from .limits import Corner
 
+ROOT = Path(__file__).resolve().parent.parent
 RUNS = Path("build/runs")
 BENCHES = Path("benches")
 CONFIG = Path("signoff/cp_integrator.toml")
@@ -106,6 +107,7 @@ class Job:
     figures: tuple = ()
     bounds: dict = field(default_factory=dict)
     environment: dict = field(default_factory=dict)
+    post: str | None = None
 
     @property
     def label(self):
@@ -267,6 +269,40 @@ def bench_bounds(bench, figures, config):
     return {name: bounds[name] for name in needed}
 
 
+def bench_post(bench, path=CONFIG):
+    """The post command of the configuration's [[bench]] entry for a bench, or None.
+
+    A run without a configuration has no post; a deck whose figures come from one then fails
+    for the figures its log lacks.
+    """
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from error
+    entries = [entry for entry in data.get("bench", []) if entry.get("name") == bench]
+    if len(entries) > 1:
+        raise ConfigError(f"{path}: two [[bench]] entries named {bench}")
+    post = entries[0].get("post") if entries else None
+    if post is not None and (not isinstance(post, str) or not post.strip()):
+        raise ConfigError(f"{path}: the post of bench {bench} is {post!r}")
+    return post
+
+
+def post_environment(job):
+    """The variables that signoff gives a bench's post command."""
+    corner = job.corner
+    told = {
+        "corner": corner.name, "process": corner.process, "vdd": f"{corner.vdd:g}", "temp": f"{corner.temp:g}",
+        "res": corner.res, "cap": corner.cap, "seed": str(job.seed) if job.sample else "", "dir": str(job.folder.resolve()),
+    }
+    environment = dict(job.environment)
+    environment.update({f"SIGNOFF_{name.upper()}": value or "" for name, value in told.items()})
+    return environment
+
+
 def log_errors(text):
     """Distinct lines of an ngspice log that void the run, in the order they come."""
     found = []
@@ -374,6 +410,7 @@ def prepare(deck, corner, sample=None, runs=RUNS, cell=None, netlist=None, confi
         text = deck.read_text()
         job.figures = figure_names(text)
         job.bounds = bench_bounds(bench, job.figures, config)
+        job.post = bench_post(bench, config)
         if netlist and not Path(netlist).is_file():
             raise DeckError(f"no netlist at {netlist}")
 
@@ -418,6 +455,27 @@ def execute(job):
         raise job.fail(f"ngspice exited with status {result.returncode}, see run.log{quoted}")
     if errors:
         raise job.fail(f"ngspice reported {len(errors)} error line(s) in run.log{quoted}")
+
+    # Run the bench's post command, as signoff does, from the project root
+    if job.post:
+        try:
+            done = subprocess.run(
+                ["bash", "-e", "-o", "pipefail", "-c", job.post],
+                cwd=ROOT,
+                env=post_environment(job),
+                stdin=subprocess.DEVNULL,
+                capture_output=True,
+                text=True,
+                check=False,
+            )
+        except OSError as error:
+            raise job.fail(f"the post command did not run: {error}") from error
+        (job.folder / "post.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            last = (done.stderr.strip().splitlines() or ["no message"])[-1]
+            raise job.fail(f"the post command exited with status {done.returncode}, see post.log: {last}")
+        text = f"{text}\n{done.stdout}"
+        seconds = time.perf_counter() - start
     try:
         figures = read_figures(text, job.figures)
         check_operating_point(figures, job.bounds)

@@ -99,3 +99,41 @@ RZP = {w = 11.0, l = 1.0, ng = 1}
 
 [ota.class_a.capacitors]
 CC = {w = 63.25, l = 63.25}
+
+# Integrator switches, DAC and clock logic around ota_fd and cap_array, hv
+# devices; w is the total width over ng fingers, all in um. Each switch is
+# drawn once a side.
+[integrator.devices]
+SIN1N = {w = 20.0, l = 0.45, ng = 2}
+SIN1P = {w = 40.0, l = 0.45, ng = 4}
+SCM1 = {w = 40.0, l = 0.45, ng = 4}
+SCM2 = {w = 40.0, l = 0.45, ng = 4}
+SBS = {w = 20.0, l = 0.45, ng = 2}
+SVGN = {w = 40.0, l = 0.45, ng = 4}
+SVGP = {w = 80.0, l = 0.45, ng = 8}
+SSEN = {w = 40.0, l = 0.45, ng = 4}
+SSEP = {w = 80.0, l = 0.45, ng = 8}
+SREFN = {w = 20.0, l = 0.45, ng = 2}
+SREFP = {w = 40.0, l = 0.45, ng = 4}
+SZN = {w = 40.0, l = 0.45, ng = 4}
+SZP = {w = 80.0, l = 0.45, ng = 8}
+BDIS = {w = 4.0, l = 0.45, ng = 1}
+BIN = {w = 4.0, l = 0.45, ng = 1}
+BLINK = {w = 2.0, l = 0.45, ng = 1}
+BOFF = {w = 4.0, l = 0.45, ng = 1}
+BCAS = {w = 4.0, l = 0.45, ng = 1}
+BCHG = {w = 4.0, l = 0.45, ng = 1}
+BPASS = {w = 4.0, l = 0.45, ng = 1}
+BHOLD = {w = 1.0, l = 0.45, ng = 1}
+INVN = {w = 4.0, l = 0.45, ng = 1}
+INVP = {w = 8.0, l = 0.45, ng = 1}
+DLYN = {w = 1.0, l = 1.0, ng = 1}
+DLYP = {w = 2.0, l = 1.0, ng = 1}
+NANDN = {w = 8.0, l = 0.45, ng = 1}
+NANDP = {w = 8.0, l = 0.45, ng = 1}
+NORN = {w = 2.0, l = 0.45, ng = 1}
+NORP = {w = 4.0, l = 0.45, ng = 1}
+
+# Boost capacitor of the bootstrapped Cs2 input switch, cap_cmim, one a side
+[integrator.capacitors]
+CB = {w = 18.26, l = 18.26}
