@@ -1,0 +1,320 @@
+"""Second simulations of the integrator."""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT, ROOT / "scripts"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+from second_simulations import Comparison, SecondError, number  # noqa: E402
+from trowelsize import design, ngspice, pdk  # noqa: E402
+
+RUNS = Path("build/second")
+DESIGN = Path("designs/cp_integrator.toml")
+EXTRACTED = Path("build/extracted/cap_array.spice")
+RATIO_DECK = Path("benches/ratio.sp")
+ARRAY = "cap_array"
+CORNER = "tt"
+JOBS = 1
+
+# Tolerance of the ratio comparison, in the unit of error_pct (%)
+RATIO_PCT = 0.01
+
+# Kit files and section that hold the MIM constants at tt
+CAP_CORNERS = "cornerCAP.lib"
+CAP_SECTION = "cap_typ"
+CAP_MODELS = "capacitors_mod.lib"
+
+GROUPS = ("CS1P", "CS1N", "CS2P", "CS2N", "CI2P", "CI2N")
+SIDES = {"p": ("CS1P", "CS2P", "CI2P"), "n": ("CS1N", "CS2N", "CI2N")}
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SETTING = re.compile(r"^(\w+)=(\S+)$")
+MIM_SETTINGS = {"w", "l", "m"}
+
+
+def spice_value(text, what):
+    """A number as SPICE writes it, with an optional scale suffix."""
+    match = VALUE.match(text.strip())
+    if match is None:
+        raise SecondError(f"{what} is {text!r}, which is not a SPICE number")
+    scale = SUFFIXES[match[2].lower()] if match[2] else 1.0
+    return number(match[1], what) * scale
+
+
+# Read the kit's MIM model
+
+@dataclass(frozen=True)
+class MimModel:
+    """cmim_core: area capacitance in F/um2 and edge capacitance in F/um."""
+
+    area: float
+    edge: float
+
+    def capacitance(self, width_um, length_um):
+        return self.area * width_um * length_um + self.edge * 2 * (width_um + length_um)
+
+
+def section_text(text, section, path):
+    """The lines between '.LIB section' and its '.ENDL'."""
+    match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
+    if match is None:
+        raise SecondError(f"{path} has no section {section}")
+    return match[1]
+
+
+def mim_model(folder=None):
+    """The area capacitance of the tt section and cmim_core's edge capacitance, from the kit."""
+    folder = Path(folder) if folder else pdk.model_dir()
+    corners, models = folder / CAP_CORNERS, folder / CAP_MODELS
+    for path in (corners, models):
+        if not path.is_file():
+            raise SecondError(f"no kit file at {path}")
+
+    # Take cap_carea from the tt section
+    section = section_text(corners.read_text(), CAP_SECTION, corners)
+    area = re.search(r"(?im)^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section)
+    if area is None:
+        raise SecondError(f"{corners}: section {CAP_SECTION} sets no cap_carea")
+
+    # Take CJSW from the cmim_core model, and check its area term is cap_carea
+    model = re.search(r"(?im)^\.model\s+cmim_core\s+C\s*\((.*)\)\s*$", models.read_text())
+    if model is None:
+        raise SecondError(f"{models} has no cmim_core model")
+    if not re.search(r"(?i)\bCJ\s*=\s*cap_carea\b", model[1]):
+        raise SecondError(f"{models}: cmim_core does not take CJ from cap_carea")
+    edge = re.search(r"(?i)\bCJSW\s*=\s*(\S+)", model[1])
+    if edge is None:
+        raise SecondError(f"{models}: cmim_core has no CJSW")
+    return MimModel(
+        area=spice_value(area[1], f"{CAP_SECTION} cap_carea"),
+        edge=spice_value(edge[1], "cmim_core CJSW"),
+    )
+
+
+# Read the extracted array
+
+@dataclass
+class GroupSum:
+    """One group's capacitance between its plate nets: MIM units and wiring."""
+
+    units: int = 0
+    mim: float = 0.0
+    wiring: float = 0.0
+
+    @property
+    def total(self):
+        return self.mim + self.wiring
+
+
+def statements(text):
+    """The netlist's statements with continuation lines joined, each with its first line number."""
+    joined = []
+    for number_of_line, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise SecondError(f"line {number_of_line}: a continuation with nothing before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
+            continue
+        joined.append((number_of_line, line))
+    return joined
+
+
+def group_sums(text, model, cell=ARRAY):
+    """Each group's capacitance between its two plate nets in the extracted cell, in F."""
+    plates = {}
+    for group in GROUPS:
+        plates[frozenset((f"{group}_TOP", f"{group}_BOT"))] = group
+    sums = {group: GroupSum() for group in GROUPS}
+    inside = False
+    found = False
+
+    for number_of_line, line in statements(text):
+        words = line.split()
+        card = words[0].lower()
+
+        # Enter and leave the cell
+        if card == ".subckt":
+            if len(words) < 2 or words[1] != cell:
+                raise SecondError(f"line {number_of_line}: a subcircuit other than {cell}: {line}")
+            if found:
+                raise SecondError(f"line {number_of_line}: {cell} is defined twice")
+            ports = set(words[2:])
+            missing = [net for pair in plates for net in sorted(pair) if net not in ports]
+            if missing:
+                raise SecondError(f"line {number_of_line}: {cell} lacks the ports {', '.join(missing)}")
+            inside = found = True
+            continue
+        if card == ".ends":
+            inside = False
+            continue
+        if card == ".end":
+            continue
+        if not inside:
+            raise SecondError(f"line {number_of_line}: a statement outside {cell}: {line}")
+
+        # Add a MIM unit between the plate nets of a group
+        if card.startswith("x"):
+            if len(words) < 4 or words[3] != "cap_cmim":
+                raise SecondError(f"line {number_of_line}: an instance that is no cap_cmim: {line}")
+            settings = {}
+            for word in words[4:]:
+                setting = SETTING.match(word)
+                if setting is None or setting[1].lower() not in MIM_SETTINGS:
+                    raise SecondError(f"line {number_of_line}: cannot read {word!r} of a cap_cmim")
+                settings[setting[1].lower()] = spice_value(setting[2], f"line {number_of_line} {setting[1]}")
+            if "w" not in settings or "l" not in settings:
+                raise SecondError(f"line {number_of_line}: a cap_cmim without w and l")
+            group = plates.get(frozenset(words[1:3]))
+            if group is None:
+                continue
+            count = settings.get("m", 1.0)
+            if count != int(count) or count < 1:
+                raise SecondError(f"line {number_of_line}: m={count:g} is no unit count")
+            unit = model.capacitance(settings["w"] / 1e-6, settings["l"] / 1e-6)
+            sums[group].units += int(count)
+            sums[group].mim += count * unit
+            continue
+
+        # Add a wiring capacitor between the plate nets of a group
+        if card.startswith("c"):
+            if len(words) != 4:
+                raise SecondError(f"line {number_of_line}: a capacitor that is not 'name a b value': {line}")
+            value = spice_value(words[3], f"line {number_of_line} {words[0]}")
+            group = plates.get(frozenset(words[1:3]))
+            if group is not None:
+                sums[group].wiring += value
+            continue
+
+        # Let a resistor that joins no two plates of a group pass
+        if card.startswith("r"):
+            if len(words) < 4:
+                raise SecondError(f"line {number_of_line}: a resistor that is not 'name a b value': {line}")
+            if frozenset(words[1:3]) in plates:
+                raise SecondError(f"line {number_of_line}: a resistor between the plates of a group: {line}")
+            continue
+        raise SecondError(f"line {number_of_line}: cannot read {line!r}")
+
+    if not found:
+        raise SecondError(f"the netlist holds no {cell} subcircuit")
+    empty = [group for group, total in sums.items() if total.units == 0]
+    if empty:
+        raise SecondError(f"no MIM unit joins the plate nets of {', '.join(empty)}")
+    return sums
+
+
+# Work out the ratio error
+
+def design_ratio(path=DESIGN):
+    """(CS1P + CS2P)/(2 CI2P) of the design point's unit counts, the same for the N side."""
+    units = design.load(path).cap_array.units
+    for side in SIDES.values():
+        if [units[group] for group in side] != [units[group] for group in SIDES["p"]]:
+            raise SecondError(f"{path}: the two sides have different unit counts")
+    return (units["CS1P"] + units["CS2P"]) / (2 * units["CI2P"])
+
+
+def side_errors(capacitances, ratio):
+    """Each side's ratio error in %, from the group capacitances."""
+    if not ratio > 0:
+        raise SecondError(f"the design ratio is {ratio!r}")
+    errors = {}
+    for side, (first, second, integrating) in SIDES.items():
+        if not capacitances[integrating] > 0:
+            raise SecondError(f"{integrating} has no capacitance")
+        realised = (capacitances[first] + capacitances[second]) / (2 * capacitances[integrating])
+        errors[side] = (realised / ratio - 1) * 100
+    return errors
+
+
+def worse_side(errors):
+    """The error of larger magnitude, with its sign; P on a tie, as the bench does."""
+    return errors["p"] if abs(errors["p"]) >= abs(errors["n"]) else errors["n"]
+
+
+def ratio_comparisons(bench, hand, tolerance=RATIO_PCT):
+    """The bench's error figures against the hand ones, each within the tolerance."""
+    names = {"error_p_pct": hand["p"], "error_n_pct": hand["n"], "error_pct": worse_side(hand)}
+    comparisons = []
+    for name, value in names.items():
+        if name not in bench:
+            raise SecondError(f"the ratio bench printed no {name}")
+        comparisons.append(Comparison(f"ratio {name}", "bench", bench[name], "hand", value, "difference", tolerance, "%"))
+    return comparisons
+
+
+# Run the checks
+
+def check_ratio(args):
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        raise SecondError(f"no extracted netlist at {netlist}; run make layout and signoff extract signoff/cp_integrator.toml {ARRAY}")
+
+    # Sum each group by hand
+    model = mim_model()
+    print(f"ratio: cmim_core {model.area * 1e15:g} fF/um2 and {model.edge * 1e18:g} aF/um, from the kit's {CAP_SECTION}")
+    sums = group_sums(netlist.read_text(), model)
+    ratio = design_ratio()
+    for group, total in sums.items():
+        print(
+            f"ratio: {group} {total.units} units {total.mim * 1e15:.3f} fF, "
+            f"wiring {total.wiring * 1e15:.3f} fF, sum {total.total * 1e15:.3f} fF"
+        )
+    hand = side_errors({group: total.total for group, total in sums.items()}, ratio)
+
+    # Run the bench at tt without mismatch on the same netlist
+    print(f"ratio: running {RATIO_DECK} at {CORNER} on {netlist}")
+    runs = ngspice.run_bench(RATIO_DECK, corners=[CORNER], jobs=args.jobs, cell=ARRAY, netlist=netlist, runs=RUNS)
+    if len(runs) != 1:
+        raise SecondError(f"{RATIO_DECK} gave {len(runs)} nominal runs")
+    bench = runs[0].figures
+    for group in GROUPS:
+        name = f"{group.lower()}_ff"
+        print(f"ratio: {group} bench {bench[name]:.6g} fF, hand {sums[group].total * 1e15:.6g} fF")
+    return ratio_comparisons(bench, hand)
+
+
+CHECKS = {
+    "ratio": check_ratio,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", choices=list(CHECKS), action="append", help="comparison to make, repeatable (default: all)")
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="ngspice processes at once")
+    parser.add_argument("--netlist", default=str(EXTRACTED), help="extracted cap_array netlist")
+    args = parser.parse_args(argv)
+
+    # Work from the project root, where the runner expects to start
+    os.chdir(ROOT)
+    failed = []
+    for name in args.check or list(CHECKS):
+        print(f"== {name}")
+        try:
+            comparisons = CHECKS[name](args)
+        except (SecondError, ngspice.RunError, pdk.KitError, ValueError, OSError) as error:
+            print(f"{name}: cannot run: {error}, FAIL")
+            failed.append(name)
+            continue
+        for comparison in comparisons:
+            print(comparison.line())
+        if not all(comparison.passed for comparison in comparisons):
+            failed.append(name)
+
+    print(f"second simulations of the integrator: {'FAIL ' + ', '.join(failed) if failed else 'PASS'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

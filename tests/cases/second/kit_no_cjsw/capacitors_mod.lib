@@ -1,0 +1,2 @@
+* The kit's cmim_core model with its edge capacitance left out
+.model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea)

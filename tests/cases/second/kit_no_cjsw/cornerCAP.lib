@@ -1,0 +1,7 @@
+* The kit's cap corner file, cut to its tt section
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.param cap_cpara  = 1.0
+
+.include capacitors_mod.lib
+.ENDL cap_typ

@@ -1,0 +1,151 @@
+"""Second simulations of the integrator: extracted array sums and the ratio comparison."""
+
+import importlib.util
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from compare import check
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "second"
+
+# Load the script as a module
+spec = importlib.util.spec_from_file_location("second_integrator", ROOT / "scripts" / "second_integrator.py")
+integrator = importlib.util.module_from_spec(spec)
+sys.modules["second_integrator"] = integrator
+spec.loader.exec_module(integrator)
+
+SecondError = integrator.SecondError
+MODEL = integrator.MimModel(area=1.5e-15, edge=40e-18)
+UNIT_FF = 1.5 * 10 * 10 + 0.04 * 2 * (10 + 10)
+
+
+def sums(name):
+    return integrator.group_sums((CASES / name).read_text(), MODEL)
+
+
+# Sums of a made-up extraction
+
+def test_groups_of_a_made_up_extraction():
+    found = sums("cap_array_extracted.spice")
+    for group, total in found.items():
+        print(f"{group}: {total.units} units, {total.mim * 1e15:.4f} fF, wiring {total.wiring * 1e15:.4f} fF")
+
+    # Count units given with m, reversed plates and a continuation line
+    assert {group: total.units for group, total in found.items()} == {
+        "CS1P": 1, "CS1N": 1, "CS2P": 1, "CS2N": 1, "CI2P": 6, "CI2N": 6,
+    }
+    check("CI2P MIM fF", found["CI2P"].mim * 1e15, 6 * UNIT_FF, rel=1e-12)
+
+    # Count only the wiring between the two plate nets of a group
+    check("CS1P wiring fF", found["CS1P"].wiring * 1e15, 2.0, rel=1e-12)
+    check("CI2P wiring fF", found["CI2P"].wiring * 1e15, 12.0, rel=1e-12)
+    check("CI2N wiring fF", found["CI2N"].wiring * 1e15, 6.0, rel=1e-12)
+    check("CS2N wiring fF", found["CS2N"].wiring * 1e15, 0.0, abs=1e-12)
+
+
+def test_ratio_error_of_a_made_up_extraction():
+    found = sums("cap_array_extracted.spice")
+    errors = integrator.side_errors({group: total.total for group, total in found.items()}, 1 / 6)
+
+    # Work the two sides out by hand
+    p = ((UNIT_FF + 2 + UNIT_FF) / (2 * (6 * UNIT_FF + 12)) * 6 - 1) * 100
+    n = ((UNIT_FF + UNIT_FF) / (2 * (6 * UNIT_FF + 6)) * 6 - 1) * 100
+    check("error p %", errors["p"], p, rel=1e-9)
+    check("error n %", errors["n"], n, rel=1e-9)
+    check("worse side %", integrator.worse_side(errors), n, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    ("errors", "worse"),
+    [
+        ({"p": 0.3, "n": -0.1}, 0.3),
+        ({"p": 0.1, "n": -0.3}, -0.3),
+        ({"p": -0.3, "n": 0.1}, -0.3),
+        ({"p": -0.1, "n": 0.3}, 0.3),
+    ],
+)
+def test_worse_side_keeps_its_sign_whichever_side_it_is(errors, worse):
+    print(f"{errors}: worse {integrator.worse_side(errors)}")
+    assert integrator.worse_side(errors) == worse
+
+
+def test_design_ratio_of_the_design_point():
+    check("design ratio", integrator.design_ratio(ROOT / "designs" / "cp_integrator.toml"), 1 / 6, rel=1e-12)
+
+
+def test_mim_model_from_the_kit():
+    model = integrator.mim_model()
+    check("area F/um2", model.area, 1.5e-15, rel=1e-12)
+    check("edge F/um", model.edge, 40e-18, rel=1e-12)
+    check("18.26 um unit fF", model.capacitance(18.26, 18.26) * 1e15, 503.0630, abs=1e-3)
+
+
+# Tolerance of the comparison
+
+def figures(hand, shift):
+    return {"error_p_pct": hand["p"] + shift, "error_n_pct": hand["n"] + shift, "error_pct": integrator.worse_side(hand) + shift}
+
+
+@pytest.mark.parametrize(("shift", "passed"), [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+def test_comparison_just_inside_and_just_past_the_tolerance(shift, passed):
+    hand = {"p": -0.0104723, "n": 0.0051}
+    comparisons = integrator.ratio_comparisons(figures(hand, shift), hand)
+    for comparison in comparisons:
+        print(comparison.line())
+    assert [comparison.passed for comparison in comparisons] == [passed] * 3
+
+
+# Missing or garbled inputs
+
+def test_a_figure_the_bench_did_not_print_fails():
+    hand = {"p": 0.01, "n": 0.02}
+    bench = figures(hand, 0.0)
+    del bench["error_n_pct"]
+    with pytest.raises(SecondError, match="printed no error_n_pct"):
+        integrator.ratio_comparisons(bench, hand)
+
+
+@pytest.mark.parametrize(
+    ("name", "words"),
+    [
+        ("cap_array_garbled.spice", "not a SPICE number"),
+        ("cap_array_no_ci2n.spice", "no MIM unit joins the plate nets of CI2N"),
+        ("cap_array_unknown_element.spice", "cannot read 'Q1"),
+    ],
+)
+def test_garbled_extraction_fails(name, words):
+    with pytest.raises(SecondError, match=words) as caught:
+        sums(name)
+    print(f"{name} refused: {caught.value}")
+
+
+def test_text_without_the_cell_fails():
+    with pytest.raises(SecondError, match="no cap_array subcircuit"):
+        integrator.group_sums("* nothing here\n", MODEL)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SecondError, match="no extracted netlist") as caught:
+        integrator.check_ratio(SimpleNamespace(netlist=str(tmp_path / "absent.spice"), jobs=1))
+    print(f"refused: {caught.value}")
+
+
+def test_kit_without_the_edge_capacitance_fails(tmp_path):
+    with pytest.raises(SecondError, match="no CJSW"):
+        integrator.mim_model(CASES / "kit_no_cjsw")
+    with pytest.raises(SecondError, match="no kit file"):
+        integrator.mim_model(tmp_path)
+
+
+def test_script_exits_non_zero_when_the_check_cannot_run(tmp_path, capsys, monkeypatch):
+    # Let pytest restore the folder that main changes to
+    monkeypatch.chdir(ROOT)
+    status = integrator.main(["--check", "ratio", "--netlist", str(tmp_path / "absent.spice")])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1
+    assert "cannot run" in output and "FAIL ratio" in output
