@@ -38,8 +38,10 @@ First review
      - The ratio row is the capacitor ratio (Cs1 + Cs2)/(2 Ci2), measured by
        .ac between the labelled plate nets. The realised input and DAC gains
        belong to the linearity bench and feed the behavioural loop.
-     - Ratio bench against the sum of extracted MIM values, linearity bench
-       against the ratio plus junction capacitance. Not built yet.
+     - Ratio bench (benches/ratio.sp) on the extracted array, compared with
+       the sum of its extracted MIM and wiring capacitance by
+       scripts/second_integrator.py. The linearity bench against the ratio
+       plus junction capacitance is not built yet.
      - review:R2
    * - R3
      - A CMFB control node pinned to a value read from a transient leaves the
@@ -65,10 +67,11 @@ First review
      - Mismatch samples are .op or .ac runs, transients start from the
        servo-settled state and run once a corner, and each bench has a run
        budget.
-     - Offset samples are .op runs (a ten-step dc sweep), ac and noise run once
-       a corner. ``make signoff`` prints each bench's runs, run seconds and wall
-       time against its budget (scripts/bench_times.py), and CI's log holds it.
-       The settle, ratio, linearity and startup budgets come with those benches.
+     - Offset samples are .op runs (a ten-step dc sweep), ratio samples are
+       six .ac points, and ac and noise run once a corner. ``make signoff``
+       prints each bench's runs, run seconds and wall time against its budget
+       (scripts/bench_times.py), and CI's log holds it. The settle, linearity
+       and startup budgets come with those benches.
      - review:R4
    * - R5
      - An NMOS virtual-ground switch turns off when the DAC edge kicks its
@@ -133,9 +136,9 @@ First review
      - Every net that a bench touches is labelled in the top cell, and a test
        checks that the extracted netlist keeps those names.
      - tests/test_extract_labels.py on cap_array, and the missing_cf_unit
-       fault with fails = "lvs:cap_array". Its spec:ratio twin needs the
-       ratio bench, which is not built yet.
-     - fault:missing_cf_unit:spec
+       fault entries with fails = "lvs:cap_array" and fails = "spec:ratio"
+       (missing_cf_unit_ratio), both caught by ``signoff run``.
+     - none
 
 Second review
 -------------

@@ -1,12 +1,13 @@
-Second simulations of ota_fd
-============================
+Second simulations
+==================
 
 The second simulations check the ota_fd bench figures by a second route. Each
 figure of the ac, noise and offset benches at tt is set against a number that
 is made another way: an open-loop deck of node voltages, a hand calculation
 from the operating point, a Pelgrom estimate, or the ``signoff`` tool running
 the same deck. The script and its decks are plain files that you can read and
-run on their own.
+run on their own. The last section covers the integrator's capacitor ratio,
+which a second script checks against a sum of the extracted capacitors.
 
 Running the checks
 ------------------
@@ -185,3 +186,88 @@ Tests
 ngspice. These are the ``show all`` parser, each pass rule just inside and just
 outside its tolerance, a garbled or missing figure, and the noise formula
 against a hand number. Its inputs are under ``tests/cases/second/``.
+
+Capacitor ratio of the integrator
+---------------------------------
+
+The integrator's second simulations run from their own script, which holds
+one check for now. The ratio check sets the ratio bench on the extracted
+cap_array against a sum by hand of the same netlist. Run it from the project
+root after ``make layout`` and
+``signoff extract signoff/cp_integrator.toml cap_array``::
+
+    PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk .venv/bin/python scripts/second_integrator.py --check ratio
+
+The script reads every cap_cmim instance of ``build/extracted/cap_array.spice``
+and takes its capacitance from the kit's cmim_core model, 1.5 fF/um2 of area
+plus 40 aF/um of perimeter 2 (w + l). It reads both constants from the kit's
+tt section. At 27 C the model's temperature terms are zero. To each group it
+adds the wiring capacitors that join its two plate nets, and it leaves out
+every capacitor to another net. From the six sums and the design point's unit
+counts it works out each side's error and the worse side, as the bench does.
+Then it runs the ratio bench once at tt without mismatch on the same netlist,
+under ``build/second/ratio/``. Each of error_p_pct, error_n_pct and error_pct
+must agree within 0.01 %, in the unit of the figure.
+
+The script exits non-zero when a comparison fails or cannot run, which
+includes a missing netlist, a line it cannot read, a group with no MIM unit
+and a figure the bench did not print.
+
+These are the figures that the command above printed.
+
+.. list-table:: Groups at tt
+   :header-rows: 1
+   :widths: 16 12 20 20 16 16
+
+   * - Group
+     - Units
+     - MIM (fF)
+     - Wiring (fF)
+     - Hand sum (fF)
+     - Bench (fF)
+   * - CS1P, CS1N, CS2P, CS2N
+     - 10
+     - 5030.630
+     - 23.742
+     - 5054.372
+     - 5054.37
+   * - CI2P, CI2N
+     - 60
+     - 30183.780
+     - 145.630
+     - 30329.410
+     - 30329.4
+
+.. list-table:: Ratio error at tt
+   :header-rows: 1
+   :widths: 24 22 22 16 16
+
+   * - Figure
+     - Bench
+     - Hand
+     - Difference
+     - Verdict
+   * - error_p_pct
+     - -0.0104723 %
+     - -0.0104723 %
+     - 4.4e-8 %
+     - PASS
+   * - error_n_pct
+     - -0.0104723 %
+     - -0.0104723 %
+     - 4.4e-8 %
+     - PASS
+   * - error_pct
+     - -0.0104723 %
+     - -0.0104723 %
+     - 4.4e-8 %
+     - PASS
+
+The two routes share the netlist and the model constants, so they agree to
+the bench's printed precision. The comparison shows that the bench counts
+exactly the capacitors between the plate nets, and none of the couplings to
+other nets or to the substrate.
+
+``tests/test_second_integrator.py`` covers the parser on a made-up extraction
+under ``tests/cases/second/``, the worse side in both orders, a difference
+just inside and just past 0.01 %, and a garbled or missing input.

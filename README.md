@@ -90,6 +90,7 @@ place. Other targets are listed below.
 | `trowelsize bench CELL BENCH` | runs `benches/BENCH.sp` at the locked corners (`--corner`), with `--samples N` mismatch samples and `-j N` workers, and prints every run's figures and a summary |
 | `scripts/op_report.py` | prints the operating point of every ota_fd device at the locked corners |
 | `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (doc/second_simulations.rst) |
+| `scripts/second_integrator.py` | compares the ratio bench at tt on the extracted array with the sum of its extracted capacitors (Second simulations, section Capacitor ratio of the integrator) |
 | `make lock` | copies the locked limits into `signoff/` |
 
 ### Python packages
@@ -137,6 +138,7 @@ row each, so the verdict is `SIGNOFF OPEN` until that list is empty.
 | Fault | Patch | Must fail |
 |---|---|---|
 | missing_cf_unit | one CI2P unit left out of the array generator | lvs of cap_array |
+| missing_cf_unit_ratio | the same patch | the ratio row on the extracted cap_array |
 | no_guard_ring | the guard ring left out of the input-pair generator | trowelsize check-layout |
 | half_width_input | every INP finger of the input pair at half width in the schematic template | the offset row on the ota_fd schematic |
 
@@ -160,6 +162,7 @@ than 10 mV off in common mode or difference.
 | ac | ota_fd | dc_gain_db, ugf_mhz, pm_deg, unity_ugf_mhz, unity_pm_deg, cm_ugf_mhz, cm_pm_deg |
 | noise | ota_fd | vn_uvrms, white_nv, density_1k_nv, density_20k_nv |
 | offset | ota_fd | vos_mv, 20 mismatch samples a corner |
+| ratio | cap_array | cs1p_ff to ci2n_ff, error_p_pct, error_n_pct and error_pct, 20 mismatch samples a corner |
 
 `make signoff` prints each bench's runs and time after the signoff run.
 
@@ -171,6 +174,6 @@ than 10 mV off in common mode or difference.
 | doc/noise_budget_trend.rst | the reference report's noise-budget trend recomputed with the project's loop |
 | doc/cap_array.rst | the capacitor array's floor plan, collectors, shields and coupling |
 | doc/ota_fd.rst | the OTA: circuit, ports, sizes, operating point, benches, results per corner and misses |
-| doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim` |
+| doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, and the capacitor ratio against a sum of the extracted capacitors |
 | doc/design_review.rst | the review findings, their fixes and what covers them |
-| doc/benches.rst | the benches to come and the rules they must keep |
+| doc/benches.rst | the benches to come, the rules they must keep, and the ratio bench with its results |
