@@ -196,7 +196,7 @@ def group_sums(text, model, cell=ARRAY):
                 sums[group].wiring += value
             continue
 
-        # Let a resistor that joins no two plates of a group pass
+        # Pass a resistor that joins no group's two plates
         if card.startswith("r"):
             if len(words) < 4:
                 raise SecondError(f"line {number_of_line}: a resistor that is not 'name a b value': {line}")
