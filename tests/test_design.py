@@ -81,3 +81,26 @@ def test_ota_sizes_of_each_stage():
         print(f"class {stage}: {len(devices)} devices, {len(capacitors)} capacitors")
         assert "MPO" in devices and "CC" in capacitors
     assert point.ota.sizes("AB")[0]["MPO"] != point.ota.sizes("A")[0]["MPO"]
+
+
+def test_integrator_sizes_read():
+    point = design.load(CASES / "good.toml")
+    devices = point.integrator.devices
+    print(f"read {len(devices)} integrator devices and {list(point.integrator.capacitors)}")
+    assert devices["SBS"].w == 20.0 and devices["SBS"].ng == 2
+    assert point.integrator.capacitors["CB"].w == 18.26
+
+
+@pytest.mark.parametrize(
+    "case, words",
+    [
+        ("integrator_missing_device.toml", "missing BHOLD"),
+        ("integrator_short_channel.toml", "outside the sg13_hv_nmos model"),
+        ("integrator_missing_capacitor.toml", "capacitors must be CB"),
+    ],
+)
+def test_integrator_refusals(case, words):
+    with pytest.raises(design.DesignError) as caught:
+        design.load(CASES / case)
+    print(f"{case} refused: {caught.value}")
+    assert words in str(caught.value)

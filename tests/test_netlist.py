@@ -122,3 +122,61 @@ def test_both_output_stages_render():
         assert f"Output stage: class {stage}." in text
         assert ("XMFNP" in names) == (stage == "AB")
         assert ("XMBO" in names) == (stage == "A")
+
+
+# Integrator
+
+def test_integrator_matches_the_design_point():
+    point = design.load(ROOT / DESIGN)
+    text = rendered("cp_integrator")
+    lines = [words for words in instances(text) if words[-4] in ("sg13_hv_nmos", "sg13_hv_pmos")]
+    kinds = {name: kind for kind, names in design.INTEGRATOR_DEVICES.items() for name in names}
+
+    # Map each instance to its design-point device by its size and kind
+    checked = 0
+    for name, device in point.integrator.devices.items():
+        size = [f"w={device.w}u", f"l={device.l}u", f"ng={device.ng}"]
+        found = [words for words in lines if words[-4] == kinds[name] and words[-3:] == size]
+        assert found, name
+        checked += len(found)
+    print(f"{checked} transistors of cp_integrator carry a design-point size")
+    assert checked >= len(lines)
+    boost = [words for words in instances(text) if words[-3] == "cap_cmim"]
+    capacitor = point.integrator.capacitors["CB"]
+    assert [words[0] for words in boost] == ["XCBP", "XCBN"]
+    assert all(f"w={capacitor.w}u" in words and f"l={capacitor.l}u" in words for words in boost)
+
+
+def test_integrator_wires_each_switch_to_its_phase():
+    by_name = {words[0]: words for words in instances(rendered("cp_integrator"))}
+    for side, vin, ground in (("P", "VINP", "VGP"), ("N", "VINN", "VGN")):
+        expect = {
+            f"XSCM1{side}": (f"CS1{side}_TOP", "PHI1", "VCM"),
+            f"XSCM2{side}": (f"CS2{side}_BOT", "PHI1", "VCM"),
+            f"XSIN1{side}N": (vin, "PHI1D", f"CS1{side}_BOT"),
+            f"XSIN1{side}P": (vin, "PHI1DB", f"CS1{side}_BOT"),
+            f"XSBS{side}": (vin, f"BG{side}", f"CS2{side}_TOP"),
+            f"XSVG{side}N": (f"CS2{side}_BOT", "PHI2", ground),
+            f"XSVG{side}P": (f"CS2{side}_BOT", "PHI2B", ground),
+            f"XSSE{side}N": (f"CS1{side}_TOP", "PHI2D", f"CS2{side}_TOP"),
+            f"XSSE{side}P": (f"CS1{side}_TOP", "PHI2DB", f"CS2{side}_TOP"),
+            f"XSZ{side}N": (f"CS1{side}_BOT", "SELZ", "VCM"),
+            f"XSZ{side}P": (f"CS1{side}_BOT", "SELZB", "VCM"),
+        }
+        for name, nets in expect.items():
+            print(f"{name}: {' '.join(by_name[name][1:4])}")
+            assert tuple(by_name[name][1:4]) == nets, name
+
+    # Check the DAC selects: the P side takes VREFP on DP, the N side on DN
+    assert by_name["XSREFPP"][1:4] == ["CS1P_BOT", "SELPB", "VREFP"]
+    assert by_name["XSREFNP"][1:4] == ["CS1P_BOT", "SELN", "VREFN"]
+    assert by_name["XSREFPN"][1:4] == ["CS1N_BOT", "SELNB", "VREFP"]
+    assert by_name["XSREFNN"][1:4] == ["CS1N_BOT", "SELP", "VREFN"]
+
+
+def test_integrator_places_the_laid_out_cells():
+    text = rendered("cp_integrator")
+    assert ".include cap_array.spice" in text and ".include ota_fd.spice" in text
+    cells = {words[-1]: words for words in instances(text) if words[-1] in ("cap_array", "ota_fd")}
+    assert cells["ota_fd"][1:5] == ["VOUTP", "VOUTN", "VGN", "VGP"]
+    assert cells["cap_array"][9:13] == ["VGP", "VOUTP", "VGN", "VOUTN"]

@@ -392,3 +392,36 @@ def test_command_line(tmp_path, capsys):
     # Exit non-zero on a deck without the cell
     assert cli.main(["bench", "ota_fd", "divider", "--corner", "tt"] + common) == 1
     assert "does not include ota_fd.spice" in capsys.readouterr().err
+
+
+# Post commands
+
+def test_post_command_adds_figures(tmp_path):
+    runs = run("post_divider", tmp_path, config=CASES / "post_double.toml", corners=["tt", "ss_hot"])
+    for each in runs:
+        print(f"{each.corner.name}: {each.figures}")
+        check("doubled_mv", each.figures["doubled_mv"], 2 * each.figures["vout_mv"], rel=1e-6)
+    post_log = (tmp_path / "runs" / "post_divider" / "ss_hot" / "post.log").read_text()
+    assert "corner ss_hot at 3 V" in post_log
+
+
+def test_post_command_that_fails_voids_the_run(tmp_path):
+    refused("post_divider", tmp_path, "post command exited", "waveform file is missing", config=CASES / "post_fails.toml")
+
+
+def test_post_command_without_its_figure_voids_the_run(tmp_path):
+    refused("post_divider", tmp_path, "doubled_mv", config=CASES / "post_silent.toml")
+
+
+def test_post_command_is_read_from_the_configuration(tmp_path):
+    assert ngspice.bench_post("post_divider", CASES / "post_double.toml").startswith("python3 ")
+    assert ngspice.bench_post("divider", CASES / "post_double.toml") is None
+    assert ngspice.bench_post("post_divider", tmp_path / "none.toml") is None
+    twice = tmp_path / "twice.toml"
+    twice.write_text('[[bench]]\nname = "a"\npost = "x"\n[[bench]]\nname = "a"\npost = "y"\n')
+    with pytest.raises(ngspice.ConfigError):
+        ngspice.bench_post("a", twice)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('[[bench]]\nname = "a"\npost = " "\n')
+    with pytest.raises(ngspice.ConfigError):
+        ngspice.bench_post("a", empty)

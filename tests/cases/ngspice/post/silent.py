@@ -1,0 +1,3 @@
+"""Post command that prints no figure."""
+
+print("nothing measured")
