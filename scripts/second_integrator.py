@@ -1,8 +1,10 @@
 """Second simulations of the integrator."""
 
 import argparse
+import math
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,8 +14,9 @@ for folder in (ROOT, ROOT / "scripts"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+import op_report  # noqa: E402
 from second_simulations import Comparison, SecondError, number  # noqa: E402
-from trowelsize import design, ngspice, pdk  # noqa: E402
+from trowelsize import design, ngspice, pdk, rawfile, transient  # noqa: E402
 
 RUNS = Path("build/second")
 DESIGN = Path("designs/cp_integrator.toml")
@@ -25,6 +28,21 @@ JOBS = 1
 
 # Tolerance of the ratio comparison, in the unit of error_pct (%)
 RATIO_PCT = 0.01
+
+# Settling: the decks, the band of the settling row, and the tolerance on the settling time
+AC_DECK = Path("benches/ac.sp")
+SETTLE_DECK = Path("benches/settle.sp")
+NOISE_DECK = Path("benches/noise.sp")
+OTA = Path("cells/ota_fd.spice")
+SIGNOFF_CONFIG = Path("signoff/cp_integrator.toml")
+SETTLE_BAND = 2e-4
+SETTLE_RATIO = 0.30
+
+# Span over which the slew rate is read, s
+SLEW_SPAN = 1e-9
+
+# Supply current: tolerance against the sum of the OTA's bias currents
+CURRENT_RATIO = 0.10
 
 # Kit files and section that hold the MIM constants at tt
 CAP_CORNERS = "cornerCAP.lib"
@@ -253,6 +271,125 @@ def ratio_comparisons(bench, hand, tolerance=RATIO_PCT):
     return comparisons
 
 
+# Settling of one integration against a single pole
+
+@dataclass(frozen=True)
+class Travel:
+    """The output's path in the measured phase 2: from its far point after the DAC edge to the end."""
+
+    start_s: float
+    far_s: float
+    distance_v: float
+    step_v: float
+    slew_v_per_s: float
+
+
+def travel(time, difference, start, end):
+    """Far point, distance to the final value and slew rate of the differential output after start."""
+    transient.check_time(time)
+    final = transient.average(time, difference, end - 20e-9, end)
+    initial = transient.interpolate(time, difference, start)
+    times, points = transient.window(time, difference, start, end)
+    far = max(range(len(points)), key=lambda index: abs(points[index] - final))
+    distance = abs(points[far] - final)
+    if distance < 1e-6:
+        raise SecondError("the output does not move in the measured phase")
+
+    # Take the steepest slope over spans of SLEW_SPAN after the far point; the DAC edge's own jump lies before it
+    rate, ahead = 0.0, far
+    for index in range(far, len(points)):
+        ahead = max(ahead, index)
+        while ahead < len(points) - 1 and times[ahead] - times[index] < SLEW_SPAN:
+            ahead += 1
+        if times[ahead] - times[index] < SLEW_SPAN:
+            break
+        rate = max(rate, abs(points[ahead] - points[index]) / (times[ahead] - times[index]))
+    if not rate > 0:
+        raise SecondError("the output has no slope after its far point")
+    return Travel(start, times[far], distance, final - initial, rate)
+
+
+def single_pole_time(path, tau, band=SETTLE_BAND):
+    """Settling time from start to within band of the step: slewing above SR tau, then one pole."""
+    if not tau > 0 or not path.slew_v_per_s > 0:
+        raise SecondError(f"tau {tau!r} and slew rate {path.slew_v_per_s!r} must be positive")
+    linear = path.slew_v_per_s * tau
+    target = band * abs(path.step_v)
+    if path.distance_v <= linear:
+        return path.far_s - path.start_s + tau * math.log(path.distance_v / target)
+    return path.far_s - path.start_s + (path.distance_v - linear) / path.slew_v_per_s + tau * math.log(linear / target)
+
+
+def check_settling(args):
+    print(f"settling: running {AC_DECK} on ota_fd and {SETTLE_DECK} on cp_integrator at {CORNER}")
+    loop = ngspice.run_bench(AC_DECK, corners=[CORNER], jobs=args.jobs, runs=RUNS, config=SIGNOFF_CONFIG)[0].figures
+    settle = ngspice.run_bench(SETTLE_DECK, corners=[CORNER], jobs=args.jobs, runs=RUNS, config=SIGNOFF_CONFIG)[0]
+    tau = 1 / (2 * math.pi * loop["ugf_mhz"] * 1e6)
+
+    # Read the measured phase from the run's waveforms
+    waves = rawfile.read(settle.folder / "settle.raw")
+    time = waves["time"]
+    difference = [p - n for p, n in zip(waves["v(voutp)"], waves["v(voutn)"])]
+    start = settle.figures["integrate_ns"] * 1e-9
+    path = travel(time, difference, start, time[-1])
+    estimate = single_pole_time(path, tau)
+    print(
+        f"settling: loop {loop['ugf_mhz']:.3g} MHz at beta {loop['beta']:.3f}, tau {tau * 1e9:.3f} ns; "
+        f"far point {(path.far_s - start) * 1e9:.2f} ns, {path.distance_v:.4f} V from the final value, "
+        f"step {path.step_v:.4f} V, slew rate {path.slew_v_per_s * 1e-6:.2f} V/us"
+    )
+    print(f"settling: error at half a period {settle.figures['error_pct']:.5g} %, settled to 0.02 % after {settle.figures['settle_ns']:.2f} ns")
+    return [Comparison("settling time to 0.02 %", "bench", settle.figures["settle_ns"], "single pole", estimate * 1e9, "ratio", SETTLE_RATIO, "ns")]
+
+
+# Supply current against the OTA's bias
+
+def supply_devices(text):
+    """Instance names of ota_fd's PMOS whose source is VDD, the branches that draw the supply current."""
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0].startswith("X") and words[5] == "sg13_hv_pmos" and words[3] == "VDD":
+            names.append(words[0].lower())
+    if not names:
+        raise SecondError("ota_fd has no PMOS with its source on VDD")
+    return names
+
+
+def branch_sum(devices, names):
+    """Summed |ids| of the named devices in an operating-point listing."""
+    total = 0.0
+    for name in names:
+        found = [row for key, row in devices.items() if key.split(".")[-2:-1] == [name] or f".{name}." in key]
+        if len(found) != 1:
+            raise SecondError(f"the operating point lists {len(found)} devices for {name}")
+        total += abs(found[0]["ids"])
+    return total
+
+
+def check_current(args):
+    corner = ngspice.limits_module.load(ngspice.limits_module.DEFAULT).corner(CORNER)
+    folder = RUNS / "current"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Solve ota_fd's operating point in the noise bench and list its devices
+    (folder / "deck.sp").write_text(ngspice.prepare_deck(op_report.op_deck(NOISE_DECK.read_text()), NOISE_DECK, corner, 1))
+    pdk.copy_spiceinit(folder)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=pdk.KIT)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode or ngspice.log_errors(done.stdout + done.stderr) or not (folder / "devices.txt").is_file():
+        raise SecondError(f"the operating point in {folder} failed, see run.log")
+    devices = op_report.parse_devices((folder / "devices.txt").read_text())
+    names = supply_devices(OTA.read_text())
+    bias = branch_sum(devices, names) + 10e-6
+    print(f"current: {len(names)} branches from VDD carry {(bias - 10e-6) * 1e6:.1f} uA, with IBIAS {bias * 1e6:.1f} uA")
+
+    # Measure the integrator's mean supply current
+    settle = ngspice.run_bench(SETTLE_DECK, corners=[CORNER], jobs=args.jobs, runs=RUNS, config=SIGNOFF_CONFIG)[0]
+    return [Comparison("supply current", "bench", settle.figures["idd_ma"], "bias sum", bias * 1e3, "ratio", CURRENT_RATIO, "mA")]
+
+
 # Run the checks
 
 def check_ratio(args):
@@ -286,6 +423,8 @@ def check_ratio(args):
 
 CHECKS = {
     "ratio": check_ratio,
+    "settling": check_settling,
+    "current": check_current,
 }
 
 

@@ -1,6 +1,7 @@
 """Second simulations of the integrator: extracted array sums and the ratio comparison."""
 
 import importlib.util
+import math
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -149,3 +150,88 @@ def test_script_exits_non_zero_when_the_check_cannot_run(tmp_path, capsys, monke
     print(output)
     assert status == 1
     assert "cannot run" in output and "FAIL ratio" in output
+
+
+# Settling against a single pole
+
+def step_path(slew, tau, distance=1.2, step=0.4, points=40001, end=600e-9):
+    """A differential output that jumps the wrong way, slews at slew V/s, then settles with tau."""
+    linear = slew * tau
+    slewing = (distance - linear) / slew
+    time = [end * index / (points - 1) for index in range(points)]
+    values = []
+    for moment in time:
+        if moment < 1e-9:
+            values.append(0.0)
+        elif moment < 1e-9 + slewing:
+            values.append(step - distance + slew * (moment - 1e-9))
+        else:
+            values.append(step - linear * math.exp(-(moment - 1e-9 - slewing) / tau))
+    return time, values
+
+
+def test_travel_and_single_pole_time_of_a_made_up_step():
+    slew, tau = 80e6, 9e-9
+    time, values = step_path(slew, tau)
+    path = integrator.travel(time, values, 0.0, time[-1])
+    print(f"far point {path.far_s * 1e9:.3f} ns, {path.distance_v:.4f} V, slew {path.slew_v_per_s * 1e-6:.3f} V/us")
+    check("distance", path.distance_v, 1.2, rel=1e-3)
+    check("slew rate", path.slew_v_per_s, slew, rel=1e-2)
+    check("step", path.step_v, 0.4, rel=1e-6)
+
+    # Compare with the path's own settling time to 0.02 %
+    expected = 1e-9 + (1.2 - slew * tau) / slew + tau * math.log(slew * tau / (2e-4 * 0.4))
+    check("settling time, ns", integrator.single_pole_time(path, tau) * 1e9, expected * 1e9, rel=2e-2)
+
+
+def test_single_pole_time_without_slewing_and_refusals():
+    path = integrator.Travel(start_s=0.0, far_s=1e-9, distance_v=0.1, step_v=0.1, slew_v_per_s=100e6)
+    check("linear only", integrator.single_pole_time(path, 10e-9) * 1e9, 1 + 10 * math.log(1 / 2e-4), rel=1e-9)
+    with pytest.raises(SecondError):
+        integrator.single_pole_time(path, 0.0)
+    flat = [0.0] * 100
+    with pytest.raises(SecondError):
+        integrator.travel([index * 1e-9 for index in range(100)], flat, 0.0, 99e-9)
+
+
+@pytest.mark.parametrize("bench, estimate, passed", [(129.0, 100.0, True), (131.0, 100.0, False), (71.0, 100.0, True), (69.0, 100.0, False)])
+def test_settling_comparison_just_either_side_of_its_tolerance(bench, estimate, passed):
+    comparison = integrator.Comparison("settling", "bench", bench, "single pole", estimate, "ratio", integrator.SETTLE_RATIO, "ns")
+    print(comparison.line())
+    assert comparison.passed == passed
+
+
+# Supply current against the bias sum
+
+OTA_TEXT = """\
+XMBP1 VBP1 VBP1 VDD VDD sg13_hv_pmos w=16.0u l=4.0u ng=1
+XMP2P GPP VBP2 FOLDP VDD sg13_hv_pmos w=60.0u l=1.0u ng=6
+XMPOP VOUTP GPP VDD VDD sg13_hv_pmos w=88.0u l=1.0u ng=11
+XMNOP VOUTP GNP VSS VSS sg13_hv_nmos w=22.0u l=1.0u ng=11
+"""
+
+
+def test_supply_branches_are_the_pmos_on_vdd():
+    names = integrator.supply_devices(OTA_TEXT)
+    print(f"branches from VDD: {names}")
+    assert names == ["xmbp1", "xmpop"]
+    with pytest.raises(SecondError):
+        integrator.supply_devices(OTA_TEXT.replace(" VDD VDD sg13_hv_pmos", " VSS VDD sg13_hv_pmos"))
+
+
+def test_branch_sum_reads_each_device_once():
+    devices = {
+        "n.xdut.xmbp1.nsg13_hv_pmos": {"ids": -10e-6},
+        "n.xdut.xmpop.nsg13_hv_pmos": {"ids": -110e-6},
+        "n.xdut.xmnop.nsg13_hv_nmos": {"ids": 110e-6},
+    }
+    check("sum, uA", integrator.branch_sum(devices, ["xmbp1", "xmpop"]) * 1e6, 120.0, rel=1e-9)
+    with pytest.raises(SecondError):
+        integrator.branch_sum(devices, ["xmissing"])
+
+
+@pytest.mark.parametrize("bench, passed", [(0.109, True), (0.111, False), (0.091, True), (0.089, False)])
+def test_current_comparison_just_either_side_of_its_tolerance(bench, passed):
+    comparison = integrator.Comparison("current", "bench", bench, "bias sum", 0.1, "ratio", integrator.CURRENT_RATIO, "mA")
+    print(comparison.line())
+    assert comparison.passed == passed
