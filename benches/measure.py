@@ -102,6 +102,13 @@ def settle(folder, vdd):
     end = start + period / 2
     figures["vg_peak_v"], _ = transient.peak_deviation(time, [waves["v(xdut.vgp)"], waves["v(xdut.vgn)"]], vcm, start, end)
     figures["out_peak_v"], _ = transient.peak_deviation(time, [waves["v(voutp)"], waves["v(voutn)"]], vcm, start, end)
+
+    # Gate drive of the bootstrapped switches halfway through each phase 1
+    figures["boost_v"] = min(
+        transient.interpolate(time, waves[f"v(xdut.bg{side})"], moment) - transient.interpolate(time, waves[f"v(vin{side})"], moment)
+        for side in "pn"
+        for moment in (index * period + period / 4 for index in range(int(start / period) + 1))
+    )
     figures.update(scan_nodes(waves, vdd))
     return figures
 

@@ -80,8 +80,14 @@ First review
      - Transmission gates on the virtual-ground side, sized at ss, 3.0 V, at
        both 125 C and -40 C. ss_cold is a CI corner, and no node may leave
        -0.3 V to VDD + 0.3 V.
-     - Settle bench at ss_cold and ss_hot (error_pct, vg_peak_v). The
-       ss_cold corner is in the locked limits now. The bench is not built yet.
+     - The settle bench (benches/settle.sp) at all four corners, ss_cold
+       and ss_hot among them: error_pct, vg_peak_v, and the project's own
+       node-range rows node_high, node_low, boost_high and boost_low, which
+       scan every node of cp_integrator through the run.
+       ``scripts/switch_resistance.py`` prints each switch's largest
+       on-resistance over its node range at tt, ss_hot and ss_cold
+       (doc/cp_integrator.rst). The rows are met on the cp_integrator
+       schematic. The layout and its extraction are not built yet.
      - review:R5
    * - R6
      - With the output unheld at the DAC edge, each side travels about
@@ -96,8 +102,12 @@ First review
        tests/test_budget_design.py check them against hand calculations.
        The budget gives class A 1.046 mA and class AB 0.496 mA, so it
        chooses class AB. ota_fd is built with both stages, and the design
-       point signs off class AB. The settle bench, which measures slewing and
-       the current, is not built yet.
+       point signs off class AB. The settle bench measures the current and
+       the slewing of the largest packet on the cp_integrator schematic
+       (idd_ma, slew_ns), and scripts/second_integrator.py compares idd_ma
+       at tt with the sum of ota_fd's bias currents and the settling time
+       with a single-pole estimate. The layout and its extraction are not
+       built yet.
      - review:R6
    * - R7
      - Sampling folds the OTA's white noise into the band (about 2.5 uVrms to

@@ -45,9 +45,9 @@ def settle_vectors(end=None, high=3.2):
         "v(xdut.bhp)": [-0.25] + [1.0] * (points - 1),
         "v(xdut.xcbp.1)": [9.0] * points,
         "v(xdut.btp)": [3.0] * (points - 1) + [5.2],
-        "v(xdut.bgp)": [0.0] * (points - 1) + [5.2],
+        "v(xdut.bgp)": [4.75] * (points - 1) + [5.2],
         "v(xdut.btn)": [3.0] * points,
-        "v(xdut.bgn)": [0.0] * points,
+        "v(xdut.bgn)": [3.55] * points,
     }
 
 
@@ -71,7 +71,8 @@ def test_settle_figures_of_a_known_run(tmp_path, capsys):
     check("node_high_margin_v, phi1dl at 3.2 V", figures["node_high_margin_v"], 0.1, rel=1e-9)
     check("node_low_margin_v, bhp at -0.25 V", figures["node_low_margin_v"], 0.05, rel=1e-9)
     check("boost_high_margin_v, bgp 2.95 V above vinp", figures["boost_high_margin_v"], 0.35, rel=1e-9)
-    check("boost_low_margin_v", figures["boost_low_margin_v"], 0.3, rel=1e-9)
+    check("boost_low_margin_v, bgn at 3.55 V, btp and btn at 3.0 V", figures["boost_low_margin_v"], 3.3, rel=1e-9)
+    check("boost_v, bgn 2.5 V above vinn", figures["boost_v"], 2.5, rel=1e-9)
     assert "node xdut.phi1dl" in printed and "xdut.xcbp.1" not in printed
 
 

@@ -235,3 +235,25 @@ def test_current_comparison_just_either_side_of_its_tolerance(bench, passed):
     comparison = integrator.Comparison("current", "bench", bench, "bias sum", 0.1, "ratio", integrator.CURRENT_RATIO, "mA")
     print(comparison.line())
     assert comparison.passed == passed
+
+
+# Switch resistance table
+
+resistance_spec = importlib.util.spec_from_file_location("switch_resistance", ROOT / "scripts" / "switch_resistance.py")
+switch_resistance = importlib.util.module_from_spec(resistance_spec)
+resistance_spec.loader.exec_module(switch_resistance)
+
+
+@pytest.mark.parametrize("rows", [[(1.05, 300.0), (2.25, 700.0)], [(2.25, 700.0), (1.05, 300.0)]])
+def test_switch_resistance_takes_the_largest_in_either_order(rows):
+    text = "Index v-sweep ron\n" + "".join(f"{index}\t{voltage}\t{value}\n" for index, (voltage, value) in enumerate(rows))
+    resistance, voltage = switch_resistance.worst(text)
+    print(f"largest {resistance} Ohm at {voltage} V")
+    assert (resistance, voltage) == (700.0, 2.25)
+
+
+def test_switch_resistance_refuses_an_empty_or_garbled_listing():
+    for text in ("", "ron = 3.7e+02\n", "0\t1.0\tlots\n"):
+        with pytest.raises(switch_resistance.SwitchError) as caught:
+            switch_resistance.worst(text)
+        print(f"refused {text!r}: {caught.value}")

@@ -23,7 +23,7 @@ optimiser has run on them yet.
 | cap_array | the integrator's MIM array: six groups in common centroid, 160 active units of 0.5 pF (Cs 10 pF and Ci2 30 pF a side), a ring of dummy units on VCM | cells/cap_array.spice | build/gds/cap_array.gds |
 | input_pair | the OTA's hv NMOS input pair, interdigitated ABBA with dummy gates, in a closed ptap guard ring, from the kit's nmosHV, ptap1 and via_stack PCells | cells/input_pair.spice | build/gds/input_pair.gds |
 | ota_fd | the fully differential two-stage OTA: NMOS-input folded cascode, class-AB outputs with RC Miller compensation, SC CMFB, with input_pair inside | cells/ota_fd.spice | not built yet |
-| cp_integrator | the whole integrator | not built yet | not built yet |
+| cp_integrator | the whole integrator: cap_array and ota_fd with the phase-1 and phase-2 switches, the bootstrapped Cs2 input switch, the DAC switches and their clock and select logic | cells/cp_integrator.spice | not built yet |
 | quantizer | the 1.5-bit quantizer, schematic level only | not built yet | none |
 
 ### cap_array ports
@@ -90,7 +90,8 @@ place. Other targets are listed below.
 | `trowelsize bench CELL BENCH` | runs `benches/BENCH.sp` at the locked corners (`--corner`), with `--samples N` mismatch samples and `-j N` workers, and prints every run's figures and a summary |
 | `scripts/op_report.py` | prints the operating point of every ota_fd device at the locked corners |
 | `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (doc/second_simulations.rst) |
-| `scripts/second_integrator.py` | compares the ratio bench at tt on the extracted array with the sum of its extracted capacitors (Second simulations, section Capacitor ratio of the integrator) |
+| `scripts/second_integrator.py` | compares the integrator's figures at tt with a second route: the ratio bench with the sum of the extracted capacitors, the settling time with a single pole, the supply current with ota_fd's bias sum (doc/second_simulations.rst) |
+| `scripts/switch_resistance.py` | prints each integrator switch's largest on-resistance over its node range at tt, ss_hot and ss_cold (doc/cp_integrator.rst) |
 | `make lock` | copies the locked limits into `signoff/` |
 
 ### Python packages
@@ -155,7 +156,12 @@ the kit's `.spiceinit` beside each deck and runs one ngspice thread a run. A run
 whose log holds an ngspice error, a failed measure, an operating point that did
 not converge, or a missing or garbled figure ends with an error that names the
 deck, corner, sample and folder. So does a run whose operating point lies more
-than 10 mV off in common mode or difference.
+than 10 mV off in common mode or difference. Where the bench's `[[bench]]`
+entry in `signoff/cp_integrator.toml` names a `post` command, the runner runs
+it after ngspice as `signoff` does, from the project root with `SIGNOFF_DIR`,
+`SIGNOFF_VDD` and the other corner variables set, and reads its figures too.
+The transient benches write their waveforms to a raw file, and
+`benches/measure.py` reads it.
 
 | Bench | Cell | Figures |
 |---|---|---|
@@ -163,6 +169,7 @@ than 10 mV off in common mode or difference.
 | noise | ota_fd | vn_uvrms, white_nv, density_1k_nv, density_20k_nv |
 | offset | ota_fd | vos_mv, 20 mismatch samples a corner |
 | ratio | cap_array | cs1p_ff to ci2n_ff, error_p_pct, error_n_pct and error_pct, 20 mismatch samples a corner |
+| settle | cp_integrator | error_pct, idd_ma, slew_ns, settle_ns, vg_peak_v, out_peak_v, boost_v, and the node-range margins |
 
 `make signoff` prints each bench's runs and time after the signoff run.
 
@@ -174,6 +181,7 @@ than 10 mV off in common mode or difference.
 | doc/noise_budget_trend.rst | the reference report's noise-budget trend recomputed with the project's loop |
 | doc/cap_array.rst | the capacitor array's floor plan, collectors, shields and coupling |
 | doc/ota_fd.rst | the OTA: circuit, ports, sizes, operating point, benches, results per corner and misses |
+| doc/cp_integrator.rst | the integrator: circuit, bootstrapped switch, DAC logic, ports, clock timing, sizes, switch resistances, results per corner and misses |
 | doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, and the capacitor ratio against a sum of the extracted capacitors |
 | doc/design_review.rst | the review findings, their fixes and what covers them |
 | doc/benches.rst | the benches to come, the rules they must keep, and the ratio bench with its results |
