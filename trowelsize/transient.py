@@ -201,3 +201,38 @@ def settled_time(time, values, target, band):
     """The moment from which the values stay within target +- band to the end of the run."""
     check_time(time)
     return last_outside(time, values, target, band, time[0])
+
+
+def largest_deviation(time, values, start, end):
+    """The value of largest magnitude from start to end, with its sign and moment; ties go to the earlier."""
+    times, points = window(time, values, start, end)
+    place = max(range(len(points)), key=lambda index: (abs(points[index]), -index))
+    return points[place], times[place]
+
+
+def startup(time, deviation, band, period):
+    """Settled moment and the last period's largest deviation of a deviation that must end near zero.
+
+    The deviation settles at the moment from which it stays within +-band to the end of the run. It
+    must stay within the band over the whole last period, or the run has not settled.
+    """
+    check_time(time)
+    _check_pair(time, deviation)
+    if not band > 0:
+        raise MeasureError(f"a band of {band:g}")
+    if not period > 0:
+        raise MeasureError(f"a period of {period:g} s")
+    end = time[-1]
+    if end - period < time[0]:
+        raise MeasureError(f"a run of {(end - time[0]) * 1e9:.3f} ns holds no whole period of {period * 1e9:.3f} ns")
+
+    # Check the end and the last period
+    if abs(deviation[-1]) > band:
+        raise MeasureError(f"the run ends {deviation[-1] * 1e3:+.3f} mV from its target, outside the band of {band * 1e3:g} mV")
+    error, moment = largest_deviation(time, deviation, end - period, end)
+    if abs(error) > band:
+        raise MeasureError(
+            f"the deviation does not settle: it reaches {error * 1e3:+.3f} mV at {moment * 1e6:.4f} us "
+            f"in the last period, outside the band of {band * 1e3:g} mV"
+        )
+    return {"settled": settled_time(time, deviation, 0.0, band), "error": error, "error_time": moment}
