@@ -1,5 +1,6 @@
 """Figures of the integrator's transient benches."""
 
+import math
 import os
 import re
 import sys
@@ -20,6 +21,12 @@ OUTPUTS = ("voutp", "voutn", "ibias")
 # Length of the settled window at the end of the settle run, s
 FINAL_WINDOW = 20e-9
 
+# Band of the startup run's output common mode about VCM, V, the bound of the vcm_error_mv row
+STARTUP_BAND = 25e-3
+
+# Largest gap between the supply at the end of the startup run and the corner's, V
+SUPPLY_TOLERANCE = 1e-3
+
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
@@ -36,9 +43,12 @@ def deck_figures(log, names):
         match = FIGURE.match(line)
         if match and match[1] in names:
             try:
-                found[match[1]] = float(match[2])
+                value = float(match[2])
             except ValueError as error:
                 raise PostError(f"{log}: {match[1]} is printed as {match[2]!r}") from error
+            if not math.isfinite(value):
+                raise PostError(f"{log}: {match[1]} is printed as {match[2]!r}, which is not finite")
+            found[match[1]] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise PostError(f"{log} lacks {', '.join(missing)}")
@@ -106,7 +116,46 @@ def settle(folder, vdd):
     return figures
 
 
-BENCHES = {"settle": settle}
+def startup(folder, vdd):
+    timing = deck_figures(folder / "run.log", ("ramp_us", "period_ns"))
+    ramp, period = timing["ramp_us"] * 1e-6, timing["period_ns"] * 1e-9
+    waves = rawfile.read(folder / "startup.raw")
+    time = waves["time"]
+    transient.check_time(time)
+
+    # Check that the supply reached the corner's before the last period
+    supply = waves["v(vdd)"][-1]
+    if abs(supply - vdd) > SUPPLY_TOLERANCE:
+        raise PostError(f"the supply ends at {supply:.4f} V, not at the corner's {vdd:g} V")
+    if time[-1] - period < ramp:
+        raise PostError(f"the last clock period starts at {(time[-1] - period) * 1e6:.3f} us, before the ramp ends at {ramp * 1e6:.3f} us")
+
+    # Output common mode against VCM, point by point
+    common = [(p + n) / 2 for p, n in zip(waves["v(voutp)"], waves["v(voutn)"])]
+    deviation = [value - reference for value, reference in zip(common, waves["v(vcm)"])]
+    ground = [(p + n) / 2 for p, n in zip(waves["v(xdut.vgp)"], waves["v(xdut.vgn)"])]
+    control, reference = waves["v(xdut.xota.cmfb)"], waves["v(xdut.xota.vcmref)"]
+
+    # Print the end state, which a failed run needs most
+    last = time[-1] - period
+    end = {
+        name: transient.average(time, values, last, time[-1])
+        for name, values in (("end_cm_v", common), ("end_cmfb_v", control), ("end_vcmref_v", reference), ("end_vg_v", ground))
+    }
+    print(f"ramp of {ramp * 1e6:g} us, last clock period from {last * 1e6:.4f} us to {time[-1] * 1e6:.4f} us")
+    print(
+        f"means over the last period: output common mode {end['end_cm_v']:.4f} V, CMFB {end['end_cmfb_v']:.4f} V, "
+        f"VCMREF {end['end_vcmref_v']:.4f} V, virtual-ground common mode {end['end_vg_v']:.4f} V"
+    )
+    print(f"output common mode minus VCM at the end {deviation[-1] * 1e3:+.3f} mV, band {STARTUP_BAND * 1e3:g} mV")
+
+    # Settled moment and the last period's largest error
+    found = transient.startup(time, deviation, STARTUP_BAND, period)
+    print(f"settled from {found['settled'] * 1e6:.4f} us, largest error {found['error'] * 1e3:+.3f} mV at {found['error_time'] * 1e6:.4f} us")
+    return {"settled_us": found["settled"] * 1e6, "vcm_error_mv": found["error"] * 1e3, **end}
+
+
+BENCHES = {"settle": settle, "startup": startup}
 
 
 def main(argv=None):
