@@ -5,8 +5,9 @@ The benches are plain ngspice decks under ``benches/``. Each deck runs on its
 own with the kit's models and under ``signoff``, which replaces models, cells
 and parameters. The ac, noise and offset benches of ota_fd are built, and
 doc/ota_fd.rst describes them and their results. The ratio bench of cap_array
-is built too, and the section below describes it. The others are not built
-yet, and every row they serve stands in ``signoff/pending``. This page holds the
+and the startup bench of cp_integrator are built too, and the sections below
+describe them. The others are not built yet, and every row they serve stands
+in ``signoff/pending``. This page holds the
 rules each bench must keep, including those that the reviews added.
 
 .. list-table::
@@ -46,7 +47,8 @@ rules each bench must keep, including those that the reviews added.
    * - startup
      - cp_integrator
      - VDD ramp from 0 in 1 us, clocks running, no servo.
-     - settled_us, vcm_error_mv
+     - settled_us, vcm_error_mv, and the end state end_cm_v, end_cmfb_v,
+       end_vcmref_v and end_vg_v
    * - modulator
      - cp_integrator
      - Behavioural loop fed with the extracted ratios, the linearity curve
@@ -146,6 +148,157 @@ the second command. In ``signoff run signoff/cp_integrator.toml -j 3`` they
 took 14.8 s summed and 6.6 s of wall time, against a run budget of 2 minutes
 in ``scripts/bench_times.py``.
 
+Startup bench
+-------------
+
+The startup bench serves the project's two startup rows (Design review
+findings, second review, case 5.2). It powers cp_integrator up from VDD = 0
+with the clocks running and no servo of any kind, so the output common mode
+ends where the block's own SC CMFB puts it.
+
+Design
+~~~~~~
+
+The deck ramps the supply from 0 to the corner's VDD in 1 us. VCM, VREFP,
+VREFN, both inputs and the 10 uA into IBIAS ramp with it from 0 to their
+final values, as they would on a chip where they all come from the same
+supply. A level that stood at its final value while VDD was still 0 would
+forward-bias the junctions of the PMOS wells on its pin. Each clock is a unit
+pulse scaled by the supply, in the clock plan of the settle bench, so the
+clocks run from t = 0 and grow with VDD.
+
+The inputs sit at VCM and the DAC at level 0 (DP = DN = 0). Outside the
+modulator's loop the integrator has no DC feedback for the output difference,
+so any other input or DAC level would drive the outputs apart within a few
+periods, and the bench would no longer see the CM loop alone. Each output
+carries 3.3 pF, as in the settle bench. The run lasts 40 clock periods
+(7.81 us), the architecture's CI budget for startup.
+
+The operating point at t = 0 is the unpowered circuit with every node at 0 V.
+There is no DC servo, inductor, ``.ic`` or ``uic`` in the deck. With the
+settle bench's options, ``option sparse rshunt=1e12 abstol=1e-14
+reltol=1e-4``, the operating point and the transient run at all four corners.
+The deck saves only the nodes that the post script and a designer read, which
+keeps the raw file near 6 MB.
+
+Figures
+~~~~~~~
+
+``benches/measure.py startup`` reads the clock period and the ramp time that
+the deck prints into its log, and the waveforms from ``startup.raw``. It
+compares the output common mode (VOUTP + VOUTN)/2 with VCM point by point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - settled_us
+     - Time from the start of the supply ramp after which the output common
+       mode stays within 25 mV of VCM to the end of the run. The crossing is
+       interpolated between time points. A common mode that never leaves the
+       band settles at 0.
+   * - vcm_error_mv
+     - Output common mode minus VCM over the last clock period, at its largest
+       magnitude and with its sign. Of two equal deviations, the earlier
+       counts.
+   * - end_cm_v, end_cmfb_v, end_vcmref_v, end_vg_v
+     - Means over the last clock period of the output common mode, of CMFB, of
+       VCMREF and of the virtual grounds' common mode. They are the state that
+       the settle and linearity benches are to start from.
+   * - ramp_us, period_ns
+     - The deck's ramp time and clock period, which set the windows.
+
+The post script fails, and the run gives no figures, when the common mode ends
+outside the band or leaves it anywhere in the last clock period, since it has
+then not settled. It also fails when the supply ends more than 1 mV from the
+corner's VDD, when the last period begins before the ramp ends, and when the
+log, a timing figure in it, the raw file or one of its vectors is missing or
+garbled. It prints the end state into ``post.log`` before it checks the band,
+so a failed run still shows where the common mode went.
+
+You run the bench at the four corners, and under ``signoff`` at one corner,
+with::
+
+    trowelsize bench cp_integrator startup -j 2
+    signoff sim signoff/cp_integrator.toml startup --schematic --corner tt
+
+Results
+~~~~~~~
+
+The block starts at every corner on the schematic. The first command above
+made every figure in this table and the run times, and ``signoff sim`` at each
+of the four corners gave the same figures and met both rows.
+
+.. list-table:: Startup on the cp_integrator schematic
+   :header-rows: 1
+   :widths: 12 12 14 12 12 14 12 12
+
+   * - Corner
+     - settled_us
+     - vcm_error_mv
+     - end_cm_v
+     - end_cmfb_v
+     - end_vcmref_v
+     - end_vg_v
+     - Run, s
+   * - tt
+     - 2.145
+     - +12.38
+     - 1.6558
+     - 1.0455
+     - 1.0469
+     - 1.6423
+     - 72.9
+   * - ss_hot
+     - 2.054
+     - +13.07
+     - 1.6577
+     - 1.0969
+     - 1.0927
+     - 1.6391
+     - 67.6
+   * - ss_cold
+     - 2.249
+     - +9.11
+     - 1.6541
+     - 1.1111
+     - 1.1111
+     - 1.6420
+     - 71.0
+   * - ff_cold
+     - 2.340
+     - +15.03
+     - 1.6569
+     - 0.9946
+     - 1.0004
+     - 1.6450
+     - 73.3
+
+The common mode comes within 25 mV of VCM 1.05 us to 1.34 us after the ramp
+ends, against the row's 5 us. Over the last period it sits 4.1 mV to 7.7 mV
+above VCM on average, and its largest error comes just after phase 2 begins
+(7.715 us in each corner's ``post.log``).
+
+The settle bench's servo sets CMFB to VCMREF plus the output common mode's
+error, which is the SC CMFB's relation with ideal switches. At the end of the
+startup run CMFB lies between 5.8 mV below and 4.2 mV above VCMREF, while the
+output common mode lies 4.1 mV to 7.7 mV above VCM. The real state therefore
+departs from that relation by up to 12.7 mV, at ff_cold. The settle and
+linearity benches do not start from the startup state yet.
+
+No loop holds the virtual grounds' common mode, which is the OTA's input
+common mode. Each phase 2 shares it with Cs1 and Cs2 in series, which phase 1
+has reset to VCM, so it relaxes by Ci2/(Ci2 + Cs1 Cs2/(Cs1 + Cs2)) = 30/32.5
+a period, a time constant of 12.5 periods (2.4 us). It ends 5 mV to 11 mV
+below VCM and is still moving at the end of the run. No row holds it.
+
+The four runs take 67.6 s to 73.3 s each on one thread, and 146.2 s of wall
+time on two workers. ``signoff sim`` took 67 s to 74 s a corner. The run
+budget in ``scripts/bench_times.py`` is 4 minutes of wall time on CI's two
+cores.
+
 Operating point
 ---------------
 
@@ -158,7 +311,7 @@ they hide where the block's own CMFB would put it. Two rules cover that.
 * The startup deck runs with no servo at all. Its settled_us and vcm_error_mv
   get rows of the project's own configuration at every corner, which fail CI:
   the output common mode settles within 5 us and stays within 25 mV of VCM.
-  These rows come with the bench.
+  The startup bench above holds these rows.
 * The settle and linearity decks start from the common-mode state that the
   block's own CMFB reaches, taken from the startup bench's end state at the
   same corner, not from the servo's state.

@@ -143,9 +143,9 @@ First review
 Second review
 -------------
 
-Both cases concern parts that are not built yet. Their rules are written into
-the bench descriptions in :doc:`benches`, and each stands in
-``signoff/pending``.
+Case 5.1 concerns a part that is not built yet, and case 5.2 is half built.
+Their rules are written into the bench descriptions in :doc:`benches`, and
+each stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -179,5 +179,9 @@ the bench descriptions in :doc:`benches`, and each stands in
      - The startup bench runs with no servo and gets the project's own rows
        on settled_us and vcm_error_mv at every corner. Settle and linearity
        start from the common-mode state that the block's own CMFB reaches.
-     - Startup bench and its rows. Not built yet.
+     - The startup bench and its rows startup_settled (at most 5 us) and
+       startup_vcm_error (within 25 mV) at every corner, met on the
+       cp_integrator schematic by ``trowelsize bench cp_integrator startup``
+       and ``signoff sim`` at each corner. Settle and linearity do not start
+       from the startup bench's end state yet.
      - case:5.2

@@ -163,6 +163,7 @@ than 10 mV off in common mode or difference.
 | noise | ota_fd | vn_uvrms, white_nv, density_1k_nv, density_20k_nv |
 | offset | ota_fd | vos_mv, 20 mismatch samples a corner |
 | ratio | cap_array | cs1p_ff to ci2n_ff, error_p_pct, error_n_pct and error_pct, 20 mismatch samples a corner |
+| startup | cp_integrator | settled_us, vcm_error_mv, and the end state end_cm_v, end_cmfb_v, end_vcmref_v and end_vg_v, from VDD = 0 with no servo |
 
 `make signoff` prints each bench's runs and time after the signoff run.
 
@@ -176,4 +177,4 @@ than 10 mV off in common mode or difference.
 | doc/ota_fd.rst | the OTA: circuit, ports, sizes, operating point, benches, results per corner and misses |
 | doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, and the capacitor ratio against a sum of the extracted capacitors |
 | doc/design_review.rst | the review findings, their fixes and what covers them |
-| doc/benches.rst | the benches to come, the rules they must keep, and the ratio bench with its results |
+| doc/benches.rst | the benches to come, the rules they must keep, and the ratio and startup benches with their results |
