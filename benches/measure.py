@@ -103,6 +103,10 @@ def settle(folder, vdd):
     figures = transient.settle(time, difference, start, start + period / 2, time[-1] - FINAL_WINDOW)
     print(f"integration from {start * 1e9:.3f} ns, error read at {(start + period / 2) * 1e9:.3f} ns, step {figures['step_v']:.6f} V")
 
+    # Output common mode that the measured integration starts from, at the end of its phase 1
+    common = [(p + n) / 2 - vcm for p, n, vcm in zip(waves["v(voutp)"], waves["v(voutn)"], waves["v(vcm)"])]
+    figures["start_cm_mv"] = transient.average(time, common, start - 20e-9, start) * 1e3
+
     # Supply current over the period before the measured one
     supply = [-current for current in waves["i(vdd)"]]
     figures["idd_ma"] = transient.average(time, supply, start - period / 2 - period, start - period / 2) * 1e3
@@ -149,6 +153,9 @@ def startup(folder, vdd):
         name: transient.average(time, values, last, time[-1])
         for name, values in (("end_cm_v", common), ("end_cmfb_v", control), ("end_vcmref_v", reference), ("end_vg_v", ground))
     }
+    # Common mode at the end of the last phase 1, where the settle bench starts its integration
+    integrate = last + period / 2
+    end["phase1_cm_mv"] = transient.average(time, deviation, integrate - 20e-9, integrate) * 1e3
     print(f"ramp of {ramp * 1e6:g} us, last clock period from {last * 1e6:.4f} us to {time[-1] * 1e6:.4f} us")
     print(
         f"means over the last period: output common mode {end['end_cm_v']:.4f} V, CMFB {end['end_cmfb_v']:.4f} V, "
@@ -158,8 +165,14 @@ def startup(folder, vdd):
 
     # Settled moment and the last period's largest error
     found = transient.startup(time, deviation, STARTUP_BAND, period)
-    print(f"settled from {found['settled'] * 1e6:.4f} us, largest error {found['error'] * 1e3:+.3f} mV at {found['error_time'] * 1e6:.4f} us")
-    return {"settled_us": found["settled"] * 1e6, "vcm_error_mv": found["error"] * 1e3, **end}
+    print(f"largest error in the last period {found['error'] * 1e3:+.3f} mV at {found['error_time'] * 1e6:.4f} us")
+    settled = found["settled"]
+    if settled is None:
+        settled = time[-1]
+        print(f"the output common mode has not settled within {STARTUP_BAND * 1e3:g} mV by the end of the run; settled_us is the run's length, a lower bound")
+    else:
+        print(f"settled from {settled * 1e6:.4f} us")
+    return {"settled_us": settled * 1e6, "vcm_error_mv": found["error"] * 1e3, **end}
 
 
 BENCHES = {"settle": settle, "startup": startup}

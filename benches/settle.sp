@@ -1,5 +1,5 @@
 * settle: cp_integrator step response to the largest charge packet, phase 2 then held
-* Figures: cm_error_mv dm_error_mv integrate_ns period_ns step_v error_pct slew_ns settle_ns idd_ma vg_peak_v out_peak_v boost_v node_high_margin_v node_low_margin_v boost_high_margin_v boost_low_margin_v
+* Figures: cm_error_mv dm_error_mv integrate_ns period_ns start_cm_mv step_v error_pct slew_ns settle_ns idd_ma vg_peak_v out_peak_v boost_v node_high_margin_v node_low_margin_v boost_high_margin_v boost_low_margin_v
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ

@@ -1,5 +1,5 @@
 * startup: cp_integrator from VDD = 0, supply ramped in 1 us with the clocks running, no servo
-* Figures: ramp_us period_ns settled_us vcm_error_mv end_cm_v end_cmfb_v end_vcmref_v end_vg_v
+* Figures: ramp_us period_ns settled_us vcm_error_mv end_cm_v end_cmfb_v end_vcmref_v end_vg_v phase1_cm_mv
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ

@@ -66,6 +66,7 @@ def test_settle_figures_of_a_known_run(tmp_path, capsys):
     print(printed)
     check("error_pct", figures["error_pct"], math.exp(-PERIOD / 2 / TAU) * 100, rel=2e-3)
     check("idd_ma", figures["idd_ma"], IDD * 1e3, rel=1e-9)
+    check("start_cm_mv", figures["start_cm_mv"], 0.0, abs=1e-9)
     check("vg_peak_v", figures["vg_peak_v"], 0.7, rel=1e-3)
     check("out_peak_v", figures["out_peak_v"], 0.2, rel=1e-3)
     check("node_high_margin_v, phi1dl at 3.2 V", figures["node_high_margin_v"], 0.1, rel=1e-9)

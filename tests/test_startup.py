@@ -28,7 +28,7 @@ END = 8e-6
 STEP = 1e-9
 VDD = 3.3
 VCM = 1.65
-FIGURES = ("ramp_us", "period_ns", "settled_us", "vcm_error_mv", "end_cm_v", "end_cmfb_v", "end_vcmref_v", "end_vg_v")
+FIGURES = ("ramp_us", "period_ns", "settled_us", "vcm_error_mv", "end_cm_v", "end_cmfb_v", "end_vcmref_v", "end_vg_v", "phase1_cm_mv")
 
 
 def grid():
@@ -213,13 +213,13 @@ def test_error_just_inside_the_band_is_measured(sign):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_error_just_past_the_band_fails(sign):
+def test_error_just_past_the_band_is_measured_and_not_settled(sign):
     time = grid()
     deviation = bump(time, piecewise(time, settling(2e-6)), END - 100e-9, sign * 25.1e-3)
-    with pytest.raises(transient.MeasureError, match="does not settle") as caught:
-        transient.startup(time, deviation, BAND, PERIOD)
-    print(caught.value)
-    assert f"{sign * 25.1:+.3f} mV" in str(caught.value)
+    found = transient.startup(time, deviation, BAND, PERIOD)
+    print(found)
+    check("error, V", found["error"], sign * 25.1e-3, abs=1e-12)
+    assert found["settled"] is None
 
 
 @pytest.mark.parametrize(
@@ -252,27 +252,28 @@ def test_deviation_that_never_leaves_the_band_settles_at_the_start():
     check("error, V", found["error"], 5e-3, abs=1e-15)
 
 
-def test_common_mode_stuck_far_from_vcm_fails():
+def test_common_mode_stuck_far_from_vcm_has_not_settled():
     time = grid()
-    with pytest.raises(transient.MeasureError, match="ends -300.000 mV") as caught:
-        transient.startup(time, [-0.3] * len(time), BAND, PERIOD)
-    print(caught.value)
+    found = transient.startup(time, [-0.3] * len(time), BAND, PERIOD)
+    print(found)
+    check("error, V", found["error"], -0.3, abs=1e-12)
+    assert found["settled"] is None
 
 
-def test_common_mode_that_keeps_swinging_fails():
+def test_common_mode_that_keeps_swinging_has_not_settled():
     time = grid()
     deviation = [0.05 * math.sin(2 * math.pi * moment / 1e-6 + 0.3) for moment in time]
-    with pytest.raises(transient.MeasureError) as caught:
-        transient.startup(time, deviation, BAND, PERIOD)
-    print(caught.value)
+    found = transient.startup(time, deviation, BAND, PERIOD)
+    print(found)
+    assert abs(found["error"]) > BAND and found["settled"] is None
 
 
-def test_common_mode_that_comes_in_during_the_last_period_fails():
+def test_common_mode_that_comes_in_during_the_last_period_has_not_settled():
     time = grid()
     deviation = piecewise(time, settling(END - 100e-9))
-    with pytest.raises(transient.MeasureError, match="does not settle") as caught:
-        transient.startup(time, deviation, BAND, PERIOD)
-    print(caught.value)
+    found = transient.startup(time, deviation, BAND, PERIOD)
+    print(found)
+    assert found["settled"] is None
 
 
 def test_run_shorter_than_a_period_fails():
@@ -308,6 +309,9 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
     check("end_vcmref_v", figures["end_vcmref_v"], 1.047, abs=1e-6)
     check("end_vg_v", figures["end_vg_v"], 1.64, abs=1e-6)
 
+    # Mean over the 20 ns before the last phase 2: 5 mV, and half the triangle's rise for half the window
+    check("phase1_cm_mv", figures["phase1_cm_mv"], 5.0 + 7.0 / 4, abs=1e-4)
+
 
 def test_post_fails_without_a_raw_file(tmp_path, monkeypatch, capsys):
     folder = make_run(tmp_path / "tt", [0.0] * len(grid()))
@@ -342,9 +346,15 @@ def test_post_fails_when_the_last_period_starts_in_the_ramp(tmp_path, monkeypatc
     refused(folder, monkeypatch, capsys, "before the ramp ends at 7.900 us")
 
 
-def test_post_fails_when_the_common_mode_never_settles(tmp_path, monkeypatch, capsys):
+def test_post_reports_a_common_mode_that_never_settles(tmp_path, monkeypatch, capsys):
     folder = make_run(tmp_path / "tt", [-0.3] * len(grid()))
-    refused(folder, monkeypatch, capsys, "outside the band of 25 mV")
+    status, figures, _ = post(folder, monkeypatch, capsys)
+    rows = spec_rows()
+    print(figures)
+    assert status == 0
+    check("vcm_error_mv", figures["vcm_error_mv"], -300.0, abs=1e-6)
+    assert figures["settled_us"] > rows["startup.settled_us"]["max"]
+    assert figures["vcm_error_mv"] < rows["startup.vcm_error_mv"]["min"]
 
 
 def test_post_fails_when_the_supply_misses_the_corner(tmp_path, monkeypatch, capsys):

@@ -213,8 +213,9 @@ def largest_deviation(time, values, start, end):
 def startup(time, deviation, band, period):
     """Settled moment and the last period's largest deviation of a deviation that must end near zero.
 
-    The deviation settles at the moment from which it stays within +-band to the end of the run. It
-    must stay within the band over the whole last period, or the run has not settled.
+    The deviation settles at the moment from which it stays within +-band to the end of the run.
+    Where it leaves the band in the last period, the run has not settled and the moment is None;
+    the last period's largest deviation is measured either way.
     """
     check_time(time)
     _check_pair(time, deviation)
@@ -226,13 +227,7 @@ def startup(time, deviation, band, period):
     if end - period < time[0]:
         raise MeasureError(f"a run of {(end - time[0]) * 1e9:.3f} ns holds no whole period of {period * 1e9:.3f} ns")
 
-    # Check the end and the last period
-    if abs(deviation[-1]) > band:
-        raise MeasureError(f"the run ends {deviation[-1] * 1e3:+.3f} mV from its target, outside the band of {band * 1e3:g} mV")
+    # Measure the last period, then the settled moment where there is one
     error, moment = largest_deviation(time, deviation, end - period, end)
-    if abs(error) > band:
-        raise MeasureError(
-            f"the deviation does not settle: it reaches {error * 1e3:+.3f} mV at {moment * 1e6:.4f} us "
-            f"in the last period, outside the band of {band * 1e3:g} mV"
-        )
-    return {"settled": settled_time(time, deviation, 0.0, band), "error": error, "error_time": moment}
+    settled = settled_time(time, deviation, 0.0, band) if abs(error) <= band and abs(deviation[-1]) <= band else None
+    return {"settled": settled, "error": error, "error_time": moment}
