@@ -1,8 +1,6 @@
 """Operating point of each ota_fd device at the locked corners."""
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import second_simulations  # noqa: E402
-from trowelsize import limits, ngspice, pdk  # noqa: E402
+from trowelsize import limits, ngspice  # noqa: E402
 
 QUANTITIES = ("ids", "vgs", "vds", "vth", "vdss", "gm", "gds")
 
@@ -62,17 +60,12 @@ def main(argv=None):
     for name in args.corner or list(table_of_limits.corners):
         corner = table_of_limits.corner(name)
         folder = Path(args.out) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(ngspice.prepare_deck(op_deck(bench.read_text()), bench, corner, 1))
-        pdk.copy_spiceinit(folder)
 
         # Solve and list the devices
-        env = dict(os.environ, OMP_NUM_THREADS="1", PDK=pdk.KIT)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-        (folder / "run.log").write_text(done.stdout + done.stderr)
-        problems = ngspice.log_errors(done.stdout + done.stderr)
-        if done.returncode or problems or not (folder / "devices.txt").is_file():
-            print(f"error: {folder}: ngspice failed: {problems or done.returncode}", file=sys.stderr)
+        try:
+            ngspice.solve(op_deck(bench.read_text()), bench, corner, folder, outputs=("devices.txt",))
+        except ngspice.RunError as error:
+            print(f"error: {error}", file=sys.stderr)
             return 1
         print(f"{name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C")
         print("\n".join(table(parse_devices((folder / "devices.txt").read_text()))))

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -103,17 +102,11 @@ def worst(text):
 
 
 def run(switch, point, corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    text = deck(switch, point)
-    (folder / "deck.sp").write_text(ngspice.prepare_deck(text, folder / "deck.sp", corner, 1))
-    pdk.copy_spiceinit(folder)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=pdk.KIT)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    problems = ngspice.log_errors(done.stdout + done.stderr)
-    if done.returncode or problems or not (folder / "ron.txt").is_file():
-        raise SwitchError(f"{folder}: ngspice failed: {problems or done.returncode}")
-    return worst((folder / "ron.txt").read_text())
+    try:
+        ngspice.solve(deck(switch, point), Path("deck.sp"), corner, folder, outputs=("ron.txt",))
+    except ngspice.RunError as error:
+        raise SwitchError(str(error)) from error
+    return worst((Path(folder) / "ron.txt").read_text())
 
 
 def main(argv=None):
@@ -135,7 +128,7 @@ def main(argv=None):
                 resistance, voltage = run(switch, point, corner, Path(args.out) / f"switch{index}" / corner.name)
                 cells.append(f"{resistance:8.0f} at {voltage:4.2f}")
             print(f"  {switch.name:34} " + " ".join(f"{cell:>16}" for cell in cells))
-    except (SwitchError, pdk.KitError, ngspice.DeckError) as error:
+    except (SwitchError, pdk.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

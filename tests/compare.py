@@ -1,5 +1,7 @@
 """Shared comparisons of the tests."""
 
+import re
+
 import pytest
 
 
@@ -14,3 +16,13 @@ def refuse(call, *args, **kwargs):
     with pytest.raises(ValueError) as caught:
         call(*args, **kwargs)
     print(f"{getattr(call, '__name__', call)}{args!r} refused: {caught.value}")
+
+
+def deck_parameters(text):
+    """Every name=value of a deck's .param lines, as text."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                found[name] = value
+    return found

@@ -4,6 +4,7 @@ import math
 import re
 from pathlib import Path
 
+from compare import deck_parameters
 from trowelsize import design
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,20 +15,11 @@ def deck(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
 
 
-def parameters(text):
-    found = {}
-    for line in text.splitlines():
-        if line.startswith(".param"):
-            for name, value in re.findall(r"(\w+)=(\S+)", line):
-                found[name] = value
-    return found
-
-
 def test_phase_two_network_follows_the_design_point():
     point = design.load(ROOT / "designs/cp_integrator.toml")
     unit = point.unit_cap.w_um * point.unit_cap.l_um
     units = point.cap_array.units
-    found = parameters(deck("ac"))
+    found = deck_parameters(deck("ac"))
 
     # Compare the square sides with the units they stand for
     ci2 = math.sqrt(units["CI2P"] * unit)

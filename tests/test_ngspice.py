@@ -425,3 +425,24 @@ def test_post_command_is_read_from_the_configuration(tmp_path):
     empty.write_text('[[bench]]\nname = "a"\npost = " "\n')
     with pytest.raises(ngspice.ConfigError):
         ngspice.bench_post("a", empty)
+
+
+# Decks without figures
+
+def test_solve_runs_a_deck_in_its_folder(tmp_path):
+    corner = limits.load(LIMITS).corner("tt")
+    text = (BENCHES / "divider.sp").read_text().replace("echo", "print v(mid) > mid.txt\necho")
+    log = ngspice.solve(text, BENCHES / "divider.sp", corner, tmp_path / "divider", outputs=("mid.txt",))
+    print((tmp_path / "divider" / "mid.txt").read_text())
+    assert "vout_mv = 1650" in log
+
+
+def test_solve_fails_on_an_error_or_a_missing_output(tmp_path):
+    corner = limits.load(LIMITS).corner("tt")
+    with pytest.raises(ngspice.RunError) as caught:
+        ngspice.solve((BENCHES / "divider.sp").read_text(), BENCHES / "divider.sp", corner, tmp_path / "a", outputs=("none.txt",))
+    print(caught.value)
+    assert "no none.txt" in str(caught.value)
+    with pytest.raises(ngspice.RunError) as caught:
+        ngspice.solve((BENCHES / "error_line.sp").read_text(), BENCHES / "error_line.sp", corner, tmp_path / "b")
+    print(caught.value)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from compare import check
+from compare import check, deck_parameters
 from trowelsize import design, limits, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,15 +14,6 @@ DECK = ROOT / "benches" / "ratio.sp"
 CASES = ROOT / "tests" / "cases" / "ratio"
 LIMITS = ROOT / "signoff" / "cp_integrator.limits.toml"
 CONFIG = ROOT / "signoff" / "cp_integrator.toml"
-
-
-def parameters(text):
-    found = {}
-    for line in text.splitlines():
-        if line.startswith(".param"):
-            for name, value in re.findall(r"(\w+)=(\S+)", line):
-                found[name] = value
-    return found
 
 
 def run(netlist, tmp_path):
@@ -46,7 +37,7 @@ def run(netlist, tmp_path):
 def test_design_ratio_follows_the_design_point():
     point = design.load(ROOT / "designs" / "cp_integrator.toml")
     units = point.cap_array.units
-    found = parameters(DECK.read_text())
+    found = deck_parameters(DECK.read_text())
 
     # Compare the unit counts, one set for both sides
     for name, group in (("cs1_units", "CS1"), ("cs2_units", "CS2"), ("ci2_units", "CI2")):

@@ -484,6 +484,27 @@ def execute(job):
     return Run(job.bench, job.corner, job.sample, job.seed, job.folder, figures, seconds)
 
 
+def solve(text, source, corner, folder, outputs=()):
+    """Run a deck without figures once in its own folder, failing on any error line or missing output file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(prepare_deck(text, source, corner, NOMINAL_SEED))
+    pdk.copy_spiceinit(folder)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=pdk.KIT)
+    done = subprocess.run(
+        [shutil.which("ngspice") or "ngspice", "-b", "deck.sp"],
+        cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, check=False,
+    )
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    problems = log_errors(log)
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if done.returncode or problems or missing:
+        reason = problems[0] if problems else (f"no {', '.join(missing)}" if missing else f"status {done.returncode}")
+        raise RunError(f"ngspice failed: {reason}", source, corner.name, None, folder)
+    return log
+
+
 def run_line(count, total, run):
     values = " ".join(f"{name}={value:.6g}" for name, value in run.figures.items())
     return f"[{count}/{total}] {run.label}  {values}  {run.seconds:.1f} s"
