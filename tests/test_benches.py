@@ -2,6 +2,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 from compare import deck_parameters
@@ -40,3 +41,29 @@ def test_decks_keep_the_runner_and_signoff_rules():
         assert not re.search(r"(?im)^\s*\.temp|setseed|option seed", text)
         assert re.search(r"(?m)^\.param vdd=", text)
         assert ".include ../cells/ota_fd.spice" in text
+
+
+# Integrator decks
+
+def test_settle_deck_keeps_the_clock_plan_and_the_rules():
+    text = deck("settle")
+    found = deck_parameters(text)
+    print(f"settle: tper {found['tper']}, thalf {found['thalf']}, {found['periods']} periods before the measured one")
+    assert float(found["tper"].rstrip("n")) == 1e3 / 5.12
+    assert float(found["thalf"].rstrip("n")) == 1e3 / 5.12 / 2
+    assert text.splitlines()[1].startswith("* Figures:")
+    assert ".include ../cells/cp_integrator.spice" in text
+    assert not re.search(r"(?im)^\s*\.temp|setseed|option seed", text)
+
+    # Check that every servo lets go at the first time step
+    servos = [line for line in text.splitlines() if re.match(r"^b(vg|cm|dm)", line)]
+    assert len(servos) == 5 and all("time > 0 ? 0 :" in line for line in servos), servos
+
+
+def test_transient_decks_name_their_post_in_the_configuration():
+    config = tomllib.loads((ROOT / "signoff" / "cp_integrator.toml").read_text())
+    posts = {entry["name"]: entry.get("post") for entry in config["bench"]}
+    for name in ("settle", "startup"):
+        print(f"{name}: {posts[name]}")
+        assert posts[name] == f"python3 benches/measure.py {name}"
+        assert f"write {name}.raw" in deck(name)
