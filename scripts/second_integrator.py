@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ for folder in (ROOT, ROOT / "scripts"):
         sys.path.insert(0, str(folder))
 
 import op_report  # noqa: E402
-from second_simulations import Comparison, SecondError, number  # noqa: E402
+from second_simulations import Comparison, SecondError, number, run_checks  # noqa: E402
 from trowelsize import design, ngspice, pdk, rawfile, transient  # noqa: E402
 
 RUNS = Path("build/second")
@@ -370,16 +369,9 @@ def branch_sum(devices, names):
 def check_current(args):
     corner = ngspice.limits_module.load(ngspice.limits_module.DEFAULT).corner(CORNER)
     folder = RUNS / "current"
-    folder.mkdir(parents=True, exist_ok=True)
 
     # Solve ota_fd's operating point in the noise bench and list its devices
-    (folder / "deck.sp").write_text(ngspice.prepare_deck(op_report.op_deck(NOISE_DECK.read_text()), NOISE_DECK, corner, 1))
-    pdk.copy_spiceinit(folder)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=pdk.KIT)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode or ngspice.log_errors(done.stdout + done.stderr) or not (folder / "devices.txt").is_file():
-        raise SecondError(f"the operating point in {folder} failed, see run.log")
+    ngspice.solve(op_report.op_deck(NOISE_DECK.read_text()), NOISE_DECK, corner, folder, outputs=("devices.txt",))
     devices = op_report.parse_devices((folder / "devices.txt").read_text())
     names = supply_devices(OTA.read_text())
     bias = branch_sum(devices, names) + 10e-6
@@ -437,22 +429,8 @@ def main(argv=None):
 
     # Work from the project root, where the runner expects to start
     os.chdir(ROOT)
-    failed = []
-    for name in args.check or list(CHECKS):
-        print(f"== {name}")
-        try:
-            comparisons = CHECKS[name](args)
-        except (SecondError, ngspice.RunError, pdk.KitError, ValueError, OSError) as error:
-            print(f"{name}: cannot run: {error}, FAIL")
-            failed.append(name)
-            continue
-        for comparison in comparisons:
-            print(comparison.line())
-        if not all(comparison.passed for comparison in comparisons):
-            failed.append(name)
-
-    print(f"second simulations of the integrator: {'FAIL ' + ', '.join(failed) if failed else 'PASS'}")
-    return 1 if failed else 0
+    errors = (SecondError, ngspice.RunError, pdk.KitError, ValueError, OSError)
+    return run_checks(CHECKS, args.check, args, errors, "second simulations of the integrator")
 
 
 if __name__ == "__main__":

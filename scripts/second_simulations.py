@@ -655,13 +655,18 @@ def main(argv=None):
 
     # Work from the project root, where signoff and the runner expect to start
     os.chdir(ROOT)
-    session = Session(args.jobs)
+    errors = (SecondError, ngspice.RunError, pelgrom.MismatchFileError, pdk.KitError, ValueError)
+    return run_checks(CHECKS, args.check, Session(args.jobs), errors, "second simulations")
+
+
+def run_checks(checks, chosen, argument, errors, title):
+    """Run each chosen check, print its comparisons, and give the exit status; a check that cannot run fails."""
     failed = []
-    for name in args.check or list(CHECKS):
+    for name in chosen or list(checks):
         print(f"== {name}")
         try:
-            comparisons = CHECKS[name](session)
-        except (SecondError, ngspice.RunError, pelgrom.MismatchFileError, pdk.KitError, ValueError) as error:
+            comparisons = checks[name](argument)
+        except errors as error:
             print(f"{name}: cannot run: {error}, FAIL")
             failed.append(name)
             continue
@@ -670,7 +675,7 @@ def main(argv=None):
         if not all(comparison.passed for comparison in comparisons):
             failed.append(name)
 
-    print(f"second simulations: {'FAIL ' + ', '.join(failed) if failed else 'PASS'}")
+    print(f"{title}: {'FAIL ' + ', '.join(failed) if failed else 'PASS'}")
     return 1 if failed else 0
 
 
