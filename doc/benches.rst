@@ -148,6 +148,92 @@ the second command. In ``signoff run signoff/cp_integrator.toml -j 3`` they
 took 14.8 s summed and 6.6 s of wall time, against a run budget of 2 minutes
 in ``scripts/bench_times.py``.
 
+Settle bench
+------------
+
+The settle bench serves the specification's settling and current rows on the
+cp_integrator schematic, and the project's node-range rows (design review rows
+R5 and R6). It runs the integrator with its clocks for four periods in which
+each period moves the largest packet, then measures the fifth, in which phase
+2 is held so that the step can settle fully.
+
+Design
+~~~~~~
+
+The clocks follow the plan in doc/cp_integrator.rst, with PHI1 already high at
+t = 0 so that the operating point leaves no plate of the sampling capacitors
+floating. The input swings to +0 dBFS and -0 dBFS in turn (VINP at 2.25 V and
+1.05 V) and the decision to DN and DP in turn, so every period integrates the
+largest packet, 0.4 V differential, and the output returns to where it began.
+The input changes in phase 2 and the decision in phase 1, when their switches
+are open. The fifth period takes +0 dBFS with DN, and from 50 ns into its phase
+2 the clocks and the decision hold, so phase 2 runs on for 600 ns. Each output
+carries 3.3 pF.
+
+The deck needs an operating point, since the virtual grounds and the CMFB node
+have no DC path of their own. B-sources hold the virtual grounds at VCM, give
+the CMFB node the SC CMFB's own steady-state relation (CMFB = VCMREF + output
+common mode - VCM, gain 1), and hold the output difference near zero through a
+current into the first-stage outputs. Each source switches off at the first
+time step, so the transient runs on the cell's own loops. A 1 GH inductor or a
+1e9 F low-pass would freeze the servos as well, but they put entries near
+1e24 into the solver's matrix at the first, short time steps, and the
+transient then failed at ss_hot, ss_cold and ff_cold with a time step too
+small. The deck runs with ``option sparse rshunt=1e12 abstol=1e-14
+reltol=1e-4``, without which the operating point or the first steps failed at
+one corner or another. Since the four periods before the measured one run on
+the block's own CMFB, the measured integration starts from the common mode
+that the CMFB reaches, within a few mV (start_cm_mv against the startup
+bench's phase1_cm_mv below).
+
+``benches/measure.py settle`` reads ``settle.raw`` and the start of the
+measured integration that the deck prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - error_pct
+     - Differential output 97.66 ns after PHI2 rises against the settled step,
+       the mean of the last 20 ns of the held phase, as a magnitude in % of
+       the step. The step counts from PHI2's edge, so the DAC's 1.5 ns of
+       gate delay comes out of the settling time.
+   * - idd_ma
+     - Mean current from VDD over the clock period before the measured one,
+       which moves the largest packet the other way. It includes the 10 uA
+       into IBIAS.
+   * - slew_ns, settle_ns
+     - Time from PHI2's edge to the last exit from 10 % and from 0.02 % of the
+       step around the settled value.
+   * - vg_peak_v, out_peak_v
+     - Largest distance of either virtual ground and of either output from
+       VCM in the measured phase 2.
+   * - start_cm_mv, step_v, boost_v
+     - Output common mode minus VCM over the 20 ns before the measured
+       integration, the settled step, and the least gate drive of the
+       bootstrapped switches above their input halfway through each phase 1.
+   * - node_high_margin_v, node_low_margin_v
+     - VDD + 0.3 V less the highest voltage of any node of the cell, and its
+       lowest voltage plus 0.3 V, over the whole run. The scan takes every
+       net of cp_integrator and its subcells and the ports VOUTP, VOUTN and
+       IBIAS. It leaves out the nodes inside the kit's device models and the
+       bench's own nets, and prints every node's range into ``post.log``.
+   * - boost_high_margin_v, boost_low_margin_v
+     - The same margins for the boosted nodes BT and BG of each side, where
+       the high margin is taken from their rise above the input they ride
+       on.
+
+The rows ``settle_cm_error`` and ``settle_dm_error`` hold the operating
+point's errors to 10 mV, and ``node_high``, ``node_low``, ``boost_high`` and
+``boost_low`` hold the four margins to zero or more, at every corner.
+
+You run the bench with::
+
+    trowelsize bench cp_integrator settle -j 4
+    signoff sim signoff/cp_integrator.toml settle --schematic --corner ss_hot
+
 Startup bench
 -------------
 
@@ -210,13 +296,14 @@ compares the output common mode (VOUTP + VOUTN)/2 with VCM point by point.
    * - ramp_us, period_ns
      - The deck's ramp time and clock period, which set the windows.
 
-The post script fails, and the run gives no figures, when the common mode ends
-outside the band or leaves it anywhere in the last clock period, since it has
-then not settled. It also fails when the supply ends more than 1 mV from the
-corner's VDD, when the last period begins before the ramp ends, and when the
-log, a timing figure in it, the raw file or one of its vectors is missing or
-garbled. It prints the end state into ``post.log`` before it checks the band,
-so a failed run still shows where the common mode went.
+Where the common mode ends outside the band or leaves it anywhere in the last
+clock period, the run has not settled. The post script then still prints
+vcm_error_mv, and prints the run's length as settled_us, a lower bound that
+fails the row. The post script fails, and the run gives no figures, when the
+supply ends more than 1 mV from the corner's VDD, when the last period begins
+before the ramp ends, and when the log, a timing figure in it, the raw file or
+one of its vectors is missing or garbled. It prints the end state into
+``post.log`` first, so a failed run still shows where the common mode went.
 
 You run the bench at the four corners, and under ``signoff`` at one corner,
 with::
@@ -313,8 +400,12 @@ they hide where the block's own CMFB would put it. Two rules cover that.
   the output common mode settles within 5 us and stays within 25 mV of VCM.
   The startup bench above holds these rows.
 * The settle and linearity decks start from the common-mode state that the
-  block's own CMFB reaches, taken from the startup bench's end state at the
-  same corner, not from the servo's state.
+  block's own CMFB reaches. A deck under ``signoff`` cannot read another run's
+  end state, so their servo gives the CMFB node the SC CMFB's own
+  steady-state relation with gain 1, and switches off at the first time step.
+  The periods before the measured one then run on the CMFB itself. The
+  settle bench's start_cm_mv against the startup bench's phase1_cm_mv shows
+  how close that start is.
 
 Noise in the modulator bench
 ----------------------------
