@@ -106,7 +106,97 @@ def settle(folder, vdd):
     return figures
 
 
-BENCHES = {"settle": settle}
+# Linearity: the deck's figures, and the tolerances on the waveforms it writes
+LINEARITY_LOG = ("runs", "period_ns", "read_ns", "vref_v", "cs1_units", "cs2_units", "ci2_units")
+STEADY_INPUT_V = 1e-6
+ZERO_INPUT_V = 1e-9
+SPAN_V = 1e-6
+FEWEST_LEVELS = 5
+
+
+def held_step(waves, start, end, vdd):
+    """Input, DAC level and the step of VOUTP - VOUTN from start to end of one linearity run."""
+    time = waves["time"]
+    transient.check_time(time)
+    difference = [p - n for p, n in zip(waves["v(voutp)"], waves["v(voutn)"])]
+    step = transient.interpolate(time, difference, end) - transient.interpolate(time, difference, start)
+
+    # Check that the input holds still through the run
+    inputs = [p - n for p, n in zip(waves["v(vinp)"], waves["v(vinn)"])]
+    if max(inputs) - min(inputs) > STEADY_INPUT_V:
+        raise PostError(f"the differential input moves by {(max(inputs) - min(inputs)) * 1e6:.3g} uV in the run")
+    level = transient.interpolate(time, inputs, end)
+
+    # Read the decision at the end
+    high = [transient.interpolate(time, waves[name], end) > vdd / 2 for name in ("v(dp)", "v(dn)")]
+    if all(high):
+        raise PostError("DP and DN are both high, which is no DAC level")
+    dac = 1 if high[0] else -1 if high[1] else 0
+    return level, dac, step
+
+
+def transfer_figures(levels, steps, plus_step, minus_step, ratio, full_scale):
+    """Gain and DAC-gain errors in %, and HD3 at full scale, from the charge-per-cycle steps."""
+    if len(levels) != len(steps):
+        raise PostError(f"{len(steps)} steps for {len(levels)} levels")
+    if len(set(levels)) < FEWEST_LEVELS:
+        raise PostError(f"{len(set(levels))} distinct input levels, fewer than the {FEWEST_LEVELS} a cubic fit with a residual needs")
+    if not ratio > 0 or not full_scale > 0:
+        raise PostError(f"design ratio {ratio!r} and full scale {full_scale!r} must be positive")
+    if min(levels) > -full_scale + SPAN_V or max(levels) < full_scale - SPAN_V:
+        raise PostError(f"the levels {min(levels):g} V to {max(levels):g} V do not span +-{full_scale:g} V")
+
+    # Fit a straight line for the gain and a cubic for HD3
+    slope = transient.fit_polynomial(levels, steps, 1)[1]
+    hd3, cubic = transient.third_harmonic_db(levels, steps, full_scale)
+    residuals = [step - sum(c * level ** power for power, c in enumerate(cubic)) for level, step in zip(levels, steps)]
+    return {
+        "gain_error_pct": (slope / ratio - 1) * 100,
+        "dac_gain_error_pct": ((minus_step - plus_step) / (2 * full_scale * ratio) - 1) * 100,
+        "hd3_db": hd3,
+        "offset_uv": cubic[0] * 1e6,
+        "dac_plus_step_v": plus_step,
+        "dac_minus_step_v": minus_step,
+        "fit_residual_uv": (sum(value ** 2 for value in residuals) / len(residuals)) ** 0.5 * 1e6,
+    }, residuals
+
+
+def linearity(folder, vdd):
+    found = deck_figures(folder / "run.log", LINEARITY_LOG)
+    runs = found["runs"]
+    if runs != int(runs) or runs < 1:
+        raise PostError(f"the deck reports {runs:g} runs")
+    period, read = found["period_ns"] * 1e-9, found["read_ns"] * 1e-9
+    ratio = (found["cs1_units"] + found["cs2_units"]) / (2 * found["ci2_units"])
+    print(f"design ratio {ratio:.6f}, outputs read {found['read_ns']:.3f} ns into the second and third period")
+
+    # Read each run's step over its second integration
+    levels, steps, dac_steps = [], [], {}
+    for index in range(1, int(runs) + 1):
+        waves = rawfile.read(folder / f"linearity_{index}.raw")
+        level, dac, step = held_step(waves, period + read, 2 * period + read, vdd)
+        print(f"run {index}: DAC level {dac:+d}, input {level:+.4f} V, step {step:+.9f} V")
+        if dac == 0:
+            levels.append(level)
+            steps.append(step)
+            continue
+        if abs(level) > ZERO_INPUT_V:
+            raise PostError(f"run {index} at DAC level {dac:+d} has an input of {level:g} V, not zero")
+        if dac in dac_steps:
+            raise PostError(f"two runs at DAC level {dac:+d}")
+        dac_steps[dac] = step
+    for dac in (1, -1):
+        if dac not in dac_steps:
+            raise PostError(f"no run at DAC level {dac:+d}")
+
+    # Work out the figures and print the fit's residuals
+    figures, residuals = transfer_figures(levels, steps, dac_steps[1], dac_steps[-1], ratio, found["vref_v"])
+    for level, residual in sorted(zip(levels, residuals)):
+        print(f"cubic fit at {level:+.4f} V: residual {residual * 1e6:+.3f} uV")
+    return figures
+
+
+BENCHES = {"settle": settle, "linearity": linearity}
 
 
 def main(argv=None):
