@@ -26,6 +26,17 @@ JOBS = 1
 # Tolerance of the ratio comparison, in the unit of error_pct (%)
 RATIO_PCT = 0.01
 
+# Linearity: the decks, the DAC level's distance from VCM, the middle node's sweep and the
+# tolerance on both gain errors, in the unit of the figures (%)
+LINEARITY_DECK = Path("benches/linearity.sp")
+MIDDLE_DECK = Path("scripts/second/middle_node.sp")
+LINEARITY_CONFIG = Path("signoff/cp_integrator.toml")
+DAC_REFERENCE_V = 1.2
+MIDDLE_SPAN_V = 0.6
+MIDDLE_POINTS = 5
+LINEARITY_PCT = 0.1
+MIDDLE_LINE = re.compile(r"^middle ([pn]) (\S+) V (\S+) fF$")
+
 # Kit files and section that hold the MIM constants at tt
 CAP_CORNERS = "cornerCAP.lib"
 CAP_SECTION = "cap_typ"
@@ -253,6 +264,152 @@ def ratio_comparisons(bench, hand, tolerance=RATIO_PCT):
     return comparisons
 
 
+# Realised gains of the charge pump with the middle node's capacitance
+
+@dataclass(frozen=True)
+class Side:
+    """One side's capacitances in F: Cs1, Cs2, the middle node in phase 2 at VCM, the Cs2 top
+    plate's own after phase 1, and the middle node's capacitance over its swing as (V, F) pairs."""
+
+    cs1: float
+    cs2: float
+    middle: float
+    top2: float
+    sweep: tuple
+
+
+def middle_sweeps(text):
+    """The middle node's capacitance over its swing on each side, from the deck's table lines."""
+    sweeps = {"p": [], "n": []}
+    for line in text.splitlines():
+        if not line.startswith("middle "):
+            continue
+        match = MIDDLE_LINE.match(line.strip())
+        if match is None:
+            raise SecondError(f"cannot read the sweep line {line.strip()!r}")
+        level = number(match[2], f"the level of {line.strip()!r}")
+        capacitance = number(match[3], f"the capacitance of {line.strip()!r}") * 1e-15
+        if not capacitance > 0:
+            raise SecondError(f"the sweep line {line.strip()!r} gives no positive capacitance")
+        sweeps[match[1]].append((level, capacitance))
+    for side, points in sweeps.items():
+        if len(points) < MIDDLE_POINTS:
+            raise SecondError(f"side {side} has {len(points)} sweep points, fewer than {MIDDLE_POINTS}")
+        levels = [level for level, _ in points]
+        if levels != sorted(set(levels)):
+            raise SecondError(f"side {side}: the sweep levels do not rise")
+    return {side: tuple(points) for side, points in sweeps.items()}
+
+
+def middle_charge(sweep, start, delta):
+    """The charge in C that the middle node's capacitance takes from start to start + delta, trapezoids on the sweep."""
+    low, high = sorted((start, start + delta))
+    first, last = sweep[0][0], sweep[-1][0]
+    if low < first - 1e-9 or high > last + 1e-9:
+        raise SecondError(f"{low:.4f} V to {high:.4f} V lies outside the sweep, {first:.4f} V to {last:.4f} V")
+    low, high = max(low, first), min(high, last)
+
+    def capacitance(level):
+        place = next(index for index in range(1, len(sweep)) if sweep[index][0] >= level)
+        (v0, c0), (v1, c1) = sweep[place - 1], sweep[place]
+        return c0 + (level - v0) / (v1 - v0) * (c1 - c0)
+
+    # Add the trapezoids between the sweep's levels
+    levels = [low] + [level for level, _ in sweep if low < level < high] + [high]
+    charge = sum((v1 - v0) * (capacitance(v0) + capacitance(v1)) / 2 for v0, v1 in zip(levels, levels[1:]))
+    return charge if delta >= 0 else -charge
+
+
+def middle_step(side, vcm, dac):
+    """The middle node's move in phase 2 at zero input and a DAC level dac from VCM:
+    (Cs1 + Cs2) dM + Q(dM) = Cs1 dac, solved by bisection. Q has the sign of dM, so dM lies
+    between zero and the move without C_mid."""
+    low, high = sorted((0.0, side.cs1 * dac / (side.cs1 + side.cs2)))
+
+    def excess(move):
+        return (side.cs1 + side.cs2) * move + middle_charge(side.sweep, vcm, move) - side.cs1 * dac
+
+    if excess(low) > 0 or excess(high) < 0:
+        raise SecondError(f"no middle-node move from {low:+.4f} V to {high:+.4f} V balances the charge")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def hand_gains(sides, vcm, reference=DAC_REFERENCE_V):
+    """Input and DAC gain errors in % by hand, with the small-signal DAC error beside them.
+
+    Phase 1 leaves Cs1's top plate at VCM and Cs2's at VIN, so only the Cs2 top plate's own
+    capacitance carries the input into the middle node. In phase 2 the node holds
+    Cs1 (M - Vdac) + Cs2 (M - VCM) + C_mid M, and Cs2 delivers Cs2 (VIN - M). Per side:
+    input gain 2 Cs2 (2 Cs1 + C_mid - C_top2) / ((Cs1 + Cs2)(Cs1 + Cs2 + C_mid)),
+    DAC gain 4 Cs1 Cs2 / ((Cs1 + Cs2)(Cs1 + Cs2 + C_mid)) for small levels.
+    The schematic's Ci2 is exactly three times Cs1 + Cs2, so both are against the design ratio.
+    """
+    inputs, dacs, small = [], [], []
+    for name, side in sides.items():
+        total = side.cs1 + side.cs2
+        inputs.append(2 * side.cs2 * (2 * side.cs1 + side.middle - side.top2) / (total * (total + side.middle)))
+        small.append(4 * side.cs1 * side.cs2 / (total * (total + side.middle)))
+
+        # Take the DAC levels at full size, where the series switch's PMOS turns off below 1.35 V
+        for sign in (1, -1):
+            move = middle_step(side, vcm, sign * reference)
+            dacs.append(side.cs2 * move / (total / 2 * sign * reference / 2))
+            print(f"linearity: side {name}, DAC {sign:+d}: middle node moves {move:+.6f} V")
+    return {
+        "gain_error_pct": (sum(inputs) / len(inputs) - 1) * 100,
+        "dac_gain_error_pct": (sum(dacs) / len(dacs) - 1) * 100,
+        "dac_small_signal_pct": (sum(small) / len(small) - 1) * 100,
+    }
+
+
+def linearity_sides(figures, sweeps):
+    """Each side's capacitances from the middle-node deck's figures, in F."""
+    sides = {}
+    for side in ("p", "n"):
+        names = (f"cs1{side}_ff", f"cs2{side}_ff", f"mid_{side}_ff", f"top2_{side}_ff")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise SecondError(f"the middle-node deck printed no {', '.join(missing)}")
+        values = [figures[name] * 1e-15 for name in names]
+        if not all(value > 0 for value in values):
+            raise SecondError(f"side {side}: a capacitance that is not positive, {values}")
+        sides[side] = Side(*values, sweeps[side])
+    return sides
+
+
+def linearity_comparisons(bench, hand, tolerance=LINEARITY_PCT):
+    comparisons = []
+    for name in ("gain_error_pct", "dac_gain_error_pct"):
+        if name not in bench:
+            raise SecondError(f"the linearity bench printed no {name}")
+        comparisons.append(Comparison(f"linearity {name}", "bench", bench[name], "hand", hand[name], "difference", tolerance, "%"))
+    return comparisons
+
+
+def check_linearity(args):
+    print(f"linearity: running {MIDDLE_DECK} and {LINEARITY_DECK} on cp_integrator at {CORNER}")
+    middle = ngspice.run_bench(MIDDLE_DECK, corners=[CORNER], jobs=1, runs=RUNS, config=LINEARITY_CONFIG)[0]
+    sides = linearity_sides(middle.figures, middle_sweeps((middle.folder / "run.log").read_text()))
+    for name, side in sides.items():
+        print(
+            f"linearity: side {name}: Cs1 {side.cs1 * 1e15:.3f} fF, Cs2 {side.cs2 * 1e15:.3f} fF, "
+            f"C_mid {side.middle * 1e15:.3f} fF in phase 2, Cs2 top plate {side.top2 * 1e15:.3f} fF after phase 1"
+        )
+    hand = hand_gains(sides, middle.figures["vcm_v"])
+    print(
+        f"linearity: hand gain error {hand['gain_error_pct']:.4f} %, DAC gain error {hand['dac_gain_error_pct']:.4f} % "
+        f"({hand['dac_small_signal_pct']:.4f} % with C_mid at VCM alone)"
+    )
+    bench = ngspice.run_bench(LINEARITY_DECK, corners=[CORNER], jobs=1, runs=RUNS, config=LINEARITY_CONFIG)[0].figures
+    return linearity_comparisons(bench, hand)
+
+
 # Run the checks
 
 def check_ratio(args):
@@ -286,6 +443,7 @@ def check_ratio(args):
 
 CHECKS = {
     "ratio": check_ratio,
+    "linearity": check_linearity,
 }
 
 

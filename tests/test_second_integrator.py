@@ -1,6 +1,7 @@
 """Second simulations of the integrator: extracted array sums and the ratio comparison."""
 
 import importlib.util
+import math
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -149,3 +150,94 @@ def test_script_exits_non_zero_when_the_check_cannot_run(tmp_path, capsys, monke
     print(output)
     assert status == 1
     assert "cannot run" in output and "FAIL ratio" in output
+
+
+# Realised gains with the middle node's capacitance
+
+PF = 1e-12
+FF = 1e-15
+
+
+def flat_sweep(value):
+    return tuple((1.05 + 0.05 * step, value) for step in range(25))
+
+
+def test_middle_sweeps_of_a_made_up_log():
+    sweeps = integrator.middle_sweeps((CASES / "middle_node_log.txt").read_text())
+    print(f"p: {sweeps['p'][:3]} ... {sweeps['p'][-1]}")
+    assert len(sweeps["p"]) == len(sweeps["n"]) == 25
+    check("p at 1.65 V, fF", dict(sweeps["p"])[1.65] / FF, 130.0, rel=1e-12)
+
+    # Integrate 130 fF + 50 fF/V x over 0.6 V up (78 + 9) and down (-(60 + 9)) by hand
+    check("charge up 0.6 V, fC", integrator.middle_charge(sweeps["p"], 1.65, 0.6) / FF, 87.0, rel=1e-9)
+    check("charge down 0.6 V, fC", integrator.middle_charge(sweeps["p"], 1.65, -0.6) / FF, -69.0, rel=1e-9)
+    with pytest.raises(SecondError, match="outside the sweep"):
+        integrator.middle_charge(sweeps["p"], 1.65, 0.7)
+
+
+@pytest.mark.parametrize(
+    ("text", "words"),
+    [
+        ("middle p 1.05 V 1OO fF\n", "not a number"),
+        ("middle p 1.05 volts 100 fF\n", "cannot read the sweep line"),
+        ("middle p 1.05 V -3 fF\n", "no positive capacitance"),
+        ("".join(f"middle p {1.05 + 0.1 * step:g} V 100 fF\n" for step in range(4)), "4 sweep points"),
+        ("".join(f"middle {side} {level} V 100 fF\n" for side in "pn" for level in (1.05, 1.25, 1.15, 1.45, 1.65)), "do not rise"),
+    ],
+)
+def test_garbled_or_short_sweep_fails(text, words):
+    with pytest.raises(SecondError, match=words) as caught:
+        integrator.middle_sweeps(text)
+    print(f"refused: {caught.value}")
+
+
+def test_hand_gains_of_made_up_capacitances():
+    # Cs1 = Cs2 = 5 pF, C_mid 150 fF at every level, 25 fF on the Cs2 top plate. By hand:
+    # input -25/(10000 + 150) = -0.246305 %, DAC -150/(10000 + 150) = -1.477833 %
+    side = integrator.Side(5 * PF, 5 * PF, 150 * FF, 25 * FF, flat_sweep(150 * FF))
+    hand = integrator.hand_gains({"p": side, "n": side}, 1.65)
+    check("gain_error_pct", hand["gain_error_pct"], -25 / 10150 * 100, rel=1e-9)
+    check("dac_gain_error_pct", hand["dac_gain_error_pct"], -150 / 10150 * 100, rel=1e-9)
+    check("dac_small_signal_pct", hand["dac_small_signal_pct"], -150 / 10150 * 100, rel=1e-12)
+
+
+def test_dac_gain_follows_the_charge_over_the_swing():
+    # With 130 fF + 50 fF/V x about VCM, the middle node moves by m where
+    # 10000 m + 130 m + 25 m^2 = +-6000 in fF and fC, both ways from VCM
+    sweeps = integrator.middle_sweeps((CASES / "middle_node_log.txt").read_text())
+    side = integrator.Side(5 * PF, 5 * PF, 130 * FF, 25 * FF, sweeps["p"])
+    up = (-10130 + math.sqrt(10130 ** 2 + 4 * 25 * 6000)) / 50
+    down = (-10130 + math.sqrt(10130 ** 2 - 4 * 25 * 6000)) / 50
+    hand = integrator.hand_gains({"p": side}, 1.65)
+    check("up, V", integrator.middle_step(side, 1.65, 1.2), up, rel=1e-9)
+    check("down, V", integrator.middle_step(side, 1.65, -1.2), down, rel=1e-9)
+    check("dac_gain_error_pct", hand["dac_gain_error_pct"], ((up - down) / 2 / 0.6 - 1) * 100, rel=1e-7)
+
+
+@pytest.mark.parametrize(("shift", "passed"), [(0.0999, True), (0.1001, False), (-0.0999, True), (-0.1001, False)])
+def test_linearity_comparison_just_inside_and_just_past_the_tolerance(shift, passed):
+    hand = {"gain_error_pct": -0.2524, "dac_gain_error_pct": -1.3331}
+    bench = {name: value + shift for name, value in hand.items()}
+    comparisons = integrator.linearity_comparisons(bench, hand)
+    for comparison in comparisons:
+        print(comparison.line())
+    assert [comparison.passed for comparison in comparisons] == [passed] * 2
+
+
+def test_linearity_inputs_that_are_missing_fail():
+    with pytest.raises(SecondError, match="printed no dac_gain_error_pct"):
+        integrator.linearity_comparisons({"gain_error_pct": -0.2}, {"gain_error_pct": -0.2, "dac_gain_error_pct": -1.3})
+    figures = {"cs1p_ff": 5000.0, "cs2p_ff": 5000.0, "mid_p_ff": 150.0}
+    with pytest.raises(SecondError, match="printed no top2_p_ff"):
+        integrator.linearity_sides(figures, {"p": flat_sweep(150 * FF), "n": flat_sweep(150 * FF)})
+
+
+def test_linearity_check_fails_without_its_deck(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(integrator, "MIDDLE_DECK", tmp_path / "absent.sp")
+    monkeypatch.setattr(integrator, "RUNS", tmp_path / "runs")
+    status = integrator.main(["--check", "linearity"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1
+    assert "cannot run" in output and "FAIL linearity" in output
