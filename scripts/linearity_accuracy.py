@@ -1,4 +1,4 @@
-"""Solver accuracy of the linearity bench."""
+"""Solver accuracy and clock-rate variants of the linearity bench."""
 
 import argparse
 import os
@@ -22,20 +22,24 @@ FIGURES = ("gain_error_pct", "dac_gain_error_pct", "hd3_db", "fit_residual_uv")
 OPTION = re.compile(r"(?m)^(\s*option sparse )(.*)$")
 TRAN = re.compile(r"(?m)^\.tran (\S+) (\S+) (\S+) (\S+)$")
 INCLUDE = re.compile(r"(?m)^\.include (\.\./\S+)$")
+CLOCK = ".param tper=195.3125n thalf=97.65625n tedge=0.5n"
+SLOW_CLOCK = ".param tper=390.625n thalf=195.3125n tedge=0.5n"
 STEP = re.compile(r"^run (\d+): DAC level ([-+]\d), input (\S+) V, step (\S+) V$")
 
-# Solver options and largest time step of each variant; the last is the reference
+# Solver options, largest time step and clock of each variant. The reference is the last solver
+# variant; half_rate doubles the clock period, which shows what settling costs.
 VARIANTS = {
-    "reltol_1e-3": ("rshunt=1e12 abstol=1e-14 reltol=1e-3", "0.5n"),
-    "bench": (None, None),
-    "reltol_2e-4": ("rshunt=1e12 abstol=1e-14 reltol=2e-4", "0.5n"),
-    "reltol_1e-4_abstol_1e-12": ("rshunt=1e12 abstol=1e-12 reltol=1e-4", "0.5n"),
-    "reltol_1e-4_step_2n": ("rshunt=1e12 abstol=1e-14 reltol=1e-4", "2n"),
-    "reltol_1e-5": ("rshunt=1e12 abstol=1e-14 reltol=1e-5", "0.5n"),
-    "reltol_1e-6": ("rshunt=1e12 abstol=1e-14 reltol=1e-6", "0.5n"),
-    "reltol_1e-5_step_0.2n": ("rshunt=1e12 abstol=1e-14 reltol=1e-5", "0.2n"),
+    "reltol_1e-3": ("rshunt=1e12 abstol=1e-14 reltol=1e-3", "0.5n", False),
+    "bench": (None, None, False),
+    "reltol_2e-4": ("rshunt=1e12 abstol=1e-14 reltol=2e-4", "0.5n", False),
+    "reltol_1e-4_abstol_1e-12": ("rshunt=1e12 abstol=1e-12 reltol=1e-4", "0.5n", False),
+    "reltol_1e-4_step_2n": ("rshunt=1e12 abstol=1e-14 reltol=1e-4", "2n", False),
+    "reltol_1e-5": ("rshunt=1e12 abstol=1e-14 reltol=1e-5", "0.5n", False),
+    "reltol_1e-6": ("rshunt=1e12 abstol=1e-14 reltol=1e-6", "0.5n", False),
+    "reltol_1e-5_step_0.2n": ("rshunt=1e12 abstol=1e-14 reltol=1e-5", "0.2n", False),
+    "half_rate": (None, None, True),
 }
-DEFAULT = [name for name in VARIANTS if name != "reltol_1e-6"]
+DEFAULT = [name for name in VARIANTS if name not in ("reltol_1e-6", "half_rate")]
 REFERENCE = "reltol_1e-5_step_0.2n"
 
 
@@ -43,14 +47,18 @@ class AccuracyError(RuntimeError):
     pass
 
 
-def variant_deck(text, options, step, cells):
-    """The deck with other solver options and largest step, and its cell include made absolute."""
+def variant_deck(text, options, step, cells, slow=False):
+    """The deck with other solver options, largest step or clock, and its cell include made absolute."""
     if len(OPTION.findall(text)) != 1:
         raise AccuracyError(f"the deck has {len(OPTION.findall(text))} 'option sparse' lines, not one")
     if len(TRAN.findall(text)) != 1:
         raise AccuracyError(f"the deck has {len(TRAN.findall(text))} '.tran' lines with a largest step, not one")
     if len(INCLUDE.findall(text)) != 1:
         raise AccuracyError("the deck has no single relative .include of the cells")
+    if slow:
+        if text.count(CLOCK) != 1:
+            raise AccuracyError(f"the deck has no single line {CLOCK!r}")
+        text = text.replace(CLOCK, SLOW_CLOCK)
     if options:
         text = OPTION.sub(lambda match: match[1] + options, text)
     if step:
@@ -80,11 +88,11 @@ def largest_difference(steps, reference):
 
 
 def run_variant(name, corner):
-    options, step = VARIANTS[name]
+    options, step, slow = VARIANTS[name]
     folder = RUNS / corner / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "linearity.sp"
-    deck.write_text(variant_deck(DECK.read_text(), options, step, DECK.parent))
+    deck.write_text(variant_deck(DECK.read_text(), options, step, DECK.parent, slow))
     start = time.perf_counter()
     run = ngspice.run_bench(deck, corners=[corner], jobs=1, runs=folder / "runs", config=CONFIG, report=lambda line: print(f"{name}: {line}"))[0]
     return run, time.perf_counter() - start
@@ -93,13 +101,15 @@ def run_variant(name, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--variant", choices=list(VARIANTS), action="append", help="repeatable (default: all but reltol_1e-6)")
+    parser.add_argument("--variant", choices=list(VARIANTS), action="append", help="repeatable (default: all but reltol_1e-6 and half_rate)")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="variants at once, each on one ngspice process")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
     chosen = args.variant or DEFAULT
     for name in chosen:
-        print(f"{name}: options {VARIANTS[name][0] or 'of the bench'}, largest step {VARIANTS[name][1] or 'of the bench'}")
+        options, step, slow = VARIANTS[name]
+        clock = "half the clock rate" if slow else "the bench's clock"
+        print(f"{name}: options {options or 'of the bench'}, largest step {step or 'of the bench'}, {clock}")
 
     # Run the variants, each on one ngspice process
     results, failed = {}, []

@@ -66,3 +66,14 @@ def test_steps_of_a_post_log_and_their_largest_difference(tmp_path):
         accuracy.read_steps(tmp_path / "post.log")
     with pytest.raises(accuracy.AccuracyError, match="no post log"):
         accuracy.read_steps(tmp_path / "absent.log")
+
+
+def test_half_rate_variant_doubles_the_clock_alone():
+    text = (ROOT / "benches" / "linearity.sp").read_text()
+    variant = accuracy.variant_deck(text, None, None, ROOT / "benches", slow=True)
+    changed = [(old, new) for old, new in zip(text.splitlines(), variant.splitlines()) if old != new]
+    print(changed)
+    assert len(changed) == 2
+    assert ".param tper=390.625n thalf=195.3125n tedge=0.5n" in variant
+    with pytest.raises(accuracy.AccuracyError, match="no single line"):
+        accuracy.variant_deck(text.replace("tper=195.3125n", "tper=200n"), None, None, ROOT / "benches", slow=True)
