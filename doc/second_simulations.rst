@@ -6,8 +6,10 @@ figure of the ac, noise and offset benches at tt is set against a number that
 is made another way: an open-loop deck of node voltages, a hand calculation
 from the operating point, a Pelgrom estimate, or the ``signoff`` tool running
 the same deck. The script and its decks are plain files that you can read and
-run on their own. The last section covers the integrator's capacitor ratio,
-which a second script checks against a sum of the extracted capacitors.
+run on their own. The last sections cover the integrator's capacitor ratio,
+which a second script checks against a sum of the extracted capacitors, and
+the integrator's realised gain, which the same script works out by hand from
+the middle node's capacitance.
 
 Running the checks
 ------------------
@@ -190,8 +192,7 @@ against a hand number. Its inputs are under ``tests/cases/second/``.
 Capacitor ratio of the integrator
 ---------------------------------
 
-The integrator's second simulations run from their own script, which holds
-one check for now. The ratio check sets the ratio bench on the extracted
+The integrator's second simulations run from their own script. The ratio check sets the ratio bench on the extracted
 cap_array against a sum by hand of the same netlist. Run it from the project
 root after ``make layout`` and
 ``signoff extract signoff/cp_integrator.toml cap_array``::
@@ -271,3 +272,148 @@ other nets or to the substrate.
 ``tests/test_second_integrator.py`` covers the parser on a made-up extraction
 under ``tests/cases/second/``, the worse side in both orders, a difference
 just inside and just past 0.01 %, and a garbled or missing input.
+
+Realised gain of the integrator
+-------------------------------
+
+The linearity check sets the linearity bench's gain_error_pct and
+dac_gain_error_pct at tt against a hand calculation of the charge pump with
+the middle node's capacitance added, as design review row R2 asks. Run it from
+the project root::
+
+    PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk .venv/bin/python scripts/second_integrator.py --check linearity
+
+The hand calculation
+~~~~~~~~~~~~~~~~~~~~
+
+Take voltages from VCM, an input v on one side, which is half the
+differential input, and a DAC level d (+1.2 V, 0 or -1.2 V). At the end of phase 1 the Cs1 top plate holds VCM and the Cs2
+top plate holds v. Apart from Cs1 and Cs2, the Cs1 top plate's own
+capacitance C_top1 therefore holds no charge that depends on v, and the Cs2
+top plate's own C_top2 holds C_top2 v. In phase 2 the series switch joins the
+two top plates into the middle node M, with Cs1's bottom plate at d and Cs2's
+at the virtual ground. Charge conservation on the middle node gives::
+
+    Cs1 (M - d) + Cs2 M + Q_mid(M) = (Cs2 - Cs1) v + C_top2 v
+
+where Q_mid is the charge on the node's capacitance C_mid in phase 2, which
+includes the series switch's channel. Cs2 then delivers Cs2 (v - M) to the
+integrating capacitor. For small moves Q_mid = C_mid M, and against the ideal
+packet (Cs/2)(v - d/2) with Cs = Cs1 + Cs2 the two gains are::
+
+    input gain = 2 Cs2 (2 Cs1 + C_mid - C_top2) / (Cs (Cs + C_mid))
+    DAC gain = 4 Cs1 Cs2 / (Cs (Cs + C_mid))
+
+With Cs1 = Cs2 the input gain is lowered by C_top2/(Cs + C_mid) and the DAC
+gain by C_mid/(Cs + C_mid). The schematic's capacitor ratio is exact (Ratio
+bench), so both are against the design ratio. A DAC level moves the middle
+node by about 0.6 V, over which C_mid changes, so the script solves the
+charge balance at d = +1.2 V and -1.2 V with Q_mid integrated over C_mid(M)
+and averages the two sides and both levels. At zero DAC level the middle node
+moves by less than 2 mV, so the input gain takes C_mid at VCM.
+
+The deck
+~~~~~~~~
+
+``scripts/second/middle_node.sp`` holds the cp_integrator schematic at DAC
+level 0 with static clocks and every plate of Cs1 and Cs2 on its own source at
+VCM. Each .ac point at 1 kHz drives one or two plate sources and reads the
+current in every plate source. In phase 2 (PHI2 and PHI2D high) it drives both
+top plates, which the series switch joins, and takes Cs1 and Cs2 from the
+currents into the bottom plates and C_mid from what remains. It repeats that
+with the middle node at 25 levels from 1.05 V to 2.25 V. With every clock low,
+the moment after phase 1, it drives one top plate at a time and leaves out
+what reaches the plate's own bottom plate and the other top plate, which gives
+C_top1 and C_top2. The servos of the linearity bench only give the OTA an
+operating point here, since the OTA reaches no plate of Cs1 or Cs2.
+
+Results
+~~~~~~~
+
+The command above printed these figures. The two sides are equal on the
+schematic.
+
+.. list-table:: Capacitances at tt, each side
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity
+     - Value
+   * - Cs1, Cs2
+     - 5030.630 fF each
+   * - C_mid in phase 2, middle node at VCM
+     - 149.824 fF
+   * - C_top2 after phase 1, Cs2 top plate at VCM
+     - 25.773 fF
+   * - C_top1 after phase 1, Cs1 top plate at VCM
+     - 22.051 fF
+
+.. list-table:: C_mid over the middle node's swing at tt
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Middle node
+     - C_mid
+   * - 1.05 V (DAC -1)
+     - 81.6 fF
+   * - 1.20 V
+     - 85.6 fF
+   * - 1.35 V
+     - 133.0 fF
+   * - 1.50 V
+     - 146.2 fF
+   * - 1.65 V (DAC 0)
+     - 149.8 fF
+   * - 1.95 V
+     - 151.6 fF
+   * - 2.25 V (DAC +1)
+     - 144.2 fF
+
+The two top plates apart hold 47.8 fF, and the series switch's channel adds
+about 100 fF in phase 2. Below about 1.35 V the switch's PMOS turns off, and
+C_mid falls to about 82 fF. The middle node moves by +0.5912 V at DAC +1 and
+-0.5929 V at DAC -1.
+
+.. list-table:: Realised gain at tt
+   :header-rows: 1
+   :widths: 24 18 18 14 12 14
+
+   * - Figure
+     - Bench
+     - Hand
+     - Difference
+     - Tolerance
+     - Verdict
+   * - gain_error_pct
+     - -0.2153 %
+     - -0.2524 %
+     - +0.0371 %
+     - 0.1 %
+     - PASS
+   * - dac_gain_error_pct
+     - -1.3676 %
+     - -1.3304 %
+     - -0.0372 %
+     - 0.1 %
+     - PASS
+
+With C_mid at VCM alone, the DAC gain error would be -1.4673 %, 0.0997 % from
+the bench, so the swing of C_mid matters at the tolerance.
+
+The input gain is lowered by C_top2, 25.8 fF, and not by the whole C_mid of
+150 fF, which lowers only the DAC gain. The plan's rule that the input gain is
+lowered by about C_mid/Cs therefore holds for the DAC gain alone.
+
+The bench's input gain lies 0.037 % above the hand value. Most of that is
+likely the gate overlap of the bootstrapped switch. In phase 1 its gate rides
+on the input, so the overlap carries no charge that depends on v, while the
+.ac after phase 1 sees the gate at 0 V and counts it in C_top2. The kit's hv
+NMOS has an overlap of 63.9 nm under 7.43 nm of oxide, about 3.0 fF on the
+switch's 10 um, which is 0.029 % of Cs + C_mid. The bench's DAC gain lies
+0.037 % below the hand value, as if the middle node held 3.8 fF more in
+phase 2. That part is not traced to an element.
+
+``tests/test_second_integrator.py`` covers the sweep parser on a made-up log
+under ``tests/cases/second/``, the charge integral and the middle node's move
+against hand values, both gains on made-up capacitances, a difference just
+inside and just past 0.1 %, and missing or garbled inputs.

@@ -90,7 +90,8 @@ place. Other targets are listed below.
 | `trowelsize bench CELL BENCH` | runs `benches/BENCH.sp` at the locked corners (`--corner`), with `--samples N` mismatch samples and `-j N` workers, and prints every run's figures and a summary |
 | `scripts/op_report.py` | prints the operating point of every ota_fd device at the locked corners |
 | `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (doc/second_simulations.rst) |
-| `scripts/second_integrator.py` | compares the ratio bench at tt on the extracted array with the sum of its extracted capacitors (Second simulations, section Capacitor ratio of the integrator) |
+| `scripts/second_integrator.py` | compares the ratio bench at tt on the extracted array with the sum of its extracted capacitors, and the linearity bench's gains with the charge pump worked by hand (Second simulations, sections Capacitor ratio of the integrator and Realised gain of the integrator) |
+| `scripts/linearity_accuracy.py` | runs the linearity bench with other solver options, or at half the clock rate, and compares each step with a tighter run (Benches, section Linearity bench) |
 | `make lock` | copies the locked limits into `signoff/` |
 
 ### Python packages
@@ -163,6 +164,7 @@ than 10 mV off in common mode or difference.
 | noise | ota_fd | vn_uvrms, white_nv, density_1k_nv, density_20k_nv |
 | offset | ota_fd | vos_mv, 20 mismatch samples a corner |
 | ratio | cap_array | cs1p_ff to ci2n_ff, error_p_pct, error_n_pct and error_pct, 20 mismatch samples a corner |
+| linearity | cp_integrator | gain_error_pct, dac_gain_error_pct, hd3_db, offset_uv and the steps at both DAC levels, from eleven runs a corner |
 
 `make signoff` prints each bench's runs and time after the signoff run.
 
@@ -174,6 +176,6 @@ than 10 mV off in common mode or difference.
 | doc/noise_budget_trend.rst | the reference report's noise-budget trend recomputed with the project's loop |
 | doc/cap_array.rst | the capacitor array's floor plan, collectors, shields and coupling |
 | doc/ota_fd.rst | the OTA: circuit, ports, sizes, operating point, benches, results per corner and misses |
-| doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, and the capacitor ratio against a sum of the extracted capacitors |
+| doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, the capacitor ratio against a sum of the extracted capacitors, and the integrator's realised gain against a hand calculation |
 | doc/design_review.rst | the review findings, their fixes and what covers them |
-| doc/benches.rst | the benches to come, the rules they must keep, and the ratio bench with its results |
+| doc/benches.rst | the benches to come, the rules they must keep, and the ratio and linearity benches with their results |
