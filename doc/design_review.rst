@@ -28,7 +28,11 @@ First review
      - blocker
      - A constant-Vgs (bootstrapped) NMOS drives the Cs2 input. The Cs1 input
        stays a transmission gate, since the DAC level flushes its charge.
-     - Linearity bench (gain_error_pct, hd3_db at each corner). Not built yet.
+     - Linearity bench (gain_error_pct, hd3_db at each corner) on the
+       cp_integrator schematic. HD3 at 0 dBFS is -86.3 dB at ss_hot and
+       -101.1 dB to -108.5 dB at the other corners, and the input gain lies
+       0.037 % from the purely capacitive hand value at tt (Benches, section
+       Linearity bench). The layout is not built yet.
      - review:R1
    * - R2
      - The ratio row named the realised gain, while its bench measured the
@@ -40,8 +44,11 @@ First review
        belong to the linearity bench and feed the behavioural loop.
      - Ratio bench (benches/ratio.sp) on the extracted array, compared with
        the sum of its extracted MIM and wiring capacitance by
-       scripts/second_integrator.py. The linearity bench against the ratio
-       plus junction capacitance is not built yet.
+       scripts/second_integrator.py. ``scripts/second_integrator.py --check
+       linearity`` sets the linearity bench's input and DAC gains at tt
+       against the charge pump worked by hand with the middle node's
+       capacitance, and both agree within 0.04 % (Second simulations, section
+       Realised gain of the integrator).
      - review:R2
    * - R3
      - A CMFB control node pinned to a value read from a transient leaves the
@@ -70,8 +77,9 @@ First review
      - Offset samples are .op runs (a ten-step dc sweep), ratio samples are
        six .ac points, and ac and noise run once a corner. ``make signoff``
        prints each bench's runs, run seconds and wall time against its budget
-       (scripts/bench_times.py), and CI's log holds it. The settle, linearity
-       and startup budgets come with those benches.
+       (scripts/bench_times.py), and CI's log holds it. The linearity bench
+       has a budget of 5 minutes for its four runs of about a minute each. The
+       settle and startup budgets come with those benches.
      - review:R4
    * - R5
      - An NMOS virtual-ground switch turns off when the DAC edge kicks its
