@@ -90,8 +90,9 @@ place. Other targets are listed below.
 | `trowelsize bench CELL BENCH` | runs `benches/BENCH.sp` at the locked corners (`--corner`), with `--samples N` mismatch samples and `-j N` workers, and prints every run's figures and a summary |
 | `scripts/op_report.py` | prints the operating point of every ota_fd device at the locked corners |
 | `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (doc/second_simulations.rst) |
-| `scripts/second_integrator.py` | compares the integrator's figures at tt with a second route: the ratio bench with the sum of the extracted capacitors, the settling time with a single pole, the supply current with ota_fd's bias sum (doc/second_simulations.rst) |
+| `scripts/second_integrator.py` | compares the integrator's figures at tt with a second route: the ratio bench with the sum of the extracted capacitors, the linearity bench's gains with the charge pump worked by hand, the settling time with a single pole, the supply current with ota_fd's bias sum (doc/second_simulations.rst) |
 | `scripts/switch_resistance.py` | prints each integrator switch's largest on-resistance over its node range at tt, ss_hot and ss_cold (doc/cp_integrator.rst) |
+| `scripts/linearity_accuracy.py` | runs the linearity bench with other solver options, or at half the clock rate, and compares each step with a tighter run (Benches, section Linearity bench) |
 | `make lock` | copies the locked limits into `signoff/` |
 
 ### Python packages
@@ -171,6 +172,7 @@ The transient benches write their waveforms to a raw file, and
 | ratio | cap_array | cs1p_ff to ci2n_ff, error_p_pct, error_n_pct and error_pct, 20 mismatch samples a corner |
 | settle | cp_integrator | error_pct, idd_ma, slew_ns, settle_ns, vg_peak_v, out_peak_v, boost_v, and the node-range margins |
 | startup | cp_integrator | settled_us, vcm_error_mv, and the end state end_cm_v, end_cmfb_v, end_vcmref_v and end_vg_v, from VDD = 0 with no servo |
+| linearity | cp_integrator | gain_error_pct, dac_gain_error_pct, hd3_db, offset_uv and the steps at both DAC levels, from eleven runs a corner |
 
 `make signoff` prints each bench's runs and time after the signoff run.
 
@@ -183,6 +185,6 @@ The transient benches write their waveforms to a raw file, and
 | doc/cap_array.rst | the capacitor array's floor plan, collectors, shields and coupling |
 | doc/ota_fd.rst | the OTA: circuit, ports, sizes, operating point, benches, results per corner and misses |
 | doc/cp_integrator.rst | the integrator: circuit, bootstrapped switch, DAC logic, ports, clock timing, sizes, switch resistances, results per corner and misses |
-| doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, and the capacitor ratio against a sum of the extracted capacitors |
+| doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, the capacitor ratio against a sum of the extracted capacitors, and the integrator's realised gain against a hand calculation |
 | doc/design_review.rst | the review findings, their fixes and what covers them |
-| doc/benches.rst | the benches to come, the rules they must keep, and the ratio and startup benches with their results |
+| doc/benches.rst | the rules every bench must keep, and the ratio, settle, startup and linearity benches with their results |
