@@ -266,52 +266,6 @@ settle bench's options, ``option sparse rshunt=1e12 abstol=1e-14
 reltol=1e-4``, the operating point and the transient run at all four corners.
 The deck saves only the nodes that the post script and a designer read, which
 keeps the raw file near 6 MB.
-Linearity bench
----------------
-
-The linearity bench measures the charge that one integration of cp_integrator
-delivers, as the step of the differential output VOUTP - VOUTN, over the
-differential input at DAC level 0 and at zero input for DAC +1 and -1. It
-covers design review rows R1 and R2. Its figures feed the behavioural loop and
-the modulator bench, so the specification has no row for them, and the project
-adds none. A row on the gain errors would only repeat the SNDR row with a
-guessed bound, and the plan treats them as coefficient errors, which the CRFB
-loop tolerates.
-The bench's own rows hold its operating points, as every deck with a servo
-does.
-
-How the deck runs
-~~~~~~~~~~~~~~~~~
-
-``benches/linearity.sp`` runs eleven transients in one ngspice process. The
-first nine hold the differential input v at -1.2 V to +1.2 V in steps of
-0.3 V, with VINP = VCM + v/2 and VINN = VCM - v/2, at DAC level 0. The last two
-hold zero input at DAC +1 (DP high) and DAC -1 (DN high). Between runs the
-control loop sets the level with ``alterparam`` and ``reset``, so every run
-starts from its own operating point, held by the settle bench's servos. The
-outputs start together at every level, and the integrator cannot drift towards
-a rail across levels.
-
-The clocks follow the settle bench: phase 1 from t = 0 with PHI1 already high,
-phase 2 from half a period, 3 ns gaps, PHI1D and PHI2D 1 ns late. The plates
-that PHI1D drives start at the run's input level through ``.ic``. The first
-integration is not measured, since it starts from the operating point, where
-the boost capacitor of the bootstrapped switch has not been charged. The step
-is the change of VOUTP - VOUTN over the second integration, read 91.66 ns into
-the second and the third period. That moment lies late in phase 1, about 90 ns
-after every switch of phase 2 has opened, and the output moves by less than
-0.25 uV over the 20 ns before it at tt.
-
-Each run writes ``linearity_N.raw`` with the outputs, the inputs and DP and
-DN, and the post command ``python3 benches/measure.py linearity`` reads the
-input and the DAC level from those waveforms. The deck prints the worst
-operating point of the eleven as cm_error_mv and dm_error_mv, and the timing,
-the reference and the unit counts for the post.
-
-ngspice's ``reset`` drops the options that the ``option`` command set, so the
-deck sets its options after each ``reset``, and a test checks that order.
-With the options set before the loop, every run used ngspice's reltol of
-1e-3, and HD3 read -95.0 dB instead of -101.1 dB at tt.
 
 Figures
 ~~~~~~~
@@ -356,48 +310,6 @@ with::
 
     trowelsize bench cp_integrator startup -j 2
     signoff sim signoff/cp_integrator.toml startup --schematic --corner tt
-The design ratio a1 comes from the unit counts in the deck,
-(CS1P + CS2P)/(2 CI2P) = 1/6, and ``tests/test_linearity_bench.py`` compares
-them with the design point. The full scale is 1.2 V, the deck's vref.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 76
-
-   * - Figure
-     - Meaning
-   * - gain_error_pct
-     - Least-squares slope of the step over the nine input levels, divided by
-       a1, minus 1, in %
-   * - dac_gain_error_pct
-     - (step at DAC -1 - step at DAC +1) / (2 x 1.2 V x a1) - 1, in %
-   * - hd3_db
-     - Third harmonic of a 1.2 V peak sine (0 dBFS) through the cubic fitted
-       to the nine steps
-   * - offset_uv
-     - The cubic's value at zero input, in uV
-   * - dac_plus_step_v, dac_minus_step_v
-     - The steps at DAC +1 and DAC -1
-   * - fit_residual_uv
-     - RMS residual of the cubic fit, in uV
-   * - cm_error_mv, dm_error_mv
-     - Output common mode minus VCM and differential output at the worst of
-       the eleven operating points, held to 10 mV by the rows
-       linearity_cm_error and linearity_dm_error
-
-The post fails when a figure of the log is missing or garbled, a raw file is
-missing or cut short, the input moves during a run, DP and DN are both high, a
-DAC run has an input, either DAC run is missing or repeated, the levels do not
-span -1.2 V to +1.2 V, or fewer than five levels remain for the cubic.
-
-Running the bench
-~~~~~~~~~~~~~~~~~
-
-Run the bench at the four corners on two ngspice processes, and the same
-deck through signoff at tt::
-
-    trowelsize bench cp_integrator linearity -j 2
-    signoff sim signoff/cp_integrator.toml linearity --schematic --corner tt
 
 Results
 ~~~~~~~
@@ -473,6 +385,103 @@ The four runs take 67.6 s to 73.3 s each on one thread, and 146.2 s of wall
 time on two workers. ``signoff sim`` took 67 s to 74 s a corner. The run
 budget in ``scripts/bench_times.py`` is 4 minutes of wall time on CI's two
 cores.
+
+Linearity bench
+---------------
+
+The linearity bench measures the charge that one integration of cp_integrator
+delivers, as the step of the differential output VOUTP - VOUTN, over the
+differential input at DAC level 0 and at zero input for DAC +1 and -1. It
+covers design review rows R1 and R2. Its figures feed the behavioural loop and
+the modulator bench, so the specification has no row for them, and the project
+adds none. A row on the gain errors would only repeat the SNDR row with a
+guessed bound, and the plan treats them as coefficient errors, which the CRFB
+loop tolerates.
+The bench's own rows hold its operating points, as every deck with a servo
+does.
+
+How the deck runs
+~~~~~~~~~~~~~~~~~
+
+``benches/linearity.sp`` runs eleven transients in one ngspice process. The
+first nine hold the differential input v at -1.2 V to +1.2 V in steps of
+0.3 V, with VINP = VCM + v/2 and VINN = VCM - v/2, at DAC level 0. The last two
+hold zero input at DAC +1 (DP high) and DAC -1 (DN high). Between runs the
+control loop sets the level with ``alterparam`` and ``reset``, so every run
+starts from its own operating point, held by the settle bench's servos. The
+outputs start together at every level, and the integrator cannot drift towards
+a rail across levels.
+
+The clocks follow the settle bench: phase 1 from t = 0 with PHI1 already high,
+phase 2 from half a period, 3 ns gaps, PHI1D and PHI2D 1 ns late. The plates
+that PHI1D drives start at the run's input level through ``.ic``. The first
+integration is not measured, since it starts from the operating point, where
+the boost capacitor of the bootstrapped switch has not been charged. The step
+is the change of VOUTP - VOUTN over the second integration, read 91.66 ns into
+the second and the third period. That moment lies late in phase 1, about 90 ns
+after every switch of phase 2 has opened, and the output moves by less than
+0.25 uV over the 20 ns before it at tt.
+
+Each run writes ``linearity_N.raw`` with the outputs, the inputs and DP and
+DN, and the post command ``python3 benches/measure.py linearity`` reads the
+input and the DAC level from those waveforms. The deck prints the worst
+operating point of the eleven as cm_error_mv and dm_error_mv, and the timing,
+the reference and the unit counts for the post.
+
+ngspice's ``reset`` drops the options that the ``option`` command set, so the
+deck sets its options after each ``reset``, and a test checks that order.
+With the options set before the loop, every run used ngspice's reltol of
+1e-3, and HD3 read -95.0 dB instead of -101.1 dB at tt.
+
+Figures
+~~~~~~~
+
+The design ratio a1 comes from the unit counts in the deck,
+(CS1P + CS2P)/(2 CI2P) = 1/6, and ``tests/test_linearity_bench.py`` compares
+them with the design point. The full scale is 1.2 V, the deck's vref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - gain_error_pct
+     - Least-squares slope of the step over the nine input levels, divided by
+       a1, minus 1, in %
+   * - dac_gain_error_pct
+     - (step at DAC -1 - step at DAC +1) / (2 x 1.2 V x a1) - 1, in %
+   * - hd3_db
+     - Third harmonic of a 1.2 V peak sine (0 dBFS) through the cubic fitted
+       to the nine steps
+   * - offset_uv
+     - The cubic's value at zero input, in uV
+   * - dac_plus_step_v, dac_minus_step_v
+     - The steps at DAC +1 and DAC -1
+   * - fit_residual_uv
+     - RMS residual of the cubic fit, in uV
+   * - cm_error_mv, dm_error_mv
+     - Output common mode minus VCM and differential output at the worst of
+       the eleven operating points, held to 10 mV by the rows
+       linearity_cm_error and linearity_dm_error
+
+The post fails when a figure of the log is missing or garbled, a raw file is
+missing or cut short, the input moves during a run, DP and DN are both high, a
+DAC run has an input, either DAC run is missing or repeated, the levels do not
+span -1.2 V to +1.2 V, or fewer than five levels remain for the cubic.
+
+Running the bench
+~~~~~~~~~~~~~~~~~
+
+Run the bench at the four corners on two ngspice processes, and the same
+deck through signoff at tt::
+
+    trowelsize bench cp_integrator linearity -j 2
+    signoff sim signoff/cp_integrator.toml linearity --schematic --corner tt
+
+Results
+~~~~~~~
+
 The first command above made every figure in this table, on the cp_integrator
 schematic. Its four runs took 127.7 s of wall time on two workers. The second
 command printed the same tt figures to its five digits.
