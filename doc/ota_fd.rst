@@ -33,15 +33,19 @@ and RZN, an NMOS with its gate on VDD). The class-A stage, which you render with
 ``output_stage = "A"``, replaces the floating pair and the stacks by a fixed NMOS
 sink on VBO and uses one 6 pF Miller capacitor a side.
 
-The CMFB senses the outputs with CS (0.5 pF a side) onto CMFB. On PHI1 the refresh
-capacitors CR (0.25 pF) are charged between VCM and VCMREF, and on PHI2 they are
-laid across CS. VCMREF is the gate voltage of MBR, a third-size copy of the
-control device MC at a third of its current, so CMFB rests at VCMREF when the
-output common mode is VCM. MC pulls its current from the diode MPD, whose gate
-VBPC drives MP1B. A rise of CMFB therefore raises the fold current and pulls
-both outputs down. The fixed part MP1A is kept below the sink current, so an
-OTA whose inputs fall to ground cannot rest with its outputs at ground. The
-clock complements come from two hv inverters in the cell.
+The CMFB senses the outputs with CS (0.5 pF a side) onto CMFB. On PHI1 the
+refresh capacitors CR (0.25 pF) are charged between VCM and VCMREF, and on PHI2
+they are laid across CS. VCMREF is the gate voltage of MBR, which carries a
+third of MC's current, so CMFB rests at VCMREF when the output common mode is
+VCM. MBR is 4.2 / 4 um, 5 % wider than a third of MC. MC's drain sits about 1.2
+V higher than MBR's, so at the same gate voltage MC carries more, and with an
+exact third-size copy the operating point with the SC CMFB's own relation (gain
+1) sat 10.2 mV to 15.7 mV below VCM. With 4.2 um it sits within 5.9 mV
+(settle_cm_error in the signoff run of this release). MC pulls its current from
+the diode MPD, whose gate VBPC drives MP1B. A rise of CMFB therefore raises the
+fold current and pulls both outputs down. The fixed part MP1A is kept below the
+sink current, so an OTA whose inputs fall to ground cannot rest with its outputs
+at ground. The clock complements come from two hv inverters in the cell.
 
 The signed-off output stage is class AB, as ``output_stage`` says, because the
 budget gives class A 1.046 mA against the 1.0 mA current row.
@@ -148,7 +152,8 @@ take the same size.
      - CMFB switches, transmission gates where they touch VCM or an output
 
 The bias diodes and mirror units (MB0, MBN1, MBP1, MBN2S, MBP2S, MBRS, MABNS,
-MABPS) are 16 / 4. MBN2 (1.6 / 4) and MBP2 (3.6 / 4) set the cascode gates.
+MABPS) are 16 / 4. MBN2 (1.6 / 4) and MBP2 (3.6 / 4) set the cascode gates,
+and MBR (4.2 / 4) sets VCMREF.
 The design point lists the rest.
 
 Hand calculation of the operating point
