@@ -40,12 +40,13 @@ third of MC's current, so CMFB rests at VCMREF when the output common mode is
 VCM. MBR is 4.2 / 4 um, 5 % wider than a third of MC. MC's drain sits about 1.2
 V higher than MBR's, so at the same gate voltage MC carries more, and with an
 exact third-size copy the operating point with the SC CMFB's own relation (gain
-1) sat 10.2 mV to 15.7 mV below VCM. With 4.2 um it sits within 5.9 mV
-(settle_cm_error in the signoff run of this release). MC pulls its current from
-the diode MPD, whose gate VBPC drives MP1B. A rise of CMFB therefore raises the
-fold current and pulls both outputs down. The fixed part MP1A is kept below the
-sink current, so an OTA whose inputs fall to ground cannot rest with its outputs
-at ground. The clock complements come from two hv inverters in the cell.
+1) sat 10.2 mV to 15.7 mV below VCM in the settle bench, run with MBR at 4 um
+before the change. With 4.2 um it sits within 5.9 mV (settle_cm_error in the
+signoff run of this release). MC pulls its current from the diode MPD, whose
+gate VBPC drives MP1B. A rise of CMFB therefore raises the fold current and
+pulls both outputs down. The fixed part MP1A is kept below the sink current, so
+an OTA whose inputs fall to ground cannot rest with its outputs at ground. The
+clock complements come from two hv inverters in the cell.
 
 The signed-off output stage is class AB, as ``output_stage`` says, because the
 budget gives class A 1.046 mA against the 1.0 mA current row.
