@@ -262,3 +262,273 @@ Widths are the total over ng fingers, in um. Each switch is drawn once a side.
      - nmos, pmos
      - 8 / 0.45, 8 / 0.45, 2 / 0.45, 4 / 0.45
      - DAC select logic
+
+Switch resistance
+-----------------
+
+``scripts/switch_resistance.py`` holds both terminals of each switch at one
+node voltage, 1 mV apart, sweeps that voltage over the switch's node range,
+and prints the largest on-resistance and where it falls. The gate sits at VDD
+for an NMOS and at VSS for a PMOS, and the bootstrapped switch's gate rides
+2.48 V above its input, the least boost_v of the settle bench in the signoff
+run of this release (ss_hot). The table is that script's output.
+
+.. list-table:: Largest on-resistance over the node range, Ohm, at the node voltage in V
+   :header-rows: 1
+
+   * - Switch
+     - tt, 3.3 V
+     - ss_hot, 3.0 V
+     - ss_cold, 3.0 V
+   * - Cs1 input
+     - 451 at 2.25
+     - 732 at 2.00
+     - 618 at 1.95
+   * - Cs2 input, bootstrapped
+     - 209 at 2.25
+     - 323 at 2.25
+     - 176 at 2.25
+   * - VCM on the Cs1 top plate
+     - 381 at 1.66
+     - 1131 at 1.66
+     - 761 at 1.66
+   * - VCM on the Cs2 bottom plate
+     - 191 at 1.66
+     - 565 at 1.66
+     - 381 at 1.66
+   * - virtual-ground side, 0.65 V to 2.65 V
+     - 226 at 2.32
+     - 366 at 1.98
+     - 307 at 1.90
+   * - series, middle node
+     - 280 at 2.25
+     - 455 at 2.00
+     - 384 at 1.95
+   * - DAC to VREFP
+     - 325 at 2.85
+     - 450 at 2.85
+     - 339 at 2.85
+   * - DAC to VREFN
+     - 158 at 0.46
+     - 260 at 0.46
+     - 142 at 0.46
+   * - DAC to VCM
+     - 145 at 1.66
+     - 305 at 1.66
+     - 230 at 1.66
+
+The virtual-ground gate conducts over the whole kicked range, which an NMOS
+alone did not (design review row R5). In phase 2 the charge flows through the
+DAC switch, the series gate and the virtual-ground gate, about 1.2 kOhm at
+ss_hot, into Cs/4 = 2.5 pF. That pole, near 53 MHz, sits four times above the
+loop's unity-gain frequency at ss_hot. Larger switches moved the settling
+error little in trial runs of the settle bench at ss_hot, so the OTA sets the
+settling time.
+
+Results
+-------
+
+The signoff run of this release made every figure below, on the
+cp_integrator schematic (``signoff run signoff/cp_integrator.toml``, where
+each row's item ROW/schematic holds the schematic until the layout exists).
+``trowelsize bench cp_integrator BENCH`` prints the same values.
+
+.. list-table:: Rows of the specification and of the project
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - settle.error_pct (settling)
+     - <= 0.02
+     - 0.0028
+     - 0.0197
+     - 0.0039
+     - 0.0107
+   * - settle.idd_ma (current)
+     - <= 1.0
+     - 0.627
+     - 0.617
+     - 0.618
+     - 0.640
+   * - settle.cm_error_mv
+     - +-10
+     - -1.48
+     - 4.16
+     - -0.01
+     - -5.86
+   * - settle.node_high_margin_v
+     - >= 0
+     - 0.092
+     - 0.082
+     - 0.049
+     - 0.107
+   * - settle.node_low_margin_v
+     - >= 0
+     - 0.054
+     - 0.071
+     - 0.028
+     - 0.052
+   * - settle.boost_high_margin_v
+     - >= 0
+     - 0.88
+     - 0.76
+     - 0.73
+     - 1.03
+   * - settle.boost_low_margin_v
+     - >= 0
+     - 0.28
+     - 0.28
+     - 0.28
+     - 0.27
+   * - startup.settled_us
+     - <= 5
+     - 2.14
+     - 2.05
+     - 2.25
+     - 2.34
+   * - startup.vcm_error_mv
+     - +-25
+     - 12.4
+     - 13.1
+     - 9.1
+     - 15.0
+
+.. list-table:: Other figures of the same run
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - settle.step_v
+     - 0.3969
+     - 0.3972
+     - 0.3973
+     - 0.3965
+   * - settle.slew_ns
+     - 26.8
+     - 31.2
+     - 27.7
+     - 23.7
+   * - settle.settle_ns
+     - 90.7
+     - 97.6
+     - 84.0
+     - 88.1
+   * - settle.vg_peak_v
+     - 0.687
+     - 0.649
+     - 0.694
+     - 0.685
+   * - settle.out_peak_v
+     - 0.583
+     - 0.548
+     - 0.593
+     - 0.578
+   * - settle.boost_v
+     - 2.64
+     - 2.48
+     - 2.50
+     - 2.76
+   * - settle.start_cm_mv
+     - 7.4
+     - 9.3
+     - 5.2
+     - 8.9
+   * - startup.phase1_cm_mv
+     - 9.9
+     - 10.3
+     - 6.7
+     - 12.5
+   * - linearity.gain_error_pct
+     - -0.215
+     - -0.226
+     - -0.205
+     - -0.236
+   * - linearity.dac_gain_error_pct
+     - -1.37
+     - -1.20
+     - -1.17
+     - -1.55
+   * - linearity.hd3_db
+     - -101.1
+     - -86.3
+     - -108.5
+     - -106.8
+
+The step is 0.8 % short of the ideal 0.4 V at every corner. Most of that is
+the DAC gain, which is low by 1.2 % to 1.6 %, while the input gain is low by
+about 0.2 %. The linearity bench and Second simulations, section Realised gain
+of the integrator, trace both to the middle node's capacitance. The highest
+ordinary node is CS1N_BOT or PHI1DL and the lowest BHN or NDP_S, a NAND's
+inner node, as each corner's ``post.log`` prints.
+
+The measured integration starts 1.0 mV to 3.6 mV from the common mode that
+the startup run, which has no servo, reaches at the same point of the period
+(settle.start_cm_mv against startup.phase1_cm_mv). The settle and linearity
+benches therefore start from the state that the block's own CMFB holds, to
+within those few mV (second-review case 5.2).
+
+Second simulations
+------------------
+
+``scripts/second_integrator.py`` checks each kind of figure at tt by a second
+route, and doc/second_simulations.rst gives the details.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First number
+     - Second number
+     - Tolerance
+   * - settle_ns, to 0.02 %
+     - 90.7 ns, the settle bench
+     - 97.8 ns, one pole at the ac bench's 16.4 MHz loop crossing, with
+       slewing above the slope the settle run shows
+     - 30 %
+   * - idd_ma
+     - 0.627 mA, the settle bench
+     - 0.576 mA, the bias currents of ota_fd's branches from VDD and IBIAS
+     - 10 %
+   * - gain_error_pct, dac_gain_error_pct
+     - the linearity bench
+     - the charge pump worked by hand with the middle node's capacitance
+     - 0.1 %
+   * - error_pct of the ratio row
+     - the ratio bench on the extracted array
+     - the sum of the extracted MIM and wiring capacitance
+     - 0.01 %
+
+The supply current runs 8.7 % above the OTA's bias. The clock inverters, the
+DAC logic, the boost capacitors' recharge and the class-AB stage's extra
+current while it slews make up the difference.
+
+Misses
+------
+
+* Every row is met on the schematic only. cp_integrator has no layout, so
+  every row it serves stands in ``signoff/pending`` until the layout and its
+  extraction exist.
+* The settling row holds at ss_hot by 1.4 % of its limit (0.0197 % against
+  0.02 %). The OTA's loop, at 12.7 MHz there, sets it.
+* HD3 at ss_hot is -86.3 dB against -101 dB to -109 dB at the other corners.
+  It beats the -80 dB to -69 dB of a transmission gate at the Cs2 input
+  (design review row R1), but the linearity bench's accuracy study traces it to
+  the incomplete settling at ss_hot.
+* The node-range margins are thin: 49 mV above at ss_cold (CS1N_BOT) and
+  28 mV below at ss_cold (BHN, the gate of BPASS, which the falling gate
+  couples down).
+* The boosted nodes BT and BG are held to their rise above the input, not to
+  VDD + 0.3 V, since a bootstrapped switch lifts them there by design.
+* The architecture asks that the OTA's input pair stay in saturation through
+  the DAC edge's kick. No bench checks that yet.
+* The OTA's input common mode, the virtual grounds' mean, has no loop and
+  drifts after power-up (the startup bench). No row holds it.
+* DP = DN = 1 shorts VREFP to VREFN through the DAC switches. The cell relies
+  on the quantizer never giving both.

@@ -77,9 +77,11 @@ First review
      - Offset samples are .op runs (a ten-step dc sweep), ratio samples are
        six .ac points, and ac and noise run once a corner. ``make signoff``
        prints each bench's runs, run seconds and wall time against its budget
-       (scripts/bench_times.py), and CI's log holds it. The linearity bench
-       has a budget of 5 minutes for its four runs of about a minute each. The
-       settle and startup budgets come with those benches.
+       (scripts/bench_times.py), and CI's log holds it. The budgets are 2
+       minutes each for ac, noise and ratio, 6 for offset, 4 each for settle
+       and startup, and 5 for linearity, 25 minutes in all. In the signoff
+       run of this release the settle, startup and linearity runs took about
+       22 s, 73 s and 65 s a corner on one thread each.
      - review:R4
    * - R5
      - An NMOS virtual-ground switch turns off when the DAC edge kicks its
@@ -199,7 +201,11 @@ each stands in ``signoff/pending``.
        start from the common-mode state that the block's own CMFB reaches.
      - The startup bench and its rows startup_settled (at most 5 us) and
        startup_vcm_error (within 25 mV) at every corner, met on the
-       cp_integrator schematic by ``trowelsize bench cp_integrator startup``
-       and ``signoff sim`` at each corner. Settle and linearity do not start
-       from the startup bench's end state yet.
+       cp_integrator schematic in the signoff run of this release. The settle
+       and linearity decks give the CMFB node the SC CMFB's own relation
+       (gain 1) for the operating point and let go of it at the first time
+       step. The settle bench's measured integration then starts 1.0 mV to
+       3.6 mV from the common mode that the startup run reaches at the same
+       point of the period (settle.start_cm_mv against
+       startup.phase1_cm_mv, doc/cp_integrator.rst).
      - case:5.2

@@ -18,8 +18,8 @@ RUNS = Path("build/switch_resistance")
 CORNERS = ("tt", "ss_hot", "ss_cold")
 STEPS = 24
 
-# Gate drive of the bootstrapped switch above its input: the least boost the settle bench
-# printed at ss, 3.0 V (boost_high_margin_v aside, read from the boosted gate in phase 1)
+# Gate drive of the bootstrapped switch above its input: the least boost_v of the settle
+# bench in the signoff run of this release, at ss_hot
 BOOST_V = 2.48
 
 RON = re.compile(r"^\s*\d+\s+(\S+)\s+(\S+)\s*$")
