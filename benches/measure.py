@@ -91,12 +91,17 @@ def scan_nodes(waves, vdd):
     }
 
 
+def read_run(folder, bench, names):
+    """The deck's timing figures, its waveforms and their checked time axis."""
+    timing = deck_figures(folder / "run.log", names)
+    waves = rawfile.read(folder / f"{bench}.raw")
+    transient.check_time(waves["time"])
+    return timing, waves, waves["time"]
+
+
 def settle(folder, vdd):
-    timing = deck_figures(folder / "run.log", ("integrate_ns", "period_ns"))
+    timing, waves, time = read_run(folder, "settle", ("integrate_ns", "period_ns"))
     start, period = timing["integrate_ns"] * 1e-9, timing["period_ns"] * 1e-9
-    waves = rawfile.read(folder / "settle.raw")
-    time = waves["time"]
-    transient.check_time(time)
     difference = [p - n for p, n in zip(waves["v(voutp)"], waves["v(voutn)"])]
 
     # Step, slewing and settling of the measured integration
@@ -128,11 +133,8 @@ def settle(folder, vdd):
 
 
 def startup(folder, vdd):
-    timing = deck_figures(folder / "run.log", ("ramp_us", "period_ns"))
+    timing, waves, time = read_run(folder, "startup", ("ramp_us", "period_ns"))
     ramp, period = timing["ramp_us"] * 1e-6, timing["period_ns"] * 1e-9
-    waves = rawfile.read(folder / "startup.raw")
-    time = waves["time"]
-    transient.check_time(time)
 
     # Check that the supply reached the corner's before the last period
     supply = waves["v(vdd)"][-1]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from compare import check
+from compare import check, deck_parameters
 from rawcase import write_raw
 from trowelsize import design
 
@@ -28,15 +28,6 @@ READ = HALF - 6e-9
 LEVELS = [-1.2 + 0.3 * index for index in range(9)]
 
 
-def parameters(text):
-    found = {}
-    for line in text.splitlines():
-        if line.startswith(".param"):
-            for name, value in re.findall(r"(\w+)=(\S+)", line):
-                found[name] = value
-    return found
-
-
 def composed(text, name):
     """Values of a compose line of the deck, negative ones in parentheses."""
     match = re.search(rf"(?m)^compose {name} values (.*)$", text)
@@ -48,7 +39,7 @@ def composed(text, name):
 
 def test_design_ratio_follows_the_design_point():
     units = design.load(ROOT / "designs" / "cp_integrator.toml").cap_array.units
-    found = parameters(DECK.read_text())
+    found = deck_parameters(DECK.read_text())
     for name, group in (("cs1_units", "CS1"), ("cs2_units", "CS2"), ("ci2_units", "CI2")):
         print(f"{name}: deck {found[name]}, design {group}P {units[group + 'P']}, {group}N {units[group + 'N']}")
         assert int(found[name]) == units[group + "P"] == units[group + "N"]
@@ -64,7 +55,7 @@ def test_deck_runs_nine_even_levels_then_both_dac_levels():
     assert dacs == [0] * 9 + [1, -1]
     assert inputs[:9] == pytest.approx(LEVELS, abs=1e-12)
     assert inputs[9:] == [0, 0]
-    assert parameters(text)["vref"] == "1.2"
+    assert deck_parameters(text)["vref"] == "1.2"
 
 
 def test_deck_keeps_the_runner_and_signoff_rules():
