@@ -432,7 +432,9 @@ ss_hot. Near -100 dB, HD3 is good to about 1 dB, as the spread of the
 variants at reltol 1e-4 and 2e-4 shows. Figures below -105 dB say that the
 third harmonic lies below the steps' resolution rather than where it lies. A
 run takes about a minute a corner. Tightening to reltol 1e-5 doubles that and
-moves nothing that matters.
+moves nothing that matters. At reltol 1e-6 ngspice stops with "Timestep too
+small" at 191 ns of a run at tt, and the runner refuses the run
+(``scripts/linearity_accuracy.py --corner tt --variant reltol_1e-6``).
 
 The half_rate variant doubles the clock period and keeps everything else,
 which shows what the OTA's settling costs::
