@@ -532,3 +532,10 @@ Misses
   drifts after power-up (the startup bench). No row holds it.
 * DP = DN = 1 shorts VREFP to VREFN through the DAC switches. The cell relies
   on the quantizer never giving both.
+* The DAC gain is low by 1.17 % to 1.55 %, beyond the 0.2 % to 1 % that the
+  architecture expects from the middle node. Most of the middle node's 150 fF
+  is the series gate's channel, and the input gain, which only the Cs2 top
+  plate's 26 fF lowers, is low by about 0.2 %. The modulator bench must take
+  both gains, not one.
+* Against the charge pump worked by hand, both gains leave 0.037 % that no
+  element of the circuit accounts for yet, inside the check's 0.1 %.
