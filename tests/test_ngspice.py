@@ -439,6 +439,8 @@ def test_solve_runs_a_deck_in_its_folder(tmp_path):
 
 def test_solve_fails_on_an_error_or_a_missing_output(tmp_path):
     corner = limits.load(LIMITS).corner("tt")
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "none.txt").write_text("left by a former run\n")
     with pytest.raises(ngspice.RunError) as caught:
         ngspice.solve((BENCHES / "divider.sp").read_text(), BENCHES / "divider.sp", corner, tmp_path / "a", outputs=("none.txt",))
     print(caught.value)

@@ -487,7 +487,9 @@ def execute(job):
 def solve(text, source, corner, folder, outputs=()):
     """Run a deck without figures once in its own folder, failing on any error line or missing output file."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+
+    # Empty the folder, so that an output a former run left cannot stand in for this run's
+    empty_folder(folder, nominal=False)
     (folder / "deck.sp").write_text(prepare_deck(text, source, corner, NOMINAL_SEED))
     pdk.copy_spiceinit(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=pdk.KIT)
