@@ -44,3 +44,38 @@ def test_garbled_row_fails():
 def test_deck_without_the_cell_fails():
     with pytest.raises(op_report.ReportError):
         op_report.op_deck("* a deck\nr1 a 0 1k\n.control\nop\n.endc\n")
+
+
+def listing(first, second):
+    """A two-device listing whose drain-source voltages set the two margins."""
+    return LISTING.replace("0.451                -0.355", f"{first}                -{second}")
+
+
+def test_tightest_device_in_either_order():
+    assert op_report.tightest(op_report.parse_devices(listing(0.40, 0.50)))[0] == "xmn1p"
+    assert op_report.tightest(op_report.parse_devices(listing(0.50, 0.40)))[0] == "xmp2p"
+
+
+def test_margin_just_past_the_limit():
+    name, margin = op_report.tightest(op_report.parse_devices(listing(0.311, 0.50)))
+    print(f"{name}: {margin * 1000:.1f} mV")
+    assert margin < op_report.MINIMUM_MARGIN
+    name, margin = op_report.tightest(op_report.parse_devices(listing(0.313, 0.50)))
+    assert margin > op_report.MINIMUM_MARGIN
+
+
+def test_no_conducting_device_fails():
+    with pytest.raises(op_report.ReportError):
+        op_report.tightest(op_report.parse_devices(LISTING.replace("5.9e-05", "1e-09")))
+
+
+@pytest.mark.parametrize("text", ["ff,125,3.0", "ff,hot,3.0,wcs", "nokit,125,3.0,wcs", "ff,125,3.0,high", "ff,125,-3.0,wcs", ""])
+def test_garbled_crossing_fails(text, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert op_report.main(["--crossing", text, "--out", "/nonexistent"]) == 2
+    assert "crossing" in capsys.readouterr().err
+
+
+def test_every_device_keeps_its_margin_at_every_corner_and_crossing(monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    assert op_report.main(["--crossings", "--out", str(tmp_path)]) == 0

@@ -68,13 +68,14 @@ def command_budget(args):
 
 
 def command_bench(args):
-    from . import ngspice
+    from . import limits, ngspice
 
     deck = Path(args.benches) / f"{args.bench}.sp"
     try:
         runs = ngspice.run_bench(
             deck,
             corners=args.corner,
+            crossings=args.crossing or (),
             samples=args.samples,
             jobs=args.jobs,
             cell=args.cell,
@@ -83,7 +84,7 @@ def command_bench(args):
             limits=args.limits,
             config=args.config,
         )
-    except ngspice.RunError as error:
+    except (ngspice.RunError, limits.LimitsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(ngspice.summary_text(ngspice.summary(runs)))
@@ -121,6 +122,7 @@ def parser():
     bench.add_argument("cell", help="cell whose netlist the deck includes as CELL.spice")
     bench.add_argument("bench", help="deck name, run from BENCHES/BENCH.sp")
     bench.add_argument("--corner", action="append", help="corner of the limits file, repeatable (default: all)")
+    bench.add_argument("--crossing", action="append", help="PROCESS,TEMP,VDD,PASSIVES outside the locked corners, such as ff,125,3.0,wcs; repeatable")
     bench.add_argument("--samples", type=int, default=0, help="mismatch samples a corner, seeds 1 to N (default: nominal)")
     bench.add_argument("-j", "--jobs", type=int, help="ngspice processes at once (default: one a CPU)")
     bench.add_argument("--netlist", help="file to include in place of CELL.spice")

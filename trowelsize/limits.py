@@ -6,6 +6,10 @@ from pathlib import Path
 
 DEFAULT = Path("signoff/cp_integrator.limits.toml")
 
+# Process and passive corners that a crossing may name
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
 
 class LimitsError(ValueError):
     pass
@@ -41,6 +45,31 @@ class Limits:
         if name not in self.corners:
             raise LimitsError(f"{self.path}: no corner named {name}; corners are {', '.join(self.corners)}")
         return self.corners[name]
+
+
+def crossing(text):
+    """A corner outside the locked ones, from PROCESS,TEMP,VDD,PASSIVES such as ff,125,3.0,wcs."""
+    fields = [field.strip() for field in str(text).split(",")]
+    if len(fields) != 4:
+        raise LimitsError(f"crossing {text!r}: give PROCESS,TEMP,VDD,PASSIVES, such as ff,125,3.0,wcs")
+    process, temp, vdd, passives = fields
+
+    # Check each field
+    if process not in PROCESSES:
+        raise LimitsError(f"crossing {text!r}: process {process!r} is not one of {', '.join(PROCESSES)}")
+    if passives not in PASSIVES:
+        raise LimitsError(f"crossing {text!r}: passives {passives!r} are not one of {', '.join(PASSIVES)}")
+    try:
+        temp, vdd = float(temp), float(vdd)
+    except ValueError as error:
+        raise LimitsError(f"crossing {text!r}: {error}") from error
+    if not -55 <= temp <= 175:
+        raise LimitsError(f"crossing {text!r}: temperature {temp:g} C lies outside -55 to 175 C")
+    if not 0 < vdd <= 5:
+        raise LimitsError(f"crossing {text!r}: supply {vdd:g} V lies outside 0 to 5 V")
+
+    name = f"{process}_{temp:g}C_{vdd:g}V_{passives}".replace("-", "m")
+    return Corner(name=name, process=process, vdd=vdd, temp=temp, cap=passives, res=passives)
 
 
 def load(path=DEFAULT):

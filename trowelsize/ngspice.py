@@ -515,6 +515,7 @@ def run_line(count, total, run):
 def run_bench(
     deck,
     corners=None,
+    crossings=(),
     samples=0,
     jobs=None,
     cell=None,
@@ -524,11 +525,18 @@ def run_bench(
     config=CONFIG,
     report=print,
 ):
-    """Run a deck at each corner, nominal or over seeds 1 to samples, in a pool of ngspice processes."""
+    """Run a deck at each corner, nominal or over seeds 1 to samples, in a pool of ngspice processes.
+
+    Crossings (PROCESS,TEMP,VDD,PASSIVES) run beside the named corners; with neither, every locked
+    corner runs.
+    """
     deck = Path(deck)
     bench = deck.stem
     table = limits_module.load(limits)
-    chosen = [table.corner(name) for name in corners] if corners else list(table.corners.values())
+    chosen = [table.corner(name) for name in corners or ()]
+    chosen += [limits_module.crossing(text) for text in crossings]
+    if not chosen:
+        chosen = list(table.corners.values())
 
     # Check the counts
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0 or samples == 1:
