@@ -248,6 +248,50 @@ def test_operating_point_rule(parameter, figure, value, kept, tmp_path):
         assert "outside -10 to 10" in error.problem
 
 
+SERVO_GAIN_CASES = [(0.0105, False), (0.0095, True), (0.0, True), (-0.001, False)]
+
+
+def servo_netlist(tmp_path, value):
+    netlist = tmp_path / "servo.spice"
+    netlist.write_text(f"* servo: one loop gain\n.param servo_gain={value}\n")
+    return netlist
+
+
+@pytest.mark.parametrize(("value", "kept"), SERVO_GAIN_CASES)
+def test_servo_gain_rule(value, kept, tmp_path):
+    netlist = servo_netlist(tmp_path, value)
+    if kept:
+        runs = run("servo_gain", tmp_path, cell="servo", netlist=netlist)
+        check("dm_servo_gain", runs[0].figures["dm_servo_gain"], value, abs=1e-12)
+        return
+    error = refused("servo_gain", tmp_path, "void", f"dm_servo_gain = {value:g}", "row R13", cell="servo", netlist=netlist)
+    assert ("exceeds 0.01" if value > 0 else "a magnitude never is") in error.problem
+
+
+SERVO_GAIN_LINES = {
+    "missing": ('echo "dm_servo_gain = $&dm_servo_gain"', "", "lacks dm_servo_gain"),
+    "garbled": ("$&dm_servo_gain", "0.005.1", "'0.005.1', which is not a number"),
+    "text": ("$&dm_servo_gain", "small", "'small', which is not a number"),
+}
+
+
+@pytest.mark.parametrize("case", SERVO_GAIN_LINES)
+def test_servo_gain_line_that_cannot_be_read_voids_the_run(case, tmp_path):
+    old, new, words = SERVO_GAIN_LINES[case]
+    text = (BENCHES / "servo_gain.sp").read_text()
+    assert old in text
+    deck = tmp_path / "servo_gain.sp"
+    deck.write_text(text.replace(old, new))
+    print(f"running the {case} variant of servo_gain.sp at tt")
+    with pytest.raises(ngspice.RunError) as caught:
+        ngspice.run_bench(
+            deck, corners=["tt"], jobs=1, cell="servo", netlist=servo_netlist(tmp_path, 0.001),
+            runs=tmp_path / "runs", limits=LIMITS, config=CONFIG,
+        )
+    print(f"{case} refused: {caught.value}")
+    assert words in str(caught.value)
+
+
 def test_operating_point_rows_required(tmp_path):
     refused(
         "operating_point",
@@ -256,6 +300,14 @@ def test_operating_point_rows_required(tmp_path):
         config=CASES / "no_rows.toml",
     )
     refused("operating_point", tmp_path, "no configuration at", config=tmp_path / "none.toml")
+    refused(
+        "servo_gain",
+        tmp_path,
+        'no [[spec]] row with figure = "servo_gain.dm_servo_gain"',
+        cell="servo",
+        netlist=servo_netlist(tmp_path, 0.001),
+        config=CASES / "no_rows.toml",
+    )
 
 
 def test_operating_point_rows_read():
@@ -263,6 +315,9 @@ def test_operating_point_rows_read():
     print(bounds)
     assert bounds == {"cm_error_mv": (-10.0, 10.0), "dm_error_mv": (-10.0, 10.0)}
     assert ngspice.operating_point_limits("offset", CONFIG) == {}
+
+    # Read the one-sided servo row, whose floor is zero
+    assert ngspice.operating_point_limits("servo_gain", CONFIG) == {"dm_servo_gain": (0.0, 0.01)}
 
 
 def test_operating_point_rows_refused(tmp_path):
@@ -272,6 +327,9 @@ def test_operating_point_rows_refused(tmp_path):
         "text_min": '[[spec]]\nfigure = "offset.cm_error_mv"\nmin = "low"\nmax = 10\n',
         "inverted": '[[spec]]\nfigure = "offset.cm_error_mv"\nmin = 10\nmax = -10\n',
         "twice": '[[spec]]\nfigure = "offset.cm_error_mv"\nmin = -10\nmax = 10\n' * 2,
+        "servo_no_max": '[[spec]]\nfigure = "offset.dm_servo_gain"\nmin = 0\n',
+        "servo_text_max": '[[spec]]\nfigure = "offset.dm_servo_gain"\nmax = "0.01"\n',
+        "servo_negative_max": '[[spec]]\nfigure = "offset.dm_servo_gain"\nmax = -0.01\n',
     }
     for name, text in cases.items():
         path = tmp_path / f"{name}.toml"

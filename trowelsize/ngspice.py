@@ -24,8 +24,13 @@ CONFIG = Path("signoff/cp_integrator.toml")
 # Seed of a nominal run, whose models carry no mismatch
 NOMINAL_SEED = 1
 
-# Figures of the operating-point rule (Design review findings, row R3)
-OPERATING_POINT = ("cm_error_mv", "dm_error_mv")
+# Figures of the operating-point rule: the sides their rows must bound, the floor of a figure
+# whose row gives a max alone, the unit and the design review row they follow
+OPERATING_POINT = {
+    "cm_error_mv": (("min", "max"), None, "mV", "R3"),
+    "dm_error_mv": (("min", "max"), None, "mV", "R3"),
+    "dm_servo_gain": (("max",), 0.0, "", "R13"),
+}
 
 THREAD_NOTE = "* Added by trowelsize: one solver thread a process, since the pool runs one process a worker"
 THREAD_LINE = "set num_threads=1"
@@ -238,7 +243,7 @@ def operating_point_limits(bench, path=CONFIG):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from error
 
-    # Collect the rows of the two figures
+    # Collect the rows of the rule's figures
     bounds = {}
     for entry in data.get("spec", []):
         figure = entry.get("figure")
@@ -247,13 +252,17 @@ def operating_point_limits(bench, path=CONFIG):
             continue
         if name in bounds:
             raise ConfigError(f"{path}: two [[spec]] rows for {figure}")
-        low, high = entry.get("min"), entry.get("max")
-        for side, value in (("min", low), ("max", high)):
+        sides, floor, _, _ = OPERATING_POINT[name]
+        found = {"min": floor, "max": math.inf}
+        for side in sides:
+            value = entry.get(side)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise ConfigError(f"{path}: the [[spec]] row for {figure} has no numeric {side}")
+            found[side] = float(value)
+        low, high = found["min"], found["max"]
         if low >= high:
-            raise ConfigError(f"{path}: the [[spec]] row for {figure} has min {low} not below max {high}")
-        bounds[name] = (float(low), float(high))
+            raise ConfigError(f"{path}: the [[spec]] row for {figure} has min {low:g} not below max {high:g}")
+        bounds[name] = (low, high)
     return bounds
 
 
@@ -358,14 +367,20 @@ def read_figures(text, names):
 
 
 def check_operating_point(figures, bounds):
-    """Fail when an operating-point error lies outside its row's bounds."""
+    """Fail when an operating-point figure lies outside its row's bounds."""
     for name, (low, high) in bounds.items():
         value = figures[name]
-        if value < low or value > high:
-            raise FigureError(
-                f"the run is void: {name} = {value:g} mV lies outside {low:g} to {high:g} mV "
-                "(Design review findings, row R3)"
-            )
+        if low <= value <= high:
+            continue
+        sides, _, unit, row = OPERATING_POINT[name]
+        unit = f" {unit}" if unit else ""
+        if "min" in sides:
+            where = f"lies outside {low:g} to {high:g}{unit}"
+        elif value > high:
+            where = f"exceeds {high:g}{unit}"
+        else:
+            where = "is negative, which a magnitude never is"
+        raise FigureError(f"the run is void: {name} = {value:g}{unit} {where} (Design review findings, row {row})")
 
 
 def run_folder(runs, bench, corner, sample):
