@@ -1,5 +1,5 @@
 * ac: ota_fd loop gain in the phase-2 network and in unity gain, DM and CM
-* Figures: dc_gain_db ugf_mhz pm_deg unity_ugf_mhz unity_pm_deg cm_ugf_mhz cm_pm_deg beta cm_error_mv dm_error_mv
+* Figures: dc_gain_db ugf_mhz pm_deg unity_ugf_mhz unity_pm_deg cm_ugf_mhz cm_pm_deg beta cm_error_mv dm_error_mv dm_servo_gain
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -37,24 +37,31 @@ cunityp yp inn 1e-18
 cunityn yn inp 1e-18
 
 * DC servos, bench only (design review row R3). The virtual grounds sit at VCM through 1 GH.
-* CM: output common mode against VCM into the CMFB node through 1 GH.
-* DM: output difference, low-passed at 1e-13 Hz (1 kOhm into 1e9 F, which keeps the node well conditioned), as a current into the first-stage outputs.
 lvgp inn vcm 1G
 lvgn inp vcm 1G
-ecm servo 0 value={v(xdut.vcmref)+10*((v(voutp)+v(voutn))/2-v(vcm))}
+
+* CM: the SC CMFB's own steady-state relation, gain 1, into the CMFB node through 1 GH
+ecm servo 0 value={v(xdut.vcmref)+(v(voutp)+v(voutn))/2-v(vcm)}
 lcm servo xdut.cmfb 1G
+
+* DM: output difference, low-passed at 1.6e-13 Hz (1 kOhm into 1e9 F, which keeps the node
+* well conditioned), as a current into the first-stage outputs, as in the noise bench.
+* VSERVO breaks the loop at its control node for the loop-gain run.
 edm dmsense 0 voutp voutn 1
 rdm dmsense dmslow 1k
 cdm dmslow 0 1e9
-bdmp 0 xdut.gpp i=1e-4*v(dmslow)
-bdmn 0 xdut.gpn i=-1e-4*v(dmslow)
+vservo dmdrive dmslow dc 0 ac 0
+gdmp 0 xdut.gpp dmdrive 0 10m
+gdmn xdut.gpn 0 dmdrive 0 10m
 
 * CM return ratio at the control node: force it through 1 F, then again with the outputs held
 vforce force 0 dc 0 ac 0
 cforce force xdut.cmfb 1e-18
 choldp voutp 0 1e-18
 choldn voutn 0 1e-18
-.nodeset v(voutp)=1.65 v(voutn)=1.65
+
+* Start Newton from balanced outputs and from first-stage outputs that bias the output devices
+.nodeset v(voutp)=1.65 v(voutn)=1.65 v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.gnp)=0.93 v(xdut.gnn)=0.93
 
 .control
 set num_threads=1
@@ -146,5 +153,15 @@ let cm_ugf_m = cm_ugf/1e6
 let cm_pm = 180+cm_phase
 echo "cm_ugf_mhz = $&cm_ugf_m"
 echo "cm_pm_deg = $&cm_pm"
+
+* DM servo loop gain at 10 Hz in the phase-2 network, the series source alone driving
+alter vforce acmag=0
+alter cforce capacitance=1e-18
+alter choldp capacitance=1e-18
+alter choldn capacitance=1e-18
+alter vservo acmag=1
+ac lin 1 10 10
+let servo_gain = mag(v(dmslow)/v(dmdrive))
+echo "dm_servo_gain = $&servo_gain"
 .endc
 .end

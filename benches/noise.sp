@@ -1,5 +1,5 @@
 * noise: ota_fd input-referred noise in unity gain
-* Figures: vn_uvrms white_nv density_1k_nv density_20k_nv cm_error_mv dm_error_mv
+* Figures: vn_uvrms white_nv density_1k_nv density_20k_nv cm_error_mv dm_error_mv dm_servo_gain
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -28,10 +28,25 @@ binn feedn 0 v=v(vcm)+v(hpoutp)
 vnoise feedn inn dc 0 ac 1
 binp inp 0 v=v(vcm)+v(hpoutn)
 
-* CM servo, bench only (design review row R3): output common mode against VCM into the
-* CMFB node through 1 GH. The DM operating point is held by the circuit's symmetry.
-ecm servo 0 value={v(xdut.vcmref)+10*((v(voutp)+v(voutn))/2-v(vcm))}
+* DC servos, bench only (design review row R3)
+* CM: the SC CMFB's own steady-state relation, gain 1, into the CMFB node through 1 GH
+ecm servo 0 value={v(xdut.vcmref)+(v(voutp)+v(voutn))/2-v(vcm)}
 lcm servo xdut.cmfb 1G
+
+* DM: output difference, low-passed at 1.6e-13 Hz, as a current into the first-stage outputs.
+* 10 mS keeps the output difference of a 3 mV mismatch offset near 0.1 mV. VSERVO breaks the
+* loop at its control node for the loop-gain run.
+edm dmsense 0 voutp voutn 1
+rdm dmsense dmslow 1k
+cdm dmslow 0 1e9
+vservo dmdrive dmslow dc 0 ac 0
+gdmp 0 xdut.gpp dmdrive 0 10m
+gdmn xdut.gpn 0 dmdrive 0 10m
+
+* Start Newton from balanced outputs and from first-stage outputs that bias the output devices.
+* From scratch the servos' operating point failed at some corners, with the DM servo built from
+* B sources or from these linear G elements alike, and .noise cannot fall back on KLU.
+.nodeset v(voutp)=1.65 v(voutn)=1.65 v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.gnp)=0.93 v(xdut.gnn)=0.93
 
 .control
 set num_threads=1
@@ -63,5 +78,12 @@ noise v(voutp,voutn) vnoise lin 2 1meg 2meg
 setplot noise5
 let white = inoise_spectrum[0]*1e9
 echo "white_nv = $&white"
+
+* DM servo loop gain at 20 Hz, the series source alone driving: T = -v(dmslow)/v(dmdrive)
+alter vnoise acmag=0
+alter vservo acmag=1
+ac lin 1 20 20
+let servo_gain = mag(v(dmslow)/v(dmdrive))
+echo "dm_servo_gain = $&servo_gain"
 .endc
 .end

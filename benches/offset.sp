@@ -1,5 +1,5 @@
 * offset: ota_fd input-referred offset in unity gain
-* Figures: vos_mv cm_error_mv dm_error_mv
+* Figures: vos_mv cm_error_mv dm_error_mv dm_servo_gain
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -23,19 +23,30 @@ cloadn voutn 0 {load}
 vclosure closure 0 0
 binp inp 0 v=v(vcm)+v(closure)*(v(voutn)-v(vcm))
 binn inn 0 v=v(vcm)+v(closure)*(v(voutp)-v(vcm))
-bdmp 0 xdut.gpp i=(1-v(closure))*1e-4*(v(voutp)-v(voutn))
-bdmn 0 xdut.gpn i=-(1-v(closure))*1e-4*(v(voutp)-v(voutn))
 
-* CM servo, bench only (design review row R3)
-ecm servo 0 value={v(xdut.vcmref)+10*((v(voutp)+v(voutn))/2-v(vcm))}
+* DM servo. VKICK sits in series with its sense, and a 1 mV step of it measures the loop gain.
+edm dmsense 0 voutp voutn 1
+vkick dmdrive dmsense dc 0
+bdmp 0 xdut.gpp i=(1-v(closure))*1e-4*v(dmdrive)
+bdmn 0 xdut.gpn i=-(1-v(closure))*1e-4*v(dmdrive)
+
+* CM servo, bench only (design review row R3). Its gain steps from 10 at closure 0 to 1 at
+* closure 1, the SC CMFB's own steady-state relation. With gain 1 from the first step, Newton
+* failed there for one mismatch sample at ff_cold.
+ecm servo 0 value={v(xdut.vcmref)+(10-9*v(closure))*((v(voutp)+v(voutn))/2-v(vcm))}
 lcm servo xdut.cmfb 1G
+
+* Start Newton from balanced outputs and from first-stage outputs that bias the output devices,
+* without which the first step failed for some mismatch samples at ss_cold
+.nodeset v(voutp)=1.65 v(voutn)=1.65 v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.gnp)=0.93 v(xdut.gnn)=0.93
 
 .control
 set num_threads=1
 option sparse pivtol=1e-20
 
-* Close the loop in ten steps; the last point is the unity-gain operating point
-dc vclosure 0 1 0.1
+* Close the loop in ten steps, each with VKICK at 1 mV and then at 0. The last point is the
+* unity-gain operating point.
+dc vkick 1m 0 -1m vclosure 0 1 0.1
 let last = length(v(voutp))-1
 let vos = 1000*(v(voutp)[last]-v(voutn)[last])
 let cm_error = 1000*((v(voutp)[last]+v(voutn)[last])/2-v(vcm)[last])
@@ -44,5 +55,10 @@ echo "vos_mv = $&vos"
 echo "cm_error_mv = $&cm_error"
 echo "dm_error_mv = $&vos"
 echo "loop residual (mV) $&loop_residual"
+
+* DM servo loop gain at the last closure, from the kick: T = -d v(dmsense) / d v(dmdrive)
+let kicked = last-1
+let servo_gain = abs((v(dmsense)[kicked]-v(dmsense)[last])/(v(dmdrive)[kicked]-v(dmdrive)[last]))
+echo "dm_servo_gain = $&servo_gain"
 .endc
 .end

@@ -37,10 +37,39 @@ def test_decks_keep_the_runner_and_signoff_rules():
         print(f"{name}: {lines[0]}")
         assert lines[0].startswith(f"* {name}:")
         assert lines[1].startswith("* Figures:")
-        assert "cm_error_mv" in lines[1] and "dm_error_mv" in lines[1]
+        assert "cm_error_mv" in lines[1] and "dm_error_mv" in lines[1] and "dm_servo_gain" in lines[1]
         assert not re.search(r"(?im)^\s*\.temp|setseed|option seed", text)
         assert re.search(r"(?m)^\.param vdd=", text)
         assert ".include ../cells/ota_fd.spice" in text
+
+
+def test_cm_servos_take_the_sc_cmfb_relation():
+    relation = "(v(voutp)+v(voutn))/2-v(vcm)"
+    expected = {
+        "ac": f"ecm servo 0 value={{v(xdut.vcmref)+{relation}}}",
+        "noise": f"ecm servo 0 value={{v(xdut.vcmref)+{relation}}}",
+        "offset": f"ecm servo 0 value={{v(xdut.vcmref)+(10-9*v(closure))*({relation})}}",
+    }
+    for name, line in expected.items():
+        servos = [each for each in deck(name).splitlines() if each.startswith("ecm ")]
+        print(f"{name}: {servos}")
+        assert servos == [line]
+
+    # Check that the offset deck's last step is closure 1, where the gain is 1
+    assert "vclosure 0 1 0.1" in deck("offset")
+
+
+def test_servo_gain_rows_follow_design_review_r13():
+    config = tomllib.loads((ROOT / "signoff" / "cp_integrator.toml").read_text())
+    rows = {entry["name"]: entry for entry in config["spec"]}
+    for name in BENCHES:
+        row = rows[f"{name}_dm_servo_gain"]
+        print(f"{name}: {row}")
+        assert row["figure"] == f"{name}.dm_servo_gain"
+        assert row["max"] == 0.01 and "min" not in row
+    offset, error = rows["offset_dm_servo_gain"], rows["offset_dm_error"]
+    assert offset["samples"] == error["samples"] == 20
+    assert offset["corners"] == error["corners"]
 
 
 # Integrator decks
