@@ -40,8 +40,10 @@ cunityn yn inp 1e-18
 lvgp inn vcm 1G
 lvgn inp vcm 1G
 
-* CM: the SC CMFB's own steady-state relation, gain 1, into the CMFB node through 1 GH
-ecm servo 0 value={v(xdut.vcmref)+(v(voutp)+v(voutn))/2-v(vcm)}
+* CM: the SC CMFB's own steady-state relation, gain 1, into the CMFB node through 1 GH.
+* The clamp at 0.3 V keeps Newton's trial steps from driving CMFB volts past the rails, which
+* failed the solve for some mismatch samples. It acts only where the 10 mV rule voids a run.
+ecm servo 0 value={v(xdut.vcmref)+max(-0.3,min(0.3,(v(voutp)+v(voutn))/2-v(vcm)))}
 lcm servo xdut.cmfb 1G
 
 * DM: output difference, low-passed at 1.6e-13 Hz (1 kOhm into 1e9 F, which keeps the node
@@ -60,7 +62,8 @@ cforce force xdut.cmfb 1e-18
 choldp voutp 0 1e-18
 choldn voutn 0 1e-18
 
-* Start Newton from balanced outputs and from first-stage outputs that bias the output devices
+* Start Newton from balanced outputs and from first-stage outputs that bias the output devices,
+* without which the operating point failed at ff_cold
 .nodeset v(voutp)=1.65 v(voutn)=1.65 v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.gnp)=0.93 v(xdut.gnn)=0.93
 
 .control

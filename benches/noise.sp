@@ -29,8 +29,10 @@ vnoise feedn inn dc 0 ac 1
 binp inp 0 v=v(vcm)+v(hpoutn)
 
 * DC servos, bench only (design review row R3)
-* CM: the SC CMFB's own steady-state relation, gain 1, into the CMFB node through 1 GH
-ecm servo 0 value={v(xdut.vcmref)+(v(voutp)+v(voutn))/2-v(vcm)}
+* CM: the SC CMFB's own steady-state relation, gain 1, into the CMFB node through 1 GH.
+* The clamp at 0.3 V keeps Newton's trial steps from driving CMFB volts past the rails, which
+* failed the solve for some mismatch samples. It acts only where the 10 mV rule voids a run.
+ecm servo 0 value={v(xdut.vcmref)+max(-0.3,min(0.3,(v(voutp)+v(voutn))/2-v(vcm)))}
 lcm servo xdut.cmfb 1G
 
 * DM: output difference, low-passed at 1.6e-13 Hz, as a current into the first-stage outputs.
@@ -44,8 +46,8 @@ gdmp 0 xdut.gpp dmdrive 0 10m
 gdmn xdut.gpn 0 dmdrive 0 10m
 
 * Start Newton from balanced outputs and from first-stage outputs that bias the output devices.
-* From scratch the servos' operating point failed at some corners, with the DM servo built from
-* B sources or from these linear G elements alike, and .noise cannot fall back on KLU.
+* Without this start the operating point failed at the cold corners, with the DM servo built
+* from B sources or from these G elements alike, and .noise cannot fall back on KLU.
 .nodeset v(voutp)=1.65 v(voutn)=1.65 v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.gnp)=0.93 v(xdut.gnn)=0.93
 
 .control

@@ -46,8 +46,8 @@ def test_decks_keep_the_runner_and_signoff_rules():
 def test_cm_servos_take_the_sc_cmfb_relation():
     relation = "(v(voutp)+v(voutn))/2-v(vcm)"
     expected = {
-        "ac": f"ecm servo 0 value={{v(xdut.vcmref)+{relation}}}",
-        "noise": f"ecm servo 0 value={{v(xdut.vcmref)+{relation}}}",
+        "ac": f"ecm servo 0 value={{v(xdut.vcmref)+max(-0.3,min(0.3,{relation}))}}",
+        "noise": f"ecm servo 0 value={{v(xdut.vcmref)+max(-0.3,min(0.3,{relation}))}}",
         "offset": f"ecm servo 0 value={{v(xdut.vcmref)+(10-9*v(closure))*({relation})}}",
     }
     for name, line in expected.items():
