@@ -46,8 +46,8 @@ gdmp 0 xdut.gpp dmdrive 0 10m
 gdmn xdut.gpn 0 dmdrive 0 10m
 
 * Start Newton from balanced outputs and from first-stage outputs that bias the output devices.
-* Without this start the operating point failed at the cold corners, with the DM servo built
-* from B sources or from these G elements alike, and .noise cannot fall back on KLU.
+* Without this start the operating point failed at some corners and samples, with the DM servo
+* built from B sources or from these G elements alike, and .noise cannot fall back on KLU.
 .nodeset v(voutp)=1.65 v(voutn)=1.65 v(xdut.gpp)={vdd-0.95} v(xdut.gpn)={vdd-0.95} v(xdut.gnp)=0.93 v(xdut.gnn)=0.93
 
 .control

@@ -279,30 +279,75 @@ high, the integration phase.
 dc_gain_db is the Tian loop gain at 10 Hz divided by the network's feedback
 factor at 10 Hz, which the same run reads as v(inn, inp) / v(yp, yn).
 
-Every deck prints cm_error_mv (output common mode minus VCM) and dm_error_mv
-(the differential output, which in the offset bench is the offset itself). The
-project's own rows in ``signoff/cp_integrator.toml`` fail a run whose error
-exceeds 10 mV, and the runner voids such a run.
+Every deck also prints three operating-point figures, and the runner voids a
+run in which any of them breaks its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - cm_error_mv
+     - output common mode minus VCM
+     - within 10 mV (design review row R3)
+   * - dm_error_mv
+     - differential output, which in the offset bench is the offset itself
+     - within 10 mV (design review row R3)
+   * - dm_servo_gain
+     - magnitude of the DM servo's loop gain at 10 Hz (ac), at 20 Hz (noise) or
+       at DC at the last sweep point (offset)
+     - at most 0.01 (design review row R13)
+
+The rows are the project's own, named ``ac_cm_error`` to
+``offset_dm_servo_gain`` in ``signoff/cp_integrator.toml``. The offset rows
+hold each of the 20 mismatch samples at every corner.
 
 DC servos
 ~~~~~~~~~
 
-The operating points follow design review row R3, with one change. The CM servo
-is as the review wrote it: an ideal source compares the output common mode with
-VCM and drives CMFB through 1 GH. The DM loop is not closed by 1 TOhm from each
-output to its input. In that form, and with the outputs wired back to the inputs,
-ngspice's Newton solve from scratch failed at ss_cold and ff_cold with both of its
-solvers. It found the state where the pair is off and both outputs sit at ground.
+The operating points follow design review row R3, with changes in both servos.
+
+The CM servo gives CMFB the SC CMFB's own steady-state relation, gain 1:
+CMFB = VCMREF + (output common mode - VCM). An ideal source drives CMFB through
+1 GH, so the servo holds the operating point and is gone at the frequencies the
+benches read. The output common mode therefore sits where the block's own CMFB
+would put it, as in the settle and linearity benches. An earlier gain of 10 pulled
+it to a tenth of that error and hid the CMFB's static error. The source clamps
+its correction at 0.3 V. Without the clamp, Newton's trial steps drove CMFB volts
+past the rails and the solve failed for some mismatch samples of the noise bench.
+The clamp acts only where the 10 mV rule voids a run anyway. In the offset deck
+the gain steps from 10 at the first sweep point to 1 at the last, since with
+gain 1 from the first point one mismatch sample at ff_cold did not solve.
+
+The DM loop is not closed by 1 TOhm from each output to its input. In that form,
+and with the outputs wired back to the inputs, ngspice's Newton solve from
+scratch failed at ss_cold and ff_cold with both of its solvers. It found the
+state where the pair is off and both outputs sit at ground.
 
 In the ac and noise decks the inputs sit at VCM at DC (through 1 GH, or through a
-high-pass), so no DC path runs through the pair. In the ac deck a DM servo then
-feeds the first-stage outputs GPP and GPN with a current proportional to the
-output difference, low-passed at 1e-13 Hz. The noise deck holds its DM operating
-point by the circuit's symmetry, which the extracted netlist will not have. The
-offset deck closes unity gain in ten steps of a dc sweep. At the first step the
-inputs sit at VCM and the same DM servo holds the outputs together, and at the
-last the servo is gone and the loop is unity gain. ac uses the KLU solver, which
-ngspice's .noise does not support. noise and offset use the sparse solver.
+high-pass), so no DC path runs through the pair. A DM servo then feeds the
+first-stage outputs GPP and GPN with a current of 10 mS times the output
+difference, low-passed at 1.6e-13 Hz. It is built from linear E and G elements.
+A mismatch offset of 3 mV leaves an output difference of about 0.1 mV. A
+``.nodeset`` starts Newton from balanced outputs and from first-stage outputs
+that bias the output devices. Without it the operating point failed at some
+corners or samples, with the DM servo built from B sources and from these G
+elements alike, and .noise cannot fall back on KLU. ac uses the KLU solver, noise
+the sparse solver.
+
+The offset deck closes unity gain in ten steps of a dc sweep. At the first step
+the inputs sit at VCM and a DM servo of 0.1 mS into GPP and GPN holds the
+outputs together. At the last step the servo is gone and the loop is unity gain.
+It uses the sparse solver and the same ``.nodeset``.
+
+Each deck measures its DM servo's loop gain rather than computing it. The ac and
+noise decks break the servo at its control node with a series source, VSERVO,
+in a run of their own at 10 Hz or 20 Hz with every other source at zero, and
+take T = -v(dmslow) / v(dmdrive). The servo's current sources are controlled by
+a voltage, so the series injection is exact. The offset deck steps a source in
+series with the servo's sense, VKICK, from 1 mV to 0 at each closure step, and
+takes the same ratio of the two points at closure 1.
 
 The CM loop probe
 ~~~~~~~~~~~~~~~~~
@@ -320,9 +365,16 @@ Results
 -------
 
 The rows of the specification and the project's own rows, on the ota_fd
-schematic. The signoff run of this release made every figure in this table,
-and ``trowelsize bench ota_fd ac`` and ``trowelsize bench ota_fd noise`` print
-the same values.
+schematic, with the CM servo at gain 1. Two commands made every figure in these
+tables.
+
+* ``signoff sim signoff/cp_integrator.toml ac noise --corner
+  tt,ss_hot,ss_cold,ff_cold --schematic -j 2``
+* ``signoff sim signoff/cp_integrator.toml offset --corner
+  tt,ss_hot,ss_cold,ff_cold --schematic -j 2``, 20 samples a corner
+
+``trowelsize bench ota_fd ac`` and ``trowelsize bench ota_fd noise`` at the
+four corners, run with ``-j 2``, print the same values.
 
 .. list-table::
    :header-rows: 1
@@ -347,16 +399,16 @@ the same values.
      - 8.03
    * - vos_mv, mean - 3 sigma (offset)
      - >= -6
-     - -3.64
-     - -3.63
+     - -3.66
      - -3.65
-     - -3.65
+     - -3.68
+     - -3.67
    * - vos_mv, mean + 3 sigma (offset)
      - <= 6
+     - 3.47
+     - 3.53
+     - 3.47
      - 3.45
-     - 3.51
-     - 3.44
-     - 3.42
    * - pm_deg
      - >= 45
      - 60.7
@@ -422,22 +474,182 @@ The other figures of the ac and noise benches, from the same commands:
      - 23.8
      - 21.9
 
+Operating points
+~~~~~~~~~~~~~~~~
+
+The operating-point figures, from the same commands. The ac and noise benches
+reach the same operating point, so their CM errors agree. For the offset bench
+the table gives the range over the 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - cm_error_mv, ac and noise
+     - +-10
+     - -1.48
+     - +4.16
+     - -0.01
+     - -5.86
+   * - dm_error_mv, ac and noise
+     - +-10
+     - below 1e-9
+     - below 1e-9
+     - below 1e-9
+     - below 1e-9
+   * - dm_servo_gain, ac (10 Hz)
+     - <= 0.01
+     - 4.4e-13
+     - 5.4e-13
+     - 4.0e-13
+     - 3.8e-13
+   * - dm_servo_gain, noise (20 Hz)
+     - <= 0.01
+     - 2.0e-13
+     - 2.5e-13
+     - 1.9e-13
+     - 1.8e-13
+   * - cm_error_mv, offset samples
+     - +-10
+     - -10.21 to +4.43
+     - -5.01 to +10.31
+     - -8.59 to +5.83
+     - -14.36 to -0.11
+   * - dm_error_mv, offset samples
+     - +-10
+     - -2.00 to +2.21
+     - -1.98 to +2.26
+     - -2.01 to +2.22
+     - -2.02 to +2.19
+   * - dm_servo_gain, offset samples (DC)
+     - <= 0.01
+     - at most 1.2e-7
+     - at most 8.9e-7
+     - at most 1.4e-6
+     - at most 3.3e-6
+
+With the CM servo's former gain of 10 the ac and noise benches read a tenth of
+these CM errors (-0.15, +0.42, -0.001 and -0.59 mV), with the same gain, noise
+and margins to the printed digits. The gain-1 error at ff_cold, -5.86 mV, is the
+settle bench's settle_cm_error there. Over the offset samples the CM error has a
+sigma of about 4 mV at every corner, from mismatch in the CMFB's mirrors, and
+five of the 80 samples lie outside 10 mV. The runner voids those runs, so
+``trowelsize bench ota_fd offset --samples 20 -j 2`` stops at tt sample 12,
+ss_hot sample 2 and ff_cold sample 9, and completes only at ss_cold. signoff
+fails the row offset_cm_error and still reports the offset row over all 20
+samples, the void ones among them.
+
+The offset deck's servo gain at closure 1 should be zero. What it reads, at
+most 3.3e-6, is the solver's tolerance on the output difference over the 1 mV
+kick.
+
 The offset samples use the same 20 seeds at every corner, so the four corners
-show almost the same spread, a sigma of about 1.18 mV.
+show almost the same spread, a sigma of about 1.19 mV.
 
 The fault half_width_input halves every INP finger of the pair in the schematic
-template. In the signoff run of this release it fails the offset row at ss_hot
-with -74.6 mV, mean - 3 sigma of 20 samples.
+template. In the signoff run of this release, made with the CM servo at gain 10,
+it failed the offset row at ss_hot with -74.6 mV, mean - 3 sigma of 20 samples.
+It has not been run again with gain 1.
+
+Asymmetry and mismatch in the noise bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before its DM servo, the noise bench held its DM operating point by the
+schematic's symmetry alone. With 10 uV in series with INP its dm_error_mv read
+-3,093 mV at tt and both outputs sat at a rail. Each of its first five mismatch
+samples at tt read about +-3,300 mV. Both figures come from the deck before the
+change, run at tt through the runner's prepare and execute steps with the 10 mV
+rows widened, so that the void figures print.
+
+``scripts/noise_asymmetry.py --corner tt --corner ss_hot --corner ss_cold
+--corner ff_cold`` now runs the bench as it is and with the patches
+``tests/cases/noise/inp_asymmetry_10u.patch`` and
+``inp_asymmetry_100u.patch``, which put 10 uV or 100 uV in series with INP.
+It printed these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Asymmetry
+     - vn_uvrms
+     - Change against none
+     - dm_error_mv
+     - cm_error_mv
+   * - tt
+     - none / 10 uV / 100 uV
+     - 9.6675 / 9.6675 / 9.6675
+     - below 0.001 %
+     - 0.0000 / -0.0004 / -0.0039
+     - -1.48
+   * - ss_hot
+     - none / 10 uV / 100 uV
+     - 11.9789 / 11.9789 / 11.9789
+     - below 0.001 %
+     - 0.0000 / -0.0003 / -0.0032
+     - +4.16
+   * - ss_cold
+     - none / 10 uV / 100 uV
+     - 8.7563 / 8.7563 / 8.7563
+     - below 0.001 %
+     - 0.0000 / -0.0004 / -0.0043
+     - -0.01
+   * - ff_cold
+     - none / 10 uV / 100 uV
+     - 8.0339 / 8.0339 / 8.0339
+     - below 0.001 %
+     - 0.0000 / -0.0005 / -0.0045
+     - -5.86
+
+``tests/test_noise_asymmetry.py`` runs both cases at tt against the symmetric
+run and holds vn_uvrms to 2 %.
+
+``trowelsize bench ota_fd noise --corner tt --samples 5 -j 2`` voided no sample.
+The five samples read vn_uvrms of 9.667 to 9.678, dm_error_mv of -0.052 to
++0.087, cm_error_mv of -1.09 to +4.41 and dm_servo_gain of about 2.0e-13.
+
+Corners beyond the locked four
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``scripts/servo_corners.py`` runs the three benches at the locked corners and at
+five more: ff 3.0 V 125 C with wcs passives, ss 3.0 V 125 C with bcs, and
+ss 3.0 V -40 C with typ and with bcs, and ff 3.6 V -40 C with wcs. Every nominal
+run reached its operating point without a void line. The ss corners read the
+CM errors of ss_hot and ss_cold, ff 3.6 V -40 C wcs reads ff_cold's -5.86 mV,
+and ff 3.0 V 125 C wcs reads about +2.1 mV. The DM servo gains stay below 6e-13
+in the ac and noise benches. With ``--bench offset --samples 20`` the script
+stops at tt, ss_hot and ff_cold, and at ss 125 C bcs and ff -40 C wcs on the same
+samples as ss_hot and ff_cold, each for a CM error beyond 10 mV. It completes at
+ss_cold, at ff 3.0 V 125 C wcs and at both other ss -40 C corners.
 
 Misses
 ------
 
 * The rows are met on the schematic only. ota_fd has no layout, so every row
   stands in ``signoff/pending`` until the layout and its extraction exist.
+* With the CM servo at the SC CMFB's own gain of 1, the offset bench's
+  operating point misses the 10 mV rule in five of 80 samples, at worst
+  -14.36 mV at ff_cold sample 12 (row offset_cm_error). The CMFB's static error
+  has a sigma of about 4 mV from mismatch, on top of -5.9 mV to +4.2 mV at the
+  nominal corners. That needs a change to the CMFB, such as larger MC and MBR,
+  and not to the rule. Until then the runner cannot finish the offset bench at
+  tt, ss_hot and ff_cold, and the offset row's statistic includes void samples.
 * The CM loop is measured by the two-run return ratio at CMFB, not by a Tian
   series probe. See the section on the CM loop probe.
 * The DM operating point is not closed by 1 TOhm as design review row R3 wrote
-  it. See the section on DC servos. The noise deck has no DM servo at all.
+  it. See the section on DC servos.
+* The servos need a ``.nodeset`` and a clamp to solve, which is found by trial,
+  not shown in general. The noise and offset decks reached their operating point
+  for 20 samples at each of the nine corners above, in runs through the
+  runner's prepare and execute steps with the 10 mV rows widened, which the
+  project does not keep. The ac bench with mismatch samples, which no row asks
+  for, gave KLU's "singular matrix" warning for a few samples at ss_cold, before
+  and after this change, and the runner voids such a run.
 * The half-width fault does not reach the layout. The layout generator draws the
   pair as one nmosHV whose fingers all have one width.
 * The unity-gain frequency at ss_hot is 12.7 MHz, against the budget's 19.9 MHz
@@ -448,6 +660,3 @@ Misses
   corner. The density at 1 kHz is over ten times the white density. The SNDR
   estimate of the budget rests on the smaller figure.
 * CM phase margin at ff_cold is 47.1 degrees, 2.1 degrees above its row.
-* Some cold-corner offset samples reach their first sweep point only through
-  ngspice's transient fallback. signoff accepts the run with a note, since the
-  figures come from the later steps of the sweep. The runner voids such a run.
