@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-This table follows the findings of the plan's design review and the second
-review's cases, in the project's words. Each row gives the case that fails,
+This table follows the findings of the plan's design review, the second
+review's cases, the review of the budget change and two faults found in the
+OTA's benches, in the project's words. Each row gives the case that fails,
 its severity, the fix, and the test or run that covers it. Where that test or
 run is not built yet, the row says so, and the same item stands in
 ``signoff/pending`` under the key in the last column.
@@ -62,10 +63,10 @@ First review
        offset benches, held to 10 mV by the project's own rows, and
        tests/test_ngspice.py, where a run at 10.5 mV is void and one at 9.5 mV
        is kept. The DM loop is not closed by 1 TOhm, since ngspice's Newton
-       solve failed at the cold corners in that form. The ac deck feeds a
-       low-passed DM servo current into the first-stage outputs, the offset
-       deck closes unity gain in ten dc steps, and the noise deck holds its DM
-       point by symmetry (doc/ota_fd.rst).
+       solve failed at the cold corners in that form. The ac and noise decks
+       feed a low-passed DM servo current into the first-stage outputs, and
+       the offset deck closes unity gain in ten dc steps. The CM servo takes
+       the SC CMFB's own relation, gain 1 (OTA ota_fd, section DC servos).
      - none
    * - R4
      - Clocked transients for every mismatch sample would need about 200 CPU
@@ -209,3 +210,90 @@ each stands in ``signoff/pending``.
        point of the period (settle.start_cm_mv against
        startup.phase1_cm_mv, doc/cp_integrator.rst).
      - case:5.2
+
+Review of the budget change
+---------------------------
+
+Only row R13 of that review is in this table, since it concerns the OTA's
+benches. Rows R10 to R12 and R14 concern the budget and are not tabled here
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 22 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - R13
+     - A DM servo that senses the OTA's outputs reads into the gain when its
+       loop gain is not small where the deck reads. A servo of DC gain 1 with
+       a 10 mHz corner has a loop gain of about 1,000 at 10 Hz, so dc_gain_db
+       would read 60 dB instead of 116 dB.
+     - major
+     - Every DM servo prints its own loop gain as dm_servo_gain, measured at
+       the lowest frequency its deck reads: 10 Hz for ac, 20 Hz for noise,
+       and DC at the offset deck's last sweep point, where the servo should be
+       gone. A run where it exceeds 0.01 is void.
+     - The project's own rows ac_dm_servo_gain, noise_dm_servo_gain and
+       offset_dm_servo_gain (at most 0.01, the last on 20 samples at four
+       corners) and the runner's operating-point rule. In ``signoff sim``
+       runs at the four corners on the schematic they read at most 5.4e-13,
+       2.5e-13 and 3.3e-6 (OTA ota_fd, section Operating points).
+       tests/test_ngspice.py voids a run at 0.0105, keeps one at 0.0095, and
+       fails a run whose figure is missing or garbled.
+       tests/test_noise_asymmetry.py runs the asymmetry cases.
+     - none
+
+Faults in the OTA's benches
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 22 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - Noise DM loop
+     - The noise deck had no DM loop at DC and held its DM operating point by
+       the schematic's symmetry. With 10 uV in series with INP, dm_error_mv
+       read -3,093 mV at tt with both outputs at a rail, and each of five
+       mismatch samples read about +-3,300 mV. The deck could not run with
+       mismatch samples or on an extracted ota_fd.
+     - major
+     - A DM servo of 10 mS, low-passed at 1.6e-13 Hz, feeds the first-stage
+       outputs as in the ac deck. It is built from linear E and G elements,
+       and a ``.nodeset`` lets the sparse solver that .noise needs reach the
+       operating point.
+     - tests/test_noise_asymmetry.py runs 10 uV and 100 uV in series with INP
+       at tt and holds dm_error_mv to 10 mV and vn_uvrms to 2 % of the
+       symmetric run. ``trowelsize bench ota_fd noise --corner tt --samples 5
+       -j 2`` voids no sample. The row noise_dm_servo_gain holds the servo
+       away from the band (OTA ota_fd, section Asymmetry and mismatch in the
+       noise bench).
+     - none
+   * - CM servo gain
+     - The CM servo of the ac, noise and offset decks drove CMFB with VCMREF +
+       10 (output common mode - VCM). It pulled the output common mode to a
+       tenth of the error the SC CMFB leaves, -0.59 mV against -5.86 mV at
+       ff_cold, so the CMFB's static error went unseen.
+     - major
+     - The servo takes the SC CMFB's own steady-state relation, gain 1, as the
+       settle and linearity decks do, clamped at 0.3 V so that Newton's trial
+       steps stay within the rails. The offset deck steps the gain from 10 to
+       1 over its closure sweep.
+     - The rows ac_cm_error and noise_cm_error, met at -5.86 mV to +4.16 mV,
+       and offset_cm_error, which misses in five of 80 samples, at worst
+       -14.36 mV at ff_cold sample 12, in ``signoff sim`` runs on the
+       schematic (OTA ota_fd, section Operating points). That miss needs a
+       change to the CMFB. scripts/servo_corners.py solves the three benches
+       at five more corners, and tests/test_benches.py checks each deck's
+       servo relation.
+     - cp_integrator:spec:offset_cm_error
