@@ -711,7 +711,7 @@ bench-only servos, prints the operating point's CM and DM errors, and is void
 when either exceeds 10 mV. The OTA's decks also print their DM servo's loop gain
 and are void when it exceeds 0.01 (design review row R13). OTA ota_fd, section
 DC servos, says how the OTA's decks close the DM loop, which differs from the
-1 TOhm of design review row R3. Every CM servo now gives the CMFB node the SC
+1 TOhm of design review row R3. Every CM servo gives the CMFB node the SC
 CMFB's own steady-state relation, gain 1, so the output common mode sits where
 the block's own CMFB would put it, but a servo still cannot show whether that
 CMFB settles there. Two rules cover that.
