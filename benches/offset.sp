@@ -30,10 +30,11 @@ vkick dmdrive dmsense dc 0
 bdmp 0 xdut.gpp i=(1-v(closure))*1e-4*v(dmdrive)
 bdmn 0 xdut.gpn i=-(1-v(closure))*1e-4*v(dmdrive)
 
-* CM servo, bench only (design review row R3). Its gain steps from 10 at closure 0 to 1 at
-* closure 1, the SC CMFB's own steady-state relation. With gain 1 from the first step, Newton
-* failed there for one mismatch sample at ff_cold.
-ecm servo 0 value={v(xdut.vcmref)+(10-9*v(closure))*max(-0.3,min(0.3,(v(voutp)+v(voutn))/2-v(vcm)))}
+* CM servo, bench only (design review row R3): the SC CMFB's own steady-state relation, gain 1,
+* clamped at 0.3 V as in the ac and noise decks. A gain stepped from 10 down to 1 failed the
+* first step for ff_cold sample 2 once MC and MBR were resized, and gain 1 throughout solved
+* all 80 samples.
+ecm servo 0 value={v(xdut.vcmref)+max(-0.3,min(0.3,(v(voutp)+v(voutn))/2-v(vcm)))}
 lcm servo xdut.cmfb 1G
 
 * Start Newton from balanced outputs and from first-stage outputs that bias the output devices,

@@ -48,14 +48,14 @@ def test_cm_servos_take_the_sc_cmfb_relation():
     expected = {
         "ac": f"ecm servo 0 value={{v(xdut.vcmref)+max(-0.3,min(0.3,{relation}))}}",
         "noise": f"ecm servo 0 value={{v(xdut.vcmref)+max(-0.3,min(0.3,{relation}))}}",
-        "offset": f"ecm servo 0 value={{v(xdut.vcmref)+(10-9*v(closure))*({relation})}}",
+        "offset": f"ecm servo 0 value={{v(xdut.vcmref)+max(-0.3,min(0.3,{relation}))}}",
     }
     for name, line in expected.items():
         servos = [each for each in deck(name).splitlines() if each.startswith("ecm ")]
         print(f"{name}: {servos}")
         assert servos == [line]
 
-    # Check that the offset deck's last step is closure 1, where the gain is 1
+    # Check that the offset deck's last step is closure 1, the unity-gain point
     assert "vclosure 0 1 0.1" in deck("offset")
 
 
