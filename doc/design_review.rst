@@ -240,9 +240,9 @@ yet.
        gone. A run where it exceeds 0.01 is void.
      - The project's own rows ac_dm_servo_gain, noise_dm_servo_gain and
        offset_dm_servo_gain (at most 0.01, the last on 20 samples at four
-       corners) and the runner's operating-point rule. In ``signoff sim``
-       runs at the four corners on the schematic they read at most 5.4e-13,
-       2.5e-13 and 3.3e-6 (OTA ota_fd, section Operating points).
+       corners) and the runner's operating-point rule. In the signoff run of
+       this release they read at most 5.4e-13, 2.5e-13 and 3.1e-6 on the
+       schematic (OTA ota_fd, section Operating points).
        tests/test_ngspice.py voids a run at 0.0105, keeps one at 0.0095, and
        fails a run whose figure is missing or garbled.
        tests/test_noise_asymmetry.py runs the asymmetry cases.
@@ -283,17 +283,38 @@ Faults in the OTA's benches
      - The CM servo of the ac, noise and offset decks drove CMFB with VCMREF +
        10 (output common mode - VCM). It pulled the output common mode to a
        tenth of the error the SC CMFB leaves, -0.59 mV against -5.86 mV at
-       ff_cold, so the CMFB's static error went unseen.
+       ff_cold, so the CMFB's static error went unseen. At gain 1 the offset
+       samples then spread with a sigma of about 4 mV, and four of 80 lay
+       beyond 10 mV, at worst -13.6 mV at ff_cold.
      - major
      - The servo takes the SC CMFB's own steady-state relation, gain 1, as the
        settle and linearity decks do, clamped at 0.3 V so that Newton's trial
-       steps stay within the rails. The offset deck steps the gain from 10 to
-       1 over its closure sweep.
-     - The rows ac_cm_error and noise_cm_error, met at -5.86 mV to +4.16 mV,
-       and offset_cm_error, which misses in five of 80 samples, at worst
-       -14.36 mV at ff_cold sample 12, in ``signoff sim`` runs on the
-       schematic (OTA ota_fd, section Operating points). That miss needs a
-       change to the CMFB. scripts/servo_corners.py solves the three benches
-       at five more corners, and tests/test_benches.py checks each deck's
-       servo relation.
-     - cp_integrator:spec:offset_cm_error
+       steps stay within the rails. The CMFB's control device MC and its
+       reference MBR are four and eight times larger and run at a gm/Id near
+       5, and the control path runs at 60 uA (OTA ota_fd, section The
+       circuit).
+     - The rows ac_cm_error, noise_cm_error, settle_cm_error and
+       offset_cm_error, the last on 20 samples at four corners, met in the
+       signoff run of this release at -8.01 mV to +7.47 mV (OTA ota_fd,
+       section Operating points). scripts/servo_corners.py runs the offset
+       samples at the five crossings as well, and tests/test_benches.py checks
+       each deck's servo relation.
+     - none
+   * - PMOS cascode at ff, 125 C
+     - At ff, 125 C and 3.0 V, a crossing outside the locked corners, the
+       cascode MP2 kept 1 mV of saturation margin, its gm/gds fell to 11 and
+       the DC gain to 106.8 dB. MP1's drain-source voltage does not follow
+       the process, so the whole process shift of the output gate landed on
+       MP2, and the operating-point report read only the locked corners.
+     - major
+     - MBP2 is 4.6 / 4 um instead of 3.6 / 4 um, which raises the fold, so MP1
+       and MP2 share the headroom. Every device keeps at least 88 mV at the
+       locked corners and at five crossings. scripts/op_report.py takes
+       crossings and fails below 50 mV.
+     - tests/test_op_report.py runs ``scripts/op_report.py --crossings`` on
+       the schematic. The project's own rows ota_gain_ff_hot,
+       dm_phase_margin_ff_hot and unity_phase_margin_ff_hot hold the gain and
+       both DM phase margins at ff, 125 C and 3.0 V in ``signoff run`` (113.1
+       dB, 59.7 and 57.3 degrees in the signoff run of this release). The
+       crossings table of OTA ota_fd, section Crossings, names the runs.
+     - cp_integrator:spec:ota_gain_ff_hot

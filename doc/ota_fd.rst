@@ -35,16 +35,33 @@ sink on VBO and uses one 6 pF Miller capacitor a side.
 
 The CMFB senses the outputs with CS (0.5 pF a side) onto CMFB. On PHI1 the
 refresh capacitors CR (0.25 pF) are charged between VCM and VCMREF, and on PHI2
-they are laid across CS. VCMREF is the gate voltage of MBR, which carries a
-third of MC's current, so CMFB rests at VCMREF when the output common mode is
-VCM. MBR is 4.2 / 4 um, 5 % wider than a third of MC. MC's drain sits about 1.2
-V higher than MBR's, so at the same gate voltage MC carries more, and with an
-exact third-size copy the operating point with the SC CMFB's own relation (gain
-1) sat 10.2 mV to 15.7 mV below VCM in the settle bench, run with MBR at 4 um
-before the change. With 4.2 um it sits within 5.9 mV (settle_cm_error in the
-signoff run of this release). MC pulls its current from the diode MPD, whose
-gate VBPC drives MP1B. A rise of CMFB therefore raises the fold current and
-pulls both outputs down. The fixed part MP1A is kept below the sink current, so
+they are laid across CS. VCMREF is the gate voltage of the diode MBR, which
+carries 40 uA from four mirror units, so CMFB rests at VCMREF when the output
+common mode is VCM. MC carries 60 uA and pulls it from the diode MPD, whose gate
+VBPC drives MP1B at 4 / 3 of MPD's current. A rise of CMFB therefore raises the
+fold current and pulls both outputs down.
+
+The CMFB's static error is the gap between VCMREF and the control voltage that
+the amplifier needs, and the SC CMFB carries it to the outputs with gain 1. Three
+choices keep it small.
+
+* MC (48 / 4 um) and MBR (33.2 / 4 um) are large and run at about 1.2 uA per
+  square, where their gm/Id is near 5. A current error in the fold or in MBR's
+  mirror then moves the control voltage less, and their own threshold mismatch
+  is small.
+* MBR is 4 % wider than two thirds of MC, since MC's drain sits about 1 V higher
+  than MBR's, so that at the same gate voltage MC carries more.
+* The control path runs at twice its former current (MC and MPD at 60 uA instead
+  of 30 uA). That keeps MP1B's share of the fold current while MC's gm/Id
+  rose, so the CM loop gain stays where it was. The pole at VBPC, which MPD
+  drives, moves up with MPD's current, and the CM phase margin at ff_cold rose
+  from 47.1 to 54.0 degrees.
+
+Before this change MC was 12 / 4 um at 30 uA and MBR 4.2 / 4 um at 10 uA, and the
+offset bench's 20 mismatch samples a corner read a CM error with a sigma of
+about 4.0 mV, from -13.6 mV to +11.6 mV over the four corners, beyond the 10 mV
+rule in four samples. ``signoff sim signoff/cp_integrator.toml offset
+--schematic --samples 20`` made both sets of figures, before and after. The fixed part MP1A is kept below the sink current, so
 an OTA whose inputs fall to ground cannot rest with its outputs at ground. The
 clock complements come from two hv inverters in the cell.
 
@@ -110,7 +127,7 @@ take the same size.
    * - MP1B
      - pmos
      - 64 / 2, 8
-     - CMFB fold source, about 80 uA
+     - CMFB fold source, about 80 uA, 4 / 3 of MPD
    * - MP2
      - pmos
      - 60 / 1, 6
@@ -141,8 +158,8 @@ take the same size.
      - Miller capacitor, 3.0 pF, two a side
    * - MC, MPD
      - nmos, pmos
-     - 12 / 4, 3 and 24 / 2, 3
-     - CMFB control and its diode, 30 uA
+     - 48 / 4, 12 and 48 / 2, 6
+     - CMFB control and its diode, 60 uA
    * - CS, CR
      - cap_cmim
      - 18.26 and 12.91 square
@@ -152,9 +169,10 @@ take the same size.
      - 1 / 0.5 and 2 / 0.5
      - CMFB switches, transmission gates where they touch VCM or an output
 
-The bias diodes and mirror units (MB0, MBN1, MBP1, MBN2S, MBP2S, MBRS, MABNS,
-MABPS) are 16 / 4. MBN2 (1.6 / 4) and MBP2 (3.6 / 4) set the cascode gates,
-and MBR (4.2 / 4) sets VCMREF.
+The bias diodes and mirror units (MB0, MBN1, MBP1, MBN2S, MBP2S, MABNS,
+MABPS) are 16 / 4, and MBRS is four such units (64 / 4). MBN2 (1.6 / 4) and
+MBP2 (4.6 / 4) set the cascode gates, and MBR (33.2 / 4, 4 fingers) sets
+VCMREF.
 The design point lists the rest.
 
 Hand calculation of the operating point
@@ -165,21 +183,31 @@ side of the pair carries 60 uA, and with a fold source of 120 uA the cascode
 branch carries 120 - 60 = 60 uA, which the 6-unit sink takes. The floating pair
 splits those 60 uA, about 30 uA each, and the stacks put 11 x 10 uA = 110 uA
 into each output device. The supply current is then the 120 uA of the tail, the
-2 x 60 uA of the cascode branches, the 2 x 110 uA of the outputs, 30 uA in the
-CMFB mirror and 6 x 10 uA of bias branches: 550 uA, plus the 10 uA of IBIAS.
-The budget allowed 496 uA with class AB. The settle bench, not built yet,
-measures the supply current against the 1.0 mA row.
+2 x 60 uA of the cascode branches, the 2 x 110 uA of the outputs, 60 uA in the
+CMFB's control path, 40 uA in MBR and 5 x 10 uA of other bias branches: 610 uA,
+plus the 10 uA of IBIAS. The budget allowed 496 uA with class AB. The settle
+bench measures the supply current of the whole integrator against the 1.0 mA
+row (doc/cp_integrator.rst).
 
-The headroom at 3.0 V sets the cascode gates. The output gate GP sits one Vsg
-of MPO below VDD, about 2.1 V at ss_hot, which leaves about 0.9 V for MP1 and
-MP2 together. VBP2 puts the fold near VDD - 0.55 V, so MP1 gets 0.55 V against
-a Vdsat of 0.36 V and MP2 the rest. On the NMOS side GN sits one Vgs of MNO
-above ground, about 0.95 V, and VBN2 puts the sink node at 0.34 V to 0.45 V,
-against a Vdsat of MN1 of 0.20 V to 0.26 V.
+The headroom sets the PMOS cascode gate. The output gate GP sits one Vsg of MPO
+below VDD, and MP1 and MP2 share what is left. MP1's drain-source voltage is
+Vsg(MBP2) - Vsg(MP2), which does not follow the process, so the whole process
+shift of Vsg(MPO) lands on MP2. At ff, 125 C and 3.0 V, Vsg(MPO) is only 0.80 V.
+With MBP2 at 3.6 / 4 um MP1 took 0.55 V there and left MP2 1 mV of saturation
+margin, and the DC gain fell to 106.8 dB. MBP2 is now 4.6 / 4 um. Its lower Vsg
+raises VBP2 and the fold, so MP1 gets 0.47 V at ss_hot and MP2 the rest. Every
+device keeps at least 88 mV at every locked corner and at the five crossings of
+the section Crossings, and the DC gain at ff, 125 C and 3.0 V is 113.0 dB. A
+wider MBP2 takes the margin from MP1 at -40 C (4.8 um leaves it 80 mV), and a
+narrower one from MP2 at ff and 125 C (4.4 um leaves it 73 mV).
+
+On the NMOS side GN sits one Vgs of MNO above ground, about 0.95 V, and VBN2
+puts the sink node at 0.34 V to 0.45 V, against a Vdsat of MN1 of 0.20 V to
+0.26 V.
 
 The table shows the solved operating point of the main devices at ss and 3.0 V.
 ``scripts/op_report.py --corner ss_hot --corner ss_cold`` made it, and it
-prints every device. The margin is |Vds| - Vdsat.
+prints every device. The margin is ``|Vds| - Vdsat``.
 
 .. list-table::
    :header-rows: 1
@@ -191,23 +219,23 @@ prints every device. The margin is |Vds| - Vdsat.
    * - pair, one finger
      - 7.49 / 7.45
      - 10.9 / 14.6
-     - 1.50 / 1.77
+     - 1.59 / 1.83
    * - MT
      - 119.9 / 119.3
      - 6.3 / 8.4
      - 0.49 / 0.48
    * - MP1A
-     - 40.5 / 40.5
+     - 40.4 / 40.5
      - 3.6 / 5.0
-     - 0.20 / 0.16
+     - 0.11 / 0.09
    * - MP1B
-     - 78.8 / 77.8
+     - 78.9 / 77.9
      - 3.7 / 5.2
-     - 0.21 / 0.17
+     - 0.12 / 0.10
    * - MP2
      - 59.4 / 58.7
-     - 5.7 / 8.0
-     - 0.09 / 0.42
+     - 5.8 / 8.0
+     - 0.19 / 0.49
    * - MN2
      - 59.4 / 58.7
      - 6.2 / 8.5
@@ -225,19 +253,28 @@ prints every device. The margin is |Vds| - Vdsat.
      - 5.4 / 7.3
      - 0.86 / 0.81
    * - MPO
-     - 114.3 / 114.5
+     - 114.4 / 114.5
      - 5.2 / 7.2
-     - 1.08 / 1.16
+     - 1.08 / 1.15
    * - MNO
-     - 114.3 / 114.5
+     - 114.4 / 114.5
      - 4.9 / 7.2
      - 1.34 / 1.43
    * - MC
-     - 29.7 / 29.4
-     - 3.5 / 4.9
-     - 1.49 / 1.52
+     - 59.7 / 59.0
+     - 4.7 / 6.4
+     - 1.58 / 1.60
+   * - MPD
+     - 59.7 / 59.0
+     - 3.7 / 5.2
+     - 0.73 / 0.89
+   * - MBR
+     - 40.8 / 40.8
+     - 4.8 / 6.5
+     - 0.59 / 0.73
 
-MP2 at ss_hot is the tightest device, with 94 mV of margin.
+MP1A at ss_cold is the tightest device of the locked corners, with 91 mV of
+margin, and MP2 at ff, 125 C and 3.0 V is the tightest of all, with 88 mV.
 
 The settle bench will need the outputs to swing VCM +- 0.6 V a side at the
 largest state, and about 0.7 V more for a moment after the DAC edge, since the
@@ -316,9 +353,11 @@ would put it, as in the settle and linearity benches. An earlier gain of 10 pull
 it to a tenth of that error and hid the CMFB's static error. The source clamps
 its correction at 0.3 V. Without the clamp, Newton's trial steps drove CMFB volts
 past the rails and the solve failed for some mismatch samples of the noise bench.
-The clamp acts only where the 10 mV rule voids a run anyway. In the offset deck
-the gain steps from 10 at the first sweep point to 1 at the last, since with
-gain 1 from the first point one mismatch sample at ff_cold did not solve.
+The clamp acts only where the 10 mV rule voids a run anyway. The offset deck
+uses the same servo at every step of its sweep. A gain stepped from 10 down to
+1 failed the first step for one mismatch sample at ff_cold once MC and MBR were
+resized, and gain 1 throughout solved all 80 samples and those of the five
+crossings.
 
 The DM loop is not closed by 1 TOhm from each output to its input. In that form,
 and with the outputs wired back to the inputs, ngspice's Newton solve from
@@ -365,16 +404,10 @@ Results
 -------
 
 The rows of the specification and the project's own rows, on the ota_fd
-schematic, with the CM servo at gain 1. Two commands made every figure in these
-tables.
-
-* ``signoff sim signoff/cp_integrator.toml ac noise --corner
-  tt,ss_hot,ss_cold,ff_cold --schematic -j 2``
-* ``signoff sim signoff/cp_integrator.toml offset --corner
-  tt,ss_hot,ss_cold,ff_cold --schematic -j 2``, 20 samples a corner
-
-``trowelsize bench ota_fd ac`` and ``trowelsize bench ota_fd noise`` at the
-four corners, run with ``-j 2``, print the same values.
+schematic, with the CM servo at gain 1. The signoff run of this release made
+every figure in these tables, with 20 mismatch samples a corner for the offset
+rows. ``trowelsize bench ota_fd ac`` and ``trowelsize bench ota_fd noise`` print
+the same values.
 
 .. list-table::
    :header-rows: 1
@@ -387,48 +420,48 @@ four corners, run with ``-j 2``, print the same values.
      - ff_cold
    * - dc_gain_db (ota_gain)
      - >= 70
-     - 123.1
-     - 115.9
-     - 124.3
-     - 124.9
+     - 123.0
+     - 118.1
+     - 123.9
+     - 124.6
    * - vn_uvrms (noise)
      - <= 15
-     - 9.67
-     - 11.98
-     - 8.76
+     - 9.66
+     - 11.97
+     - 8.75
      - 8.03
    * - vos_mv, mean - 3 sigma (offset)
      - >= -6
-     - -3.66
      - -3.65
-     - -3.68
+     - -3.64
      - -3.67
+     - -3.66
    * - vos_mv, mean + 3 sigma (offset)
      - <= 6
-     - 3.47
-     - 3.53
-     - 3.47
-     - 3.45
+     - 3.46
+     - 3.52
+     - 3.46
+     - 3.44
    * - pm_deg
      - >= 45
-     - 60.7
-     - 71.7
-     - 72.7
+     - 60.8
+     - 71.8
+     - 72.8
      - 53.3
    * - unity_pm_deg
      - >= 45
-     - 58.3
-     - 69.8
+     - 58.4
+     - 69.9
      - 71.0
-     - 50.4
+     - 50.5
    * - cm_pm_deg
      - >= 45
-     - 52.6
-     - 60.1
-     - 60.1
-     - 47.1
+     - 58.1
+     - 64.7
+     - 65.1
+     - 54.0
 
-The other figures of the ac and noise benches, from the same commands:
+The other figures of the ac and noise benches, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -439,35 +472,35 @@ The other figures of the ac and noise benches, from the same commands:
      - ss_cold
      - ff_cold
    * - ugf_mhz
-     - 16.4
-     - 12.7
+     - 16.3
+     - 12.6
      - 16.9
-     - 20.6
+     - 20.5
    * - unity_ugf_mhz
-     - 17.5
-     - 13.6
-     - 18.2
-     - 22.0
+     - 17.4
+     - 13.5
+     - 18.1
+     - 21.9
    * - cm_ugf_mhz
-     - 7.6
-     - 5.7
-     - 7.8
-     - 9.4
+     - 8.0
+     - 6.2
+     - 8.3
+     - 9.7
    * - beta
-     - 0.908
-     - 0.891
-     - 0.915
-     - 0.908
+     - 0.912
+     - 0.907
+     - 0.916
+     - 0.911
    * - white_nv
      - 9.6
      - 12.4
-     - 8.2
+     - 8.3
      - 7.9
    * - density_1k_nv
-     - 114.7
-     - 141.9
+     - 114.6
+     - 141.8
      - 103.9
-     - 95.3
+     - 95.2
    * - density_20k_nv
      - 26.4
      - 32.8
@@ -477,9 +510,10 @@ The other figures of the ac and noise benches, from the same commands:
 Operating points
 ~~~~~~~~~~~~~~~~
 
-The operating-point figures, from the same commands. The ac and noise benches
-reach the same operating point, so their CM errors agree. For the offset bench
-the table gives the range over the 20 samples.
+The operating-point figures, from the same run. The ac and noise benches reach
+the same operating point, so their CM errors agree, and the settle bench's
+settle_cm_error reads the same at each corner. For the offset bench the table
+gives the range over the 20 samples.
 
 .. list-table::
    :header-rows: 1
@@ -492,10 +526,10 @@ the table gives the range over the 20 samples.
      - ff_cold
    * - cm_error_mv, ac and noise
      - +-10
-     - -1.48
-     - +4.16
-     - -0.01
-     - -5.86
+     - -0.32
+     - +4.37
+     - +0.74
+     - -4.08
    * - dm_error_mv, ac and noise
      - +-10
      - below 1e-9
@@ -516,45 +550,40 @@ the table gives the range over the 20 samples.
      - 1.8e-13
    * - cm_error_mv, offset samples
      - +-10
-     - -10.21 to +4.43
-     - -5.01 to +10.31
-     - -8.59 to +5.83
-     - -14.36 to -0.11
+     - -4.11 to +2.65
+     - +0.73 to +7.47
+     - -3.17 to +3.80
+     - -8.01 to -1.01
    * - dm_error_mv, offset samples
      - +-10
      - -2.00 to +2.21
-     - -1.98 to +2.26
+     - -1.98 to +2.25
      - -2.01 to +2.22
-     - -2.02 to +2.19
+     - -2.02 to +2.18
    * - dm_servo_gain, offset samples (DC)
      - <= 0.01
-     - at most 1.2e-7
-     - at most 8.9e-7
-     - at most 1.4e-6
-     - at most 3.3e-6
+     - at most 1.3e-7
+     - at most 8.5e-7
+     - at most 1.6e-6
+     - at most 3.1e-6
 
-With the CM servo's former gain of 10 the ac and noise benches read a tenth of
-these CM errors (-0.15, +0.42, -0.001 and -0.59 mV), with the same gain, noise
-and margins to the printed digits. The gain-1 error at ff_cold, -5.86 mV, is the
-settle bench's settle_cm_error there. Over the offset samples the CM error has a
-sigma of about 4 mV at every corner, from mismatch in the CMFB's mirrors, and
-five of the 80 samples lie outside 10 mV. The runner voids those runs, so
-``trowelsize bench ota_fd offset --samples 20 -j 2`` stops at tt sample 12,
-ss_hot sample 2 and ff_cold sample 9, and completes only at ss_cold. signoff
-fails the row offset_cm_error and still reports the offset row over all 20
-samples, the void ones among them.
+With the CM servo's former gain of 10 the ac and noise benches read about a
+tenth of the CMFB's static error. With gain 1, and with MC and MBR at their
+former sizes, the offset samples spread with a sigma of about 4 mV and four of
+the 80 lay beyond 10 mV, at worst -13.6 mV at ff_cold. The section on the
+circuit gives the change that mends it. The sigma is now about 2.2 mV at every
+corner.
 
 The offset deck's servo gain at closure 1 should be zero. What it reads, at
-most 3.3e-6, is the solver's tolerance on the output difference over the 1 mV
+most 3.1e-6, is the solver's tolerance on the output difference over the 1 mV
 kick.
 
 The offset samples use the same 20 seeds at every corner, so the four corners
 show almost the same spread, a sigma of about 1.19 mV.
 
 The fault half_width_input halves every INP finger of the pair in the schematic
-template. In the signoff run of this release, made with the CM servo at gain 10,
-it failed the offset row at ss_hot with -74.6 mV, mean - 3 sigma of 20 samples.
-It has not been run again with gain 1.
+template. In the signoff run of this release it fails the offset row at ss_hot
+with -74.9 mV, mean - 3 sigma of 20 samples.
 
 Asymmetry and mismatch in the noise bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -583,80 +612,156 @@ It printed these figures.
      - cm_error_mv
    * - tt
      - none / 10 uV / 100 uV
-     - 9.6675 / 9.6675 / 9.6675
-     - below 0.001 %
+     - 9.6616 / 9.6616 / 9.6616
+     - 0.001 % or less
      - 0.0000 / -0.0004 / -0.0039
-     - -1.48
+     - -0.32
    * - ss_hot
      - none / 10 uV / 100 uV
-     - 11.9789 / 11.9789 / 11.9789
-     - below 0.001 %
+     - 11.9714 / 11.9714 / 11.9713
+     - 0.001 % or less
      - 0.0000 / -0.0003 / -0.0032
-     - +4.16
+     - +4.37
    * - ss_cold
      - none / 10 uV / 100 uV
-     - 8.7563 / 8.7563 / 8.7563
-     - below 0.001 %
+     - 8.7504 / 8.7504 / 8.7504
+     - 0.001 % or less
      - 0.0000 / -0.0004 / -0.0043
-     - -0.01
+     - +0.74
    * - ff_cold
      - none / 10 uV / 100 uV
-     - 8.0339 / 8.0339 / 8.0339
-     - below 0.001 %
+     - 8.0282 / 8.0282 / 8.0282
+     - 0.001 % or less
      - 0.0000 / -0.0005 / -0.0045
-     - -5.86
+     - -4.08
 
 ``tests/test_noise_asymmetry.py`` runs both cases at tt against the symmetric
 run and holds vn_uvrms to 2 %.
 
-``trowelsize bench ota_fd noise --corner tt --samples 5 -j 2`` voided no sample.
-The five samples read vn_uvrms of 9.667 to 9.678, dm_error_mv of -0.052 to
-+0.087, cm_error_mv of -1.09 to +4.41 and dm_servo_gain of about 2.0e-13.
+``trowelsize bench ota_fd noise --corner tt --samples 5 -j 5`` voided no sample.
+The five samples read vn_uvrms of 9.661 to 9.672, dm_error_mv of -0.052 to
++0.087, cm_error_mv of -2.42 to +2.64 and dm_servo_gain of about 2.0e-13.
 
-Corners beyond the locked four
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Crossings
+~~~~~~~~~
 
-``scripts/servo_corners.py`` runs the three benches at the locked corners and at
-five more: ff 3.0 V 125 C with wcs passives, ss 3.0 V 125 C with bcs, and
-ss 3.0 V -40 C with typ and with bcs, and ff 3.6 V -40 C with wcs. Every nominal
-run reached its operating point without a void line. The ss corners read the
-CM errors of ss_hot and ss_cold, ff 3.6 V -40 C wcs reads ff_cold's -5.86 mV,
-and ff 3.0 V 125 C wcs reads about +2.1 mV. The DM servo gains stay below 6e-13
-in the ac and noise benches. With ``--bench offset --samples 20`` the script
-stops at tt, ss_hot and ff_cold, and at ss 125 C bcs and ff -40 C wcs on the same
-samples as ss_hot and ff_cold, each for a CM error beyond 10 mV. It completes at
-ss_cold, at ff 3.0 V 125 C wcs and at both other ss -40 C corners.
+The locked corners pair slow devices with 3.0 V and fast devices with 3.6 V and
+-40 C. Five crossings outside them were run once, outside CI, on the ota_fd
+schematic. These commands made every figure of the table.
+
+* ``trowelsize bench ota_fd ac -j 2`` and ``trowelsize bench ota_fd noise -j 2``,
+  each with ``--crossing ss,-40,3.0,typ --crossing ss,-40,3.0,bcs --crossing
+  ff,125,3.0,wcs --crossing ss,125,3.0,bcs --crossing ff,-40,3.6,wcs``
+* ``scripts/op_report.py`` with the same five ``--crossing`` options
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dc_gain_db
+     - ugf_mhz
+     - pm_deg
+     - unity_pm_deg
+     - cm_pm_deg
+     - vn_uvrms
+     - cm_error_mv
+     - Tightest device
+   * - ss, -40 C, 3.0 V, typ
+     - 124.4
+     - 18.3
+     - 70.8
+     - 69.0
+     - 63.4
+     - 8.75
+     - +0.74
+     - MP1A, 91 mV
+   * - ss, -40 C, 3.0 V, bcs
+     - 124.8
+     - 20.1
+     - 68.6
+     - 66.6
+     - 61.4
+     - 8.75
+     - +0.74
+     - MP1A, 91 mV
+   * - ff, 125 C, 3.0 V, wcs
+     - 113.0
+     - 12.8
+     - 63.7
+     - 61.4
+     - 60.2
+     - 11.06
+     - +2.72
+     - MP2, 88 mV
+   * - ss, 125 C, 3.0 V, bcs
+     - 118.4
+     - 15.0
+     - 67.6
+     - 65.5
+     - 60.9
+     - 11.97
+     - +4.37
+     - MP1A, 110 mV
+   * - ff, -40 C, 3.6 V, wcs
+     - 123.9
+     - 17.2
+     - 56.9
+     - 54.2
+     - 57.2
+     - 8.03
+     - -4.08
+     - MP1A, 92 mV
+
+The DM error stays below 1e-9 mV and the DM servo gains below 6e-13 at every
+crossing. No row misses and no device leaves saturation. Before the MBP2 change
+the ff, 125 C, 3.0 V crossing read 106.8 dB with MP2 at 1 mV of margin, and
+``scripts/op_report.py --crossings`` now fails below 50 mV at any locked corner
+or crossing. ``tests/test_op_report.py`` runs it, so CI sees this case. The
+project's own rows ota_gain_ff_hot, dm_phase_margin_ff_hot and
+unity_phase_margin_ff_hot also hold the gain and both DM phase margins at ff,
+125 C and 3.0 V in ``signoff run``. They run on the ff_cold corner with
+``at = {temp = 125, vdd = 3.0}``, which keeps ff_cold's bcs passives, so they
+read 113.1 dB, 59.7 degrees and 57.3 degrees (signoff run of this release).
+
+``scripts/servo_corners.py --bench offset --samples 20 -j 8`` runs the offset
+bench with 20 mismatch samples at the locked corners and at the five crossings.
+Every sample reached its operating point and kept the operating-point rule. The
+CM error lay between -8.01 mV (ff at -40 C, both passive corners) and +7.47 mV
+(ss at 125 C, both passive corners).
 
 Misses
 ------
 
 * The rows are met on the schematic only. ota_fd has no layout, so every row
   stands in ``signoff/pending`` until the layout and its extraction exist.
-* With the CM servo at the SC CMFB's own gain of 1, the offset bench's
-  operating point misses the 10 mV rule in five of 80 samples, at worst
-  -14.36 mV at ff_cold sample 12 (row offset_cm_error). The CMFB's static error
-  has a sigma of about 4 mV from mismatch, on top of -5.9 mV to +4.2 mV at the
-  nominal corners. That needs a change to the CMFB, such as larger MC and MBR,
-  and not to the rule. Until then the runner cannot finish the offset bench at
-  tt, ss_hot and ff_cold, and the offset row's statistic includes void samples.
+* The CMFB's static error with mismatch keeps 2.0 mV of margin to the 10 mV
+  rule, at worst -8.01 mV at ff_cold sample 6 (offset_cm_error). Its sigma of
+  about 2.2 mV sits on a spread of -3.8 mV to +4.6 mV between the corners' means,
+  which comes from the different drain voltages of MC and MBR at 3.0 V and
+  3.6 V. A reference with MC's drain voltage would remove that spread. It is
+  not built.
 * The CM loop is measured by the two-run return ratio at CMFB, not by a Tian
   series probe. See the section on the CM loop probe.
 * The DM operating point is not closed by 1 TOhm as design review row R3 wrote
   it. See the section on DC servos.
 * The servos need a ``.nodeset`` and a clamp to solve, which is found by trial,
-  not shown in general. The noise and offset decks reached their operating point
-  for 20 samples at each of the nine corners above, in runs through the
-  runner's prepare and execute steps with the 10 mV rows widened, which the
-  project does not keep. The ac bench with mismatch samples, which no row asks
+  not shown in general. The offset deck reached its operating point for 20
+  samples at each of the four corners and five crossings
+  (``scripts/servo_corners.py --bench offset --samples 20``), and the noise deck
+  for 5 samples at tt. The ac bench with mismatch samples, which no row asks
   for, gave KLU's "singular matrix" warning for a few samples at ss_cold, before
   and after this change, and the runner voids such a run.
 * The half-width fault does not reach the layout. The layout generator draws the
   pair as one nmosHV whose fingers all have one width.
-* The unity-gain frequency at ss_hot is 12.7 MHz, against the budget's 19.9 MHz
-  target for a tau of 8.77 ns. The settle bench, not built yet, will show whether
-  the settling row still holds.
+* The unity-gain frequency at ss_hot is 12.6 MHz, against the budget's 19.9 MHz
+  target for a tau of 8.77 ns. The settle bench still meets the settling row
+  there (doc/cp_integrator.rst).
 * The in-band noise, 9.7 uVrms at tt and 12.0 uVrms at ss_hot, meets the 15 uVrms
   row but not the budget's 4.43 uVrms target, which assumed a 10 kHz flicker
   corner. The density at 1 kHz is over ten times the white density. The SNDR
   estimate of the budget rests on the smaller figure.
-* CM phase margin at ff_cold is 47.1 degrees, 2.1 degrees above its row.
+* The MBP2 change alone, with the CMFB at its former sizes, moved the settling
+  error at ss_hot from 0.0197 % to 0.0259 %, over the row. The CMFB change then
+  brought it to 0.0165 %. The row stays close to its limit at ss_hot, and
+  small changes of bias move it by a few tens of percent, because the error at
+  97.66 ns lies on the steep part of a slightly underdamped response.
