@@ -331,58 +331,59 @@ of the four corners gave the same figures and met both rows.
      - end_vg_v
      - Run, s
    * - tt
-     - 2.145
-     - +12.38
-     - 1.6558
-     - 1.0455
-     - 1.0469
-     - 1.6423
-     - 72.9
+     - 2.144
+     - +11.86
+     - 1.6549
+     - 0.9101
+     - 0.9104
+     - 1.6410
+     - 73.3
    * - ss_hot
-     - 2.054
-     - +13.07
-     - 1.6577
-     - 1.0969
-     - 1.0927
-     - 1.6391
-     - 67.6
+     - 1.859
+     - +13.15
+     - 1.6575
+     - 0.9272
+     - 0.9228
+     - 1.6383
+     - 68.6
    * - ss_cold
-     - 2.249
-     - +9.11
-     - 1.6541
-     - 1.1111
-     - 1.1111
-     - 1.6420
-     - 71.0
+     - 2.053
+     - +9.29
+     - 1.6540
+     - 0.9877
+     - 0.9870
+     - 1.6410
+     - 78.9
    * - ff_cold
      - 2.340
-     - +15.03
-     - 1.6569
-     - 0.9946
-     - 1.0004
-     - 1.6450
-     - 73.3
+     - -13.38
+     - 1.6540
+     - 0.8781
+     - 0.8822
+     - 1.6440
+     - 83.2
 
-The common mode comes within 25 mV of VCM 1.05 us to 1.34 us after the ramp
-ends, against the row's 5 us. Over the last period it sits 4.1 mV to 7.7 mV
-above VCM on average, and its largest error comes just after phase 2 begins
-(7.715 us in each corner's ``post.log``).
+The common mode comes within 25 mV of VCM 0.86 us to 1.34 us after the ramp
+ends, against the row's 5 us. Over the last period it sits 4.0 mV to 7.5 mV
+above VCM on average. Its largest error comes just after phase 2 begins
+(7.715 us) at tt, ss_hot and ss_cold, and at the end of phase 2 (7.809 us,
+-13.4 mV) at ff_cold, as each corner's ``post.log`` prints.
 
 The settle bench's servo sets CMFB to VCMREF plus the output common mode's
 error, which is the SC CMFB's relation with ideal switches. At the end of the
-startup run CMFB lies between 5.8 mV below and 4.2 mV above VCMREF, while the
-output common mode lies 4.1 mV to 7.7 mV above VCM. The real state therefore
-departs from that relation by up to 12.7 mV, at ff_cold. The settle and
+startup run CMFB lies between 4.1 mV below and 4.3 mV above VCMREF, while the
+output common mode lies 4.0 mV to 7.5 mV above VCM. The real state therefore
+departs from that relation by up to 8.1 mV, at ff_cold. The settle and
 linearity benches do not start from the startup state yet.
 
 No loop holds the virtual grounds' common mode, which is the OTA's input
 common mode. Each phase 2 shares it with Cs1 and Cs2 in series, which phase 1
 has reset to VCM, so it relaxes by Ci2/(Ci2 + Cs1 Cs2/(Cs1 + Cs2)) = 30/32.5
-a period, a time constant of 12.5 periods (2.4 us). It ends 5 mV to 11 mV
+a period, a time constant of 12.5 periods (2.4 us). It ends 6 mV to 12 mV
 below VCM and is still moving at the end of the run. No row holds it.
 
-The four runs take 67.6 s to 73.3 s each on one thread, and 146.2 s of wall
-time on two workers. ``signoff sim`` took 67 s to 74 s a corner. The run
+The four runs take 68.6 s to 83.2 s each on one thread, and 156.5 s of wall
+time on two workers. The run
 budget in ``scripts/bench_times.py`` is 4 minutes of wall time on CI's two
 cores.
 
@@ -483,7 +484,7 @@ Results
 ~~~~~~~
 
 The first command above made every figure in this table, on the cp_integrator
-schematic. Its four runs took 127.7 s of wall time on two workers. The second
+schematic. Its four runs took 129.7 s of wall time on two workers. The second
 command printed the same tt figures to its five digits.
 
 .. list-table:: Linearity on the schematic
@@ -497,44 +498,44 @@ command printed the same tt figures to its five digits.
      - ff_cold
    * - gain_error_pct
      - -0.2153
-     - -0.2263
-     - -0.2050
-     - -0.2362
+     - -0.2261
+     - -0.2052
+     - -0.2358
    * - dac_gain_error_pct
-     - -1.3676
-     - -1.2016
-     - -1.1667
-     - -1.5544
+     - -1.3675
+     - -1.2043
+     - -1.1660
+     - -1.5520
    * - hd3_db
-     - -101.1
+     - -100.6
      - -86.3
-     - -108.5
-     - -106.8
+     - -109.0
+     - -102.1
    * - offset_uv
-     - -0.03
-     - 0.04
      - 0.01
-     - -0.24
+     - 0.00
+     - -0.02
+     - -0.09
    * - fit_residual_uv
-     - 0.17
+     - 0.28
      - 1.79
-     - 0.22
-     - 0.87
+     - 0.26
+     - 0.41
    * - cm_error_mv
-     - -1.48
-     - 4.16
-     - -0.01
-     - -5.86
+     - -0.32
+     - 4.37
+     - 0.74
+     - -4.08
    * - dm_error_mv
      - below 1e-9
      - below 1e-9
      - below 1e-9
      - below 1e-9
    * - Run time
-     - 62.0 s
-     - 60.0 s
-     - 63.0 s
-     - 65.6 s
+     - 60.6 s
+     - 56.5 s
+     - 67.5 s
+     - 69.1 s
 
 The input gain is 0.21 % to 0.24 % low and the DAC gain 1.17 % to 1.55 % low.
 Both come mostly from the middle node's capacitance, and Second simulations,
@@ -550,12 +551,11 @@ HD3 is -101 dB or better at tt and at both cold corners, well below the -80 dB
 to -69 dB that design review row R1 gives for a transmission gate at the Cs2
 input. At ss_hot it is -86.3 dB, and the residuals of the cubic fit follow a
 wave of about 2.7 uV, which a cubic cannot follow. The OTA's settling sets it.
-The same deck at half the clock rate gives -128.0 dB and a gain error of
+The same deck at half the clock rate gives -126.0 dB and a gain error of
 -0.207 % at ss_hot (the third command under Accuracy below). The settle
-bench's error at ss_hot is 0.0197 % against its row of 0.02 %
-(``trowelsize bench cp_integrator settle --corner ss_hot``), so the
-largest packets there end phase 2 just settled, and the part that is left
-grows faster than the packet.
+bench's error at ss_hot is 0.0165 % against its row of 0.02 % (signoff run of
+this release), so the largest packets there end phase 2 only just settled,
+and the part that is left grows faster than the packet.
 
 Accuracy
 ~~~~~~~~
@@ -565,7 +565,10 @@ fundamental of 0.2 V, and 1 uV on one step moves it by up to 0.19 uV. HD3 near
 -100 dB therefore needs each step to about 1 uV. The same 1 uV at +1.2 V moves
 gain_error_pct by 1.3e-4 %. ``scripts/linearity_accuracy.py`` runs the deck with other solver
 options and compares each run's step with a reference run at reltol 1e-5 and
-a largest time step of 0.2 ns::
+a largest time step of 0.2 ns. The two tables of solver settings come from
+runs on the design point before this release changed the OTA's cascode bias
+and CMFB. They were not run again, since they judge the solver and not the
+circuit. The clock-rate table was run again on the present design::
 
     .venv/bin/python scripts/linearity_accuracy.py --corner tt
     .venv/bin/python scripts/linearity_accuracy.py --corner ss_hot --variant bench --variant reltol_1e-5 --variant reltol_1e-5_step_0.2n
@@ -691,17 +694,17 @@ which shows what the OTA's settling costs::
      - hd3_db
      - Residual (uV)
    * - bench, 5.12 MHz
-     - 58.6
-     - -0.2263
-     - -1.2016
+     - 58.2
+     - -0.2261
+     - -1.2043
      - -86.3
      - 1.79
    * - half_rate, 2.56 MHz
-     - 73.5
+     - 73.6
      - -0.2074
-     - -1.1946
-     - -128.0
-     - 0.14
+     - -1.1944
+     - -126.0
+     - 0.07
 
 Operating point
 ---------------

@@ -344,31 +344,31 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - ff_cold
    * - settle.error_pct (settling)
      - <= 0.02
-     - 0.0028
-     - 0.0197
-     - 0.0039
-     - 0.0107
+     - 0.0024
+     - 0.0165
+     - 0.0010
+     - 0.0081
    * - settle.idd_ma (current)
      - <= 1.0
-     - 0.627
-     - 0.617
-     - 0.618
-     - 0.640
+     - 0.687
+     - 0.678
+     - 0.679
+     - 0.701
    * - settle.cm_error_mv
      - +-10
-     - -1.48
-     - 4.16
-     - -0.01
-     - -5.86
+     - -0.32
+     - 4.37
+     - 0.74
+     - -4.08
    * - settle.node_high_margin_v
      - >= 0
      - 0.092
      - 0.082
      - 0.049
-     - 0.107
+     - 0.106
    * - settle.node_low_margin_v
      - >= 0
-     - 0.054
+     - 0.053
      - 0.071
      - 0.028
      - 0.052
@@ -387,15 +387,15 @@ each row's item ROW/schematic holds the schematic until the layout exists).
    * - startup.settled_us
      - <= 5
      - 2.14
+     - 1.86
      - 2.05
-     - 2.25
      - 2.34
    * - startup.vcm_error_mv
      - +-25
-     - 12.4
-     - 13.1
-     - 9.1
-     - 15.0
+     - 11.9
+     - 13.2
+     - 9.3
+     - -13.4
 
 .. list-table:: Other figures of the same run
    :header-rows: 1
@@ -411,40 +411,40 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - 0.3973
      - 0.3965
    * - settle.slew_ns
-     - 26.8
-     - 31.2
-     - 27.7
-     - 23.7
+     - 27.1
+     - 31.6
+     - 28.2
+     - 23.9
    * - settle.settle_ns
-     - 90.7
-     - 97.6
-     - 84.0
-     - 88.1
+     - 91.5
+     - 97.1
+     - 85.9
+     - 88.8
    * - settle.vg_peak_v
-     - 0.687
-     - 0.649
-     - 0.694
+     - 0.685
+     - 0.646
+     - 0.692
      - 0.685
    * - settle.out_peak_v
-     - 0.583
-     - 0.548
-     - 0.593
-     - 0.578
+     - 0.581
+     - 0.546
+     - 0.590
+     - 0.577
    * - settle.boost_v
      - 2.64
      - 2.48
      - 2.50
      - 2.76
    * - settle.start_cm_mv
-     - 7.4
-     - 9.3
-     - 5.2
-     - 8.9
+     - 7.1
+     - 9.6
+     - 5.5
+     - 7.7
    * - startup.phase1_cm_mv
-     - 9.9
+     - 9.4
+     - 10.5
+     - 7.0
      - 10.3
-     - 6.7
-     - 12.5
    * - linearity.gain_error_pct
      - -0.215
      - -0.226
@@ -456,10 +456,10 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - -1.17
      - -1.55
    * - linearity.hd3_db
-     - -101.1
+     - -100.6
      - -86.3
-     - -108.5
-     - -106.8
+     - -109.0
+     - -102.1
 
 The step is 0.8 % short of the ideal 0.4 V at every corner. Most of that is
 the DAC gain, which is low by 1.2 % to 1.6 %, while the input gain is low by
@@ -468,7 +468,7 @@ of the integrator, trace both to the middle node's capacitance. The highest
 ordinary node is CS1N_BOT or PHI1DL and the lowest BHN or NDP_S, a NAND's
 inner node, as each corner's ``post.log`` prints.
 
-The measured integration starts 1.0 mV to 3.6 mV from the common mode that
+The measured integration starts 0.9 mV to 2.6 mV from the common mode that
 the startup run, which has no servo, reaches at the same point of the period
 (settle.start_cm_mv against startup.phase1_cm_mv). The settle and linearity
 benches therefore start from the state that the block's own CMFB holds, to
@@ -488,13 +488,13 @@ route, and doc/second_simulations.rst gives the details.
      - Second number
      - Tolerance
    * - settle_ns, to 0.02 %
-     - 90.7 ns, the settle bench
-     - 97.8 ns, one pole at the ac bench's 16.4 MHz loop crossing, with
+     - 91.5 ns, the settle bench
+     - 98.2 ns, one pole at the ac bench's 16.3 MHz loop crossing, with
        slewing above the slope the settle run shows
      - 30 %
    * - idd_ma
-     - 0.627 mA, the settle bench
-     - 0.576 mA, the bias currents of ota_fd's branches from VDD and IBIAS
+     - 0.687 mA, the settle bench
+     - 0.637 mA, the bias currents of ota_fd's branches from VDD and IBIAS
      - 10 %
    * - gain_error_pct, dac_gain_error_pct
      - the linearity bench
@@ -505,7 +505,7 @@ route, and doc/second_simulations.rst gives the details.
      - the sum of the extracted MIM and wiring capacitance
      - 0.01 %
 
-The supply current runs 8.7 % above the OTA's bias. The clock inverters, the
+The supply current runs 7.9 % above the OTA's bias. The clock inverters, the
 DAC logic, the boost capacitors' recharge and the class-AB stage's extra
 current while it slews make up the difference.
 
@@ -515,8 +515,10 @@ Misses
 * Every row is met on the schematic only. cp_integrator has no layout, so
   every row it serves stands in ``signoff/pending`` until the layout and its
   extraction exist.
-* The settling row holds at ss_hot by 1.4 % of its limit (0.0197 % against
-  0.02 %). The OTA's loop, at 12.7 MHz there, sets it.
+* The settling row holds at ss_hot by 18 % of its limit (0.0165 % against
+  0.02 %). The OTA's loop, at 12.6 MHz there, sets it, and a small change of
+  the OTA's bias moves the figure by a few tens of percent (OTA ota_fd,
+  section Misses).
 * HD3 at ss_hot is -86.3 dB against -101 dB to -109 dB at the other corners.
   It beats the -80 dB to -69 dB of a transmission gate at the Cs2 input
   (design review row R1), but the linearity bench's accuracy study traces it to

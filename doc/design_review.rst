@@ -31,7 +31,7 @@ First review
        stays a transmission gate, since the DAC level flushes its charge.
      - Linearity bench (gain_error_pct, hd3_db at each corner) on the
        cp_integrator schematic. HD3 at 0 dBFS is -86.3 dB at ss_hot and
-       -101.1 dB to -108.5 dB at the other corners, and the input gain lies
+       -100.6 dB to -109.0 dB at the other corners, and the input gain lies
        0.037 % from the purely capacitive hand value at tt (Benches, section
        Linearity bench). The layout is not built yet.
      - review:R1
@@ -205,8 +205,8 @@ each stands in ``signoff/pending``.
        cp_integrator schematic in the signoff run of this release. The settle
        and linearity decks give the CMFB node the SC CMFB's own relation
        (gain 1) for the operating point and let go of it at the first time
-       step. The settle bench's measured integration then starts 1.0 mV to
-       3.6 mV from the common mode that the startup run reaches at the same
+       step. The settle bench's measured integration then starts 0.9 mV to
+       2.6 mV from the common mode that the startup run reaches at the same
        point of the period (settle.start_cm_mv against
        startup.phase1_cm_mv, doc/cp_integrator.rst).
      - case:5.2

@@ -106,7 +106,11 @@ with that line. The nominal offset of either tool is solver residue near
 Results
 -------
 
-These are the figures of the last full run of the script at tt.
+These are the figures of the script at tt on the present design. The whole
+script ran once, and its loop_gain check failed there because
+``scripts/second_integrator.py`` ran at the same time and wrote the same run
+folder, build/second/ac. ``--check loop_gain`` alone then passed, and gives
+the first row.
 
 .. list-table::
    :header-rows: 1
@@ -119,33 +123,33 @@ These are the figures of the last full run of the script at tt.
      - Verdict
      - Command
    * - loop_gain
-     - 123.112 dB
-     - 122.688 dB
-     - 0.42 dB
+     - 122.965 dB
+     - 122.647 dB
+     - 0.32 dB
      - PASS
      - ``--check loop_gain``
    * - noise
-     - 9.660 uVrms
-     - 9.667 uVrms
+     - 9.651 uVrms
+     - 9.662 uVrms
      - ratio 0.999
      - PASS
      - ``--check noise``
    * - offset
      - 1.205 mV
-     - 1.181 mV
-     - ratio 1.021
+     - 1.186 mV
+     - ratio 1.016
      - PASS
      - ``--check offset``
    * - signoff
-     - 25 runner figures
-     - 25 signoff figures
+     - 30 runner figures
+     - 30 signoff figures
      - all within tolerance
      - PASS
      - ``--check signoff``
 
 The hand noise is 77 % input pair, 16 % fold sources and 7 % sinks, nearly
 all of it flicker. Its white density at 1 MHz is 9.48 nV/rtHz, against the
-bench's 9.61 nV/rtHz. The input pair holds 85 % of the offset variance, the
+bench's 9.62 nV/rtHz. The input pair holds 85 % of the offset variance, the
 MP1B fold sources 8 % and the sinks 6 %.
 
 .. list-table:: Offset shares at tt
@@ -159,22 +163,22 @@ MP1B fold sources 8 % and the sinks 6 %.
    * - Input pair XPAIR
      - 1.107
      - 0.127
-     - 85.4 %
+     - 85.5 %
    * - Fold sources MP1AP/MP1AN
      - 0.090
      - 0.057
      - 0.8 %
    * - Fold sources MP1BP/MP1BN
-     - 0.254
+     - 0.252
      - 0.213
-     - 7.6 %
+     - 7.5 %
    * - Sinks MN1P/MN1N
      - 0.289
      - 0.083
      - 6.2 %
    * - Cascodes MP2P/MP2N
+     - 0.014
      - 0.010
-     - 0.007
      - 0.0 %
    * - Cascodes MN2P/MN2N
      - 0.010
