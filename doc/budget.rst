@@ -123,6 +123,44 @@ averaged peak SNDR reaches the goal of 100 dB plus a 1 dB margin is chosen.
 A point's SNDR scatters by about 0.3 dB from run to run, which is why the
 12 pF figure lies barely above the 10 pF one.
 
+The loop with the measured OTA
+------------------------------
+
+The budget's OTA target assumes a 10 kHz flicker corner. The OTA that was
+built is noisier, with most of its in-band noise from the input pair's flicker
+noise. After it prints the chosen design, ``trowelsize budget`` reads the
+measured OTA from ``results/ota_fd_noise.toml`` and runs the loop once more at
+the chosen Cs. It takes the in-band noise, the white density, the loop
+crossing and the feedback factor that the noise and ac benches measure at
+ss_hot. ``scripts/ota_noise_results.py`` runs those benches and writes the
+file, which names that command. The budget fails when the file or one of its
+figures is missing or garbled.
+
+The budget then prints the peak SNDR with the measured OTA and, if that misses
+the goal, says so. It also runs the loop at in-band OTA noise levels of 2 to
+12 uVrms, with the measured white term, and prints the largest in-band noise
+that still reaches the goal at the chosen Cs. That figure is the noise target
+for the optimiser. ``trowelsize budget --check`` on this release printed these
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - measured OTA at ss_hot, in band and white
+     - 11.97 uVrms, 12.39 nV/rtHz
+   * - loop crossing and feedback factor
+     - 12.60 MHz, 0.907
+   * - peak SNDR at Cs 10 pF with the measured OTA
+     - 98.90 dB, 2.10 dB short of the 101.0 dB goal (row plus margin)
+   * - in-band OTA noise the goal needs at Cs 10 pF
+     - 7.45 uVrms
+
+The design point's Cs of 10 pF was still chosen with the assumed OTA. The
+budget does not yet pick Cs with the measured OTA, and it does not print the
+capacitance that the area row allows (design review row R14). Both stand open.
+
 The behavioural loop
 --------------------
 
@@ -234,7 +272,8 @@ What the budget leaves out
   1 %. The loop takes no coefficient error until the linearity bench measures
   it.
 * The flicker corner, the load and the virtual-ground capacitance are
-  assumed, and the OTA's noise target moves with the flicker corner.
+  assumed when Cs is chosen, and the OTA's noise target moves with the flicker
+  corner. The measured OTA enters only the check that follows the choice.
 * The wrong-way jump enters the current through the slew time only. The loop
   itself settles each state from where it stood, without the jump.
 * The crossings of the architecture are not budgeted. At ff, 125 C with cap

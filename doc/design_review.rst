@@ -318,3 +318,32 @@ Faults in the OTA's benches
        dB, 59.7 and 57.3 degrees in the signoff run of this release). The
        crossings table of OTA ota_fd, section Crossings, names the runs.
      - cp_integrator:spec:ota_gain_ff_hot
+
+Faults in the budget
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 22 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - Assumed OTA noise
+     - The budget's OTA target is 4.43 uVrms in band, with an assumed flicker
+       corner of 10 kHz. The noise bench measures 9.66 uVrms at tt and
+       11.97 uVrms at ss_hot, most of it flicker noise of the input pair, so
+       the budget's 101.4 dB peak SNDR rests on an OTA that was not built.
+     - major
+     - The budget reads the measured OTA from a results file that names its
+       run, prints the loop's peak SNDR with it at the chosen Cs and says when
+       that misses the goal, and prints the in-band OTA noise that the goal
+       needs. Choosing Cs with the measured OTA is not built yet.
+     - ``trowelsize budget --check`` in CI prints 98.90 dB with the measured
+       OTA at Cs 10 pF and a need of 7.45 uVrms (Budget, section The loop with
+       the measured OTA). tests/test_budget_measured.py covers the reader and
+       the interpolation of the needed noise.
+     - row:cp_integrator:sndr

@@ -774,6 +774,121 @@ def design_budget(limits, unit_f, assumptions=None):
     )
 
 
+# Measured OTA, read from the noise and ac benches' results
+MEASURED = Path("results/ota_fd_noise.toml")
+MEASURED_FIGURES = ("vn_uvrms", "white_nv", "ugf_mhz", "beta")
+
+# In-band OTA noise levels, uVrms, over which the loop finds the noise it needs
+NEEDED_NOISE_UVRMS = tuple(2.0 + 1.0 * step for step in range(11))
+
+
+@dataclass(frozen=True)
+class MeasuredOta:
+    """The OTA's measured noise and loop crossing at one corner."""
+
+    corner: str
+    run: str
+    inband_v: float
+    white_v_per_rthz: float
+    loop_unity_hz: float
+    beta: float
+
+    @property
+    def unity_hz(self):
+        return self.loop_unity_hz / self.beta
+
+    @classmethod
+    def load(cls, path, corner):
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"no measured OTA results at {path}")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from error
+        run = data.get("run")
+        if not isinstance(run, str) or not run.strip():
+            raise ValueError(f"{path} does not name the run that made it")
+        table = data.get("corner", {}).get(corner)
+        if not isinstance(table, dict):
+            raise ValueError(f"{path} has no [corner.{corner}]")
+        values = {}
+        for name in MEASURED_FIGURES:
+            values[name] = _positive(f"{path} {corner} {name}", table.get(name))
+        return cls(
+            corner=corner,
+            run=run,
+            inband_v=values["vn_uvrms"] * 1e-6,
+            white_v_per_rthz=values["white_nv"] * 1e-9,
+            loop_unity_hz=values["ugf_mhz"] * 1e6,
+            beta=_feedback(f"{path} {corner} beta", values["beta"]),
+        )
+
+
+def with_ota_noise(size, inband_v, measured):
+    """A copy of a candidate whose OTA noise terms are the measured OTA's, with in-band noise inband_v."""
+    sampled = sampled_ota_noise_v2(measured.white_v_per_rthz**2, measured.beta, measured.unity_hz, OSR)
+    figures = dict(size.figures)
+    figures.update({
+        "inband_at_input_v2": at_modulator_input(inband_v**2),
+        "sampled_at_input_v2": at_modulator_input(sampled),
+        "unity_hz": measured.unity_hz,
+        "beta": measured.beta,
+    })
+    return Candidate(half_units=size.half_units, ci2_halves=size.ci2_halves, unit_f=size.unit_f, figures=figures)
+
+
+def noise_needed_v(levels_v, peaks_db, goal_db):
+    """The largest in-band noise whose peak SNDR still reaches the goal, interpolated between levels.
+
+    None when even the quietest level misses; the largest level when every level reaches it.
+    """
+    if len(levels_v) != len(peaks_db) or len(levels_v) < 2:
+        raise ValueError("give one peak SNDR for each of at least two noise levels")
+    pairs = sorted(zip(levels_v, peaks_db))
+    if any(not math.isfinite(_number("peak SNDR", peak)) for _, peak in pairs):
+        raise ValueError("a noise level's loop was unstable")
+    if pairs[0][1] < goal_db:
+        return None
+    for (low, low_peak), (high, high_peak) in zip(pairs, pairs[1:]):
+        if high_peak < goal_db:
+            return low + (high - low) * (low_peak - goal_db) / (low_peak - high_peak)
+    return pairs[-1][0]
+
+
+def measured_check(budget, measured):
+    """Peak SNDR of the chosen size with the measured OTA, and the in-band OTA noise that the goal needs."""
+    goal = budget.goals.sndr_db + budget.assumptions.margin_db
+    levels = [level * 1e-6 for level in NEEDED_NOISE_UVRMS]
+    sizes = [with_ota_noise(budget.chosen, measured.inband_v, measured)]
+    sizes += [with_ota_noise(budget.chosen, level, measured) for level in levels]
+    print(f"running the loop: the measured OTA at {measured.corner} and {len(levels)} in-band noise levels")
+    sndr, _ = loop_sndr(budget.coefficients, sizes, PEAK_AMPLITUDES, budget.goals, budget.assumptions)
+    peaks = [float(np.max(row)) for row in sndr]
+    return {"goal_db": goal, "peak_db": peaks[0], "needed_v": noise_needed_v(levels, peaks[1:], goal)}
+
+
+def print_measured(measured, check):
+    """The measured OTA's loop check as the budget command prints it."""
+
+    def line(name, value):
+        print(f"  {name:<58} {value}")
+
+    print(f"measured OTA, {measured.corner} ({measured.run})")
+    line("in band, white density", f"{measured.inband_v * 1e6:.2f} uVrms, {measured.white_v_per_rthz * 1e9:.2f} nV/rtHz")
+    line("loop crossing, beta", f"{measured.loop_unity_hz / 1e6:.2f} MHz, {measured.beta:.3f}")
+    line("chosen Cs: peak SNDR with the measured OTA", f"{check['peak_db']:.2f} dB (goal {check['goal_db']:.1f} dB)")
+    if check["peak_db"] < check["goal_db"]:
+        print(f"  the measured OTA misses the SNDR goal at the chosen Cs by {check['goal_db'] - check['peak_db']:.2f} dB")
+    needed = check["needed_v"]
+    if needed is None:
+        line("in-band OTA noise the goal needs at the chosen Cs", f"below {NEEDED_NOISE_UVRMS[0]:.1f} uVrms, the quietest level run")
+    elif needed >= NEEDED_NOISE_UVRMS[-1] * 1e-6:
+        line("in-band OTA noise the goal needs at the chosen Cs", f"{NEEDED_NOISE_UVRMS[-1]:.1f} uVrms or more, the loudest level run")
+    else:
+        line("in-band OTA noise the goal needs at the chosen Cs", f"{needed * 1e6:.2f} uVrms")
+
+
 def group_units(half_units, ci2_halves):
     """Units per group of the array: two half-columns of Cs1 and Cs2, 2 ci2_halves of Ci2."""
     cs = 2 * half_units

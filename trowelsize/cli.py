@@ -56,6 +56,14 @@ def command_budget(args):
     text = budget.design_text(result, point, area)
     budget.print_budget(result, area)
 
+    # Check the loop with the measured OTA
+    try:
+        measured = budget.MeasuredOta.load(args.measured, args.measured_corner)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    budget.print_measured(measured, budget.measured_check(result, measured))
+
     if args.check:
         found = budget.differences(point.path.read_text(), text)
         for line in found:
@@ -91,6 +99,12 @@ def command_bench(args):
     return 0
 
 
+def budget_module_measured():
+    from . import budget
+
+    return budget.MEASURED
+
+
 def parser():
     top = argparse.ArgumentParser(prog="trowelsize", description=__doc__)
     sub = top.add_subparsers(dest="command", required=True)
@@ -115,6 +129,8 @@ def parser():
     budget.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     budget.add_argument("--limits", default="signoff/cp_integrator.limits.toml")
     budget.add_argument("--work", default="build/budget", help="folder for the array built for its area")
+    budget.add_argument("--measured", default=str(budget_module_measured()), help="measured OTA results")
+    budget.add_argument("--measured-corner", default="ss_hot", help="corner of the measured OTA that the loop takes")
     budget.add_argument("--check", action="store_true", help="compare with the design point instead of writing it")
     budget.set_defaults(run=command_budget)
 

@@ -88,6 +88,7 @@ place. Other targets are listed below.
 | `make bench-loop` | times the vectorised loop against a plain per-sample loop |
 | `make trend` | recomputes the reference report's noise-budget trend into `doc/` |
 | `trowelsize bench CELL BENCH` | runs `benches/BENCH.sp` at the locked corners (`--corner`) or at a crossing outside them (`--crossing ff,125,3.0,wcs`), with `--samples N` mismatch samples and `-j N` workers, and prints every run's figures and a summary |
+| `scripts/ota_noise_results.py` | runs the noise and ac benches at tt and ss_hot and writes `results/ota_fd_noise.toml`, the measured OTA that `trowelsize budget` checks the loop with |
 | `scripts/op_report.py` | prints the operating point of every ota_fd device at the locked corners, at a crossing (`--crossing`) or at the OTA's five crossings (`--crossings`), names the tightest device, and fails below 50 mV of saturation margin |
 | `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (doc/second_simulations.rst) |
 | `scripts/second_integrator.py` | compares the integrator's figures at tt with a second route: the ratio bench with the sum of the extracted capacitors, the linearity bench's gains with the charge pump worked by hand, the settling time with a single pole, the supply current with ota_fd's bias sum (doc/second_simulations.rst) |
