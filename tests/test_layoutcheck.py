@@ -110,14 +110,15 @@ def test_centroid_matches_a_hand_calculation(tmp_path):
     #   D CS1N CS1P CS1N D        row 1
     #   D D    D    D    D        row 0
     #
-    # The units span 0 to 4 x 22.5 + 18.26 = 108.26 um both ways, so the
-    # array centre is (54.13, 54.13) um. Unit centres are 9.13 + 22.5 c.
+    # The active units span 22.5 to 3 x 22.5 + 18.26 + 1.2 = 86.96 um across
+    # and 22.5 to 85.76 um up, so the array centre is (54.73, 54.13) um.
+    # Unit centres are 9.13 + 22.5 c.
     #
-    # CS1P x = (31.63 + 54.13 + 77.83 + 54.13) / 4 = 217.72 / 4 = 54.43, dx = 0.30 um
+    # CS1P x = (31.63 + 54.13 + 77.83 + 54.13) / 4 = 217.72 / 4 = 54.43, dx = -0.30 um
     # CS1P y = (54.13 + 54.13 + 54.13 + 31.63) / 4 = 194.02 / 4 = 48.505, dy = -5.625 um
     # CS1P offset = sqrt(0.30^2 + 5.625^2) = sqrt(31.730625) = 5.632994 um
-    # CS2P is the one unit at (54.13, 76.63), 22.5 um above the centre
-    # CS1N sits on the four corners of the core, 0 um
+    # CS2P is the one unit at (54.13, 76.63), sqrt(0.6^2 + 22.5^2) = 22.507998 um away
+    # CS1N sits on the four corners of the core, centred on (54.13, 54.13), 0.6 um away
     rows = [
         "D D    D    D    D",
         "D CS1N CS2P CS1N D",
@@ -129,12 +130,49 @@ def test_centroid_matches_a_hand_calculation(tmp_path):
     result = measure(tmp_path, units, {"CS1P": 4, "CS1N": 4, "CS2P": 1})
 
     print(f"centre {result.centre}, offsets {result.offsets}")
-    assert result.centre == pytest.approx((54.13, 54.13), abs=1e-3)
+    assert result.centre == pytest.approx((54.73, 54.13), abs=1e-3)
     assert result.offsets["CS1P"] == pytest.approx(5.632994, abs=1e-3)
-    assert result.offsets["CS2P"] == pytest.approx(22.5, abs=1e-3)
-    assert result.offsets["CS1N"] == pytest.approx(0.0, abs=1e-3)
+    assert result.offsets["CS2P"] == pytest.approx(22.507998, abs=1e-3)
+    assert result.offsets["CS1N"] == pytest.approx(0.6, abs=1e-3)
     assert result.worst == "CS2P"
     assert not result.passed
+
+
+# Reference of the centroids
+
+@pytest.mark.parametrize(
+    "site, pull",
+    [((0, 0), (-2.0, -2.0)), ((2, 0), (0.0, -2.0)), ((4, 2), (2.0, 0.0))],
+    ids=["corner_dummy", "bottom_dummy", "right_dummy"],
+)
+def test_dummy_moved_outward_within_the_allowance_passes(tmp_path, site, pull):
+    # Pull one dummy 2 um out, less than the 2.12 um a neighbour may sit from its place.
+    # The dummies once set the array centre, and such a pull failed every group.
+    assert max(abs(value) for value in pull) < HALF_GAP_UM
+    units = cases.grid(SYMMETRIC, {site: pull})
+    result = measure(tmp_path, units, SYMMETRIC_COUNTS)
+
+    print(f"dummy at {site} pulled {pull} um, centre {result.centre}, offsets {result.offsets}, faults {result.faults}")
+    assert result.centre == pytest.approx((54.13, 54.13), abs=1e-9)
+    assert result.offsets == pytest.approx({"CS1P": 0.0, "CS1N": 0.0}, abs=1e-9)
+    assert result.passed
+
+
+def test_single_group_moved_fails_alone(tmp_path):
+    # Move the one CS2P unit at the core's middle 0.3 um right and 0.4 um up, 0.5 um in all
+    rows = [
+        "D D    D    D    D",
+        "D CS1N CS1P CS1N D",
+        "D CS1P CS2P CS1P D",
+        "D CS1N CS1P CS1N D",
+        "D D    D    D    D",
+    ]
+    counts = {"CS1P": 4, "CS1N": 4, "CS2P": 1}
+    message = centroid_failure(tmp_path, cases.grid(rows, {CENTRE: (0.3, 0.4)}), counts)
+
+    assert "CS2P centroid 0.5000 um from the array centre" in message
+    assert "CS1P centroid" not in message and "CS1N centroid" not in message
+    assert "worst group CS2P" in message
 
 
 # Missing or garbled array input
@@ -266,8 +304,7 @@ def test_corner_dummies_pulled_outward_hide_no_exposed_unit(tmp_path, rows, shif
 @pytest.mark.parametrize("axis", [0, 1], ids=["sideways", "downward"])
 @pytest.mark.parametrize("past, passes", [(-0.001, True), (0.0, True), (0.001, False)], ids=["1dbu_inside", "on_the_boundary", "1dbu_outside"])
 def test_neighbour_just_past_half_the_gap(tmp_path, axis, past, passes):
-    # Pull the lower-left corner dummy outward; the CS1N unit inside it keeps its neighbour up to half the gap.
-    # The pull also moves the array centre, so only the edge faults are compared.
+    # Pull the lower-left corner dummy outward; the CS1N unit inside it keeps its neighbour up to half the gap
     pull = [0.0, 0.0]
     pull[axis] = -(HALF_GAP_UM + past)
     units = cases.grid(SYMMETRIC, {(0, 0): tuple(pull)})

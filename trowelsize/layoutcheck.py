@@ -180,10 +180,12 @@ def measure_array(point, path):
     if missing:
         raise LayoutCheckError(f"no unit of group {', '.join(missing)} in {ARRAY_CELL}")
 
-    # Measure each centroid from the centre of all units
+    # Measure each centroid from the centre of the active units. Dummies stay out of
+    # the reference, since a dummy moved outward would otherwise shift every group.
     whole = db.Box()
     for unit in units:
-        whole += unit.polygon.bbox()
+        if unit.active:
+            whole += unit.polygon.bbox()
     centre_x = Fraction(whole.left + whole.right, 2)
     centre_y = Fraction(whole.bottom + whole.top, 2)
     squares = {}

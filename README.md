@@ -109,8 +109,10 @@ spicelib is not installed.
 `trowelsize check-layout` proves two properties from the GDS alone. The
 centroid check finds each unit capacitor's group from its labelled plate nets
 and fails if a group's centroid lies more than 0.1 um from the array centre,
-or if the units differ in size. It also fails if an active unit sits on the
-array's edge. An active unit is inside the array only when another unit,
+or if the units differ in size. The array centre is the centre of the box
+around the active units alone, so a dummy that moves leaves every centroid
+where it was. The check also fails if an active unit sits on the array's
+edge. An active unit is inside the array only when another unit,
 dummy or active, sits one pitch away on each of its four sides and at each of
 its four corners. The check reads the pitch along each axis from the units
 themselves, as the most common distance from a unit to its nearest neighbour
