@@ -121,6 +121,90 @@ def test_counts_refused(tmp_path):
         print(f"{options} refused: {caught.value}")
 
 
+@pytest.mark.parametrize(
+    "options, words",
+    [
+        ({"jobs": True}, "jobs is True"),
+        ({"jobs": 2.0}, "jobs is 2.0"),
+        ({"samples": True}, "samples is True"),
+        ({"samples": 2.0}, "samples is 2.0"),
+    ],
+    ids=["jobs_bool", "jobs_float", "samples_bool", "samples_float"],
+)
+def test_counts_of_the_wrong_type_refused(tmp_path, options, words):
+    with pytest.raises(ValueError, match=words) as caught:
+        run("divider", tmp_path, **options)
+    print(f"{options} refused: {caught.value}")
+    assert not (tmp_path / "runs").exists()
+
+
+def fake_pool(monkeypatch, failing=()):
+    """Replace the preparation and the ngspice run, so that the pool runs without ngspice."""
+    started = []
+
+    def prepare(deck, corner, sample=None, runs=None, cell=None, netlist=None, config=None):
+        folder = ngspice.run_folder(runs, Path(deck).stem, corner, sample)
+        return ngspice.Job(Path(deck).stem, Path(deck), corner, sample, sample or 1, folder, ("vout_mv",))
+
+    def execute(job):
+        started.append(job.sample)
+        if job.sample in failing:
+            raise job.fail("made-up failure")
+        return ngspice.Run(job.bench, job.corner, job.sample, job.seed, job.folder, {"vout_mv": 1650.0}, 0.0)
+
+    monkeypatch.setattr(ngspice, "prepare", prepare)
+    monkeypatch.setattr(ngspice, "execute", execute)
+    return started
+
+
+def progress_counts(lines):
+    return [tuple(map(int, match.groups())) for match in map(re.compile(r"^\[(\d+)/(\d+)\]").match, lines) if match]
+
+
+@pytest.mark.parametrize("samples", [0, 2, 5])
+def test_progress_count_ends_at_the_number_of_runs(tmp_path, monkeypatch, samples):
+    fake_pool(monkeypatch)
+    lines = []
+    runs = run("divider", tmp_path, corners=["tt", "ss_hot"], samples=samples, jobs=2, report=lines.append)
+    print("\n".join(lines))
+
+    # Count each run once, one to the total
+    total = 2 * (samples or 1)
+    assert len(runs) == total
+    assert progress_counts(lines) == [(count, total) for count in range(1, total + 1)]
+    assert lines[-1].startswith(f"divider: {total} runs in ")
+
+
+def test_progress_count_stops_at_a_failed_run(tmp_path, monkeypatch):
+    # Fail the first of eight samples on one worker; the runs cancelled after it are not counted
+    started = fake_pool(monkeypatch, failing=(1,))
+    lines = []
+    with pytest.raises(ngspice.RunError, match="made-up failure"):
+        run("divider", tmp_path, samples=8, jobs=1, report=lines.append)
+    print("\n".join(lines))
+
+    counts = progress_counts(lines)
+    finished = len(started)
+    assert finished < 8
+    assert counts == [(count, 8) for count in range(1, finished + 1)]
+    assert lines[-1].startswith(f"divider: stopped after a failed run, {finished} of 8 runs finished")
+
+
+def test_two_samples_accepted_and_one_refused(tmp_path, monkeypatch):
+    fake_pool(monkeypatch)
+    runs = run("divider", tmp_path, samples=2)
+    assert [each.sample for each in runs] == [1, 2]
+    rows = ngspice.summary(runs)
+    print(ngspice.summary_text(rows))
+    assert rows[0].samples == 2 and rows[0].sigma == 0.0
+
+    # Refuse one sample, in the pool and in the summary
+    with pytest.raises(ValueError, match="samples is 1"):
+        run("divider", tmp_path, samples=1)
+    with pytest.raises(ValueError, match="one sample"):
+        ngspice.summary(runs[:1])
+
+
 def test_sections_of_each_corner():
     table = limits.load(LIMITS)
     assert list(table.corners) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -207,6 +291,15 @@ def test_supply_rewritten_on_a_shared_line():
         print(f"refused: {caught.value}")
 
 
+def test_own_temperature_on_the_second_line_refused():
+    # Only the title line goes unread, so a .temp right below it is refused
+    corner = limits.load(LIMITS).corner("tt")
+    text = "* title\n.temp 50\n* Figures: x\n.param vdd=3.3\n"
+    with pytest.raises(ngspice.DeckError, match="line 2 sets .temp") as caught:
+        ngspice.prepare_deck(text, BENCHES / "x.sp", corner, 1)
+    print(f"refused: {caught.value}")
+
+
 def test_deck_without_the_cell_raises(tmp_path):
     refused("divider", tmp_path, "does not include ota_fd.spice", cell="ota_fd")
 
@@ -246,6 +339,24 @@ def test_operating_point_rule(parameter, figure, value, kept, tmp_path):
     else:
         error = refused("operating_point", tmp_path, "void", f"{figure} = {value:g} mV", cell="errors", netlist=errors)
         assert "outside -10 to 10" in error.problem
+
+
+@pytest.mark.parametrize("figure", ["cm_error_mv", "dm_error_mv"])
+@pytest.mark.parametrize("value", [10.0, -10.0])
+def test_operating_point_error_at_the_rule_keeps_the_run(figure, value):
+    # Only an error past 10 mV voids a run
+    bounds = ngspice.operating_point_limits("operating_point", CONFIG)
+    print(f"{figure} = {value} mV against {bounds[figure]}")
+    ngspice.check_operating_point({"cm_error_mv": 0.0, "dm_error_mv": 0.0, figure: value}, bounds)
+    with pytest.raises(ngspice.FigureError, match="void"):
+        ngspice.check_operating_point({"cm_error_mv": 0.0, "dm_error_mv": 0.0, figure: value * 1.000001}, bounds)
+
+
+def test_servo_gain_at_the_rule_keeps_the_run():
+    bounds = ngspice.operating_point_limits("servo_gain", CONFIG)
+    ngspice.check_operating_point({"dm_servo_gain": 0.01}, bounds)
+    with pytest.raises(ngspice.FigureError, match="exceeds 0.01"):
+        ngspice.check_operating_point({"dm_servo_gain": 0.0100001}, bounds)
 
 
 SERVO_GAIN_CASES = [(0.0105, False), (0.0095, True), (0.0, True), (-0.001, False)]
