@@ -70,21 +70,41 @@ def test_reads_suffixes_and_continuations():
     check("pmos dl", kit["sg13_hv_pmos"]["dl"], 2e-9, rel=1e-12)
 
 
-@pytest.mark.parametrize("case", [
-    "absent.lib",
-    "missing_parameter.lib",
-    "garbled_number.lib",
-    "garbled_line.lib",
-    "stray_line.lib",
-    "expression.lib",
-    "repeated.lib",
-    "negative.lib",
-])
+def test_reads_every_suffix():
+    # Read each of f, p, u, m, k, meg, g and t, in either case; M is milli, as in SPICE
+    kit = pelgrom.kit_mismatch(CASES / "every_suffix.lib")
+    print(kit)
+    check("nmos delvto from 7e-6k", kit["sg13_hv_nmos"]["delvto"], 0.007, rel=1e-12)
+    check("nmos factuo from 5e-9Meg", kit["sg13_hv_nmos"]["factuo"], 0.005, rel=1e-12)
+    check("nmos dw from 3e-18G", kit["sg13_hv_nmos"]["dw"], 3e-9, rel=1e-12)
+    check("nmos dl from 3e-21t", kit["sg13_hv_nmos"]["dl"], 3e-9, rel=1e-12)
+    check("pmos delvto from 4500u", kit["sg13_hv_pmos"]["delvto"], 0.0045, rel=1e-12)
+    check("pmos factuo from 4M", kit["sg13_hv_pmos"]["factuo"], 0.004, rel=1e-12)
+    check("pmos dw from 3000p", kit["sg13_hv_pmos"]["dw"], 3e-9, rel=1e-12)
+    check("pmos dl from 3000000F", kit["sg13_hv_pmos"]["dl"], 3e-9, rel=1e-12)
+
+
+# Bad files and the place each message names
+BAD_FILES = {
+    "absent.lib": "no mismatch file at",
+    "missing_parameter.lib": "missing_parameter.lib: no parameter sg13g2_hv_pmos_dl_mm",
+    "garbled_number.lib": "garbled_number.lib:2: sg13g2_hv_nmos_delvto_mm is not a number",
+    "garbled_line.lib": "garbled_line.lib:10: cannot read",
+    "stray_line.lib": "stray_line.lib:6: not a .param line",
+    "expression.lib": "expression.lib:2: sg13g2_hv_nmos_delvto_mm is not a number",
+    "repeated.lib": "repeated.lib:6: sg13g2_hv_nmos_delvto_mm is given twice",
+    "negative.lib": "negative.lib:3: sg13g2_hv_nmos_factuo_mm must be a positive sigma",
+    "leading_continuation.lib": "leading_continuation.lib:1: continuation with nothing to continue",
+}
+
+
+@pytest.mark.parametrize("case", BAD_FILES)
 def test_refuses_bad_files(case):
     assert case == "absent.lib" or (CASES / case).is_file()
     with pytest.raises(pelgrom.MismatchFileError) as caught:
         pelgrom.kit_mismatch(CASES / case)
     print(f"{case} refused: {caught.value}")
+    assert BAD_FILES[case] in str(caught.value)
 
 
 def test_input_pair_alone(kit):
