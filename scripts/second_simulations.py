@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import statistics
 import subprocess
 import sys
@@ -33,6 +34,7 @@ GAIN_DB = 1.0
 NOISE_RATIO = 0.25
 OFFSET_RATIO = 0.30
 SIGNOFF_RELATIVE = 1e-4
+ROUNDING = 1e-9
 
 # In-band limits of the noise bench, Hz
 BAND = (20.0, 20e3)
@@ -143,11 +145,12 @@ class Comparison:
 
     @property
     def passed(self):
-        if self.rule == "difference":
-            return abs(self.first - self.second) <= self.tolerance
+        # Widen the tolerance by rounding alone, so that a figure exactly at it passes.
+        # Without this, 13 against 10 at 30 % fails, since 13 / 10 - 1 rounds above 0.3.
+        limit = self.tolerance * (1.0 + ROUNDING)
         if self.rule == "ratio":
-            return abs(self.first / self.second - 1.0) <= self.tolerance
-        return abs(self.first - self.second) <= self.tolerance
+            return abs(self.first / self.second - 1.0) <= limit
+        return abs(self.first - self.second) <= limit
 
     def line(self):
         unit = f" {self.unit}" if self.unit else ""
@@ -591,6 +594,8 @@ def signoff_output(bench, jobs=JOBS):
     command = ["signoff", "sim", str(SIGNOFF_CONFIG), bench, "--corner", CORNER, "--schematic"]
     command += ["-j", str(jobs), "--out", str(folder / bench)]
     print(f"signoff: {' '.join(command)}")
+    if shutil.which("signoff") is None:
+        raise SecondError("signoff is not on PATH, so its figures cannot be compared; install it or add its folder to PATH")
     try:
         result = subprocess.run(command, capture_output=True, text=True, check=False)
     except OSError as error:

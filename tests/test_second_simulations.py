@@ -2,6 +2,8 @@
 
 import importlib.util
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -252,6 +254,12 @@ def test_flicker_exponents_fail_for_a_missing_parameter_or_file():
         second.flicker_exponents(CASES / "nothing.lib")
 
 
+def test_flicker_exponents_fail_for_a_missing_model():
+    with pytest.raises(SecondError, match="has no model sg13g2_hv_pmos_psp") as caught:
+        second.flicker_exponents(CASES / "models_no_pmos.lib")
+    print(f"refused: {caught.value}")
+
+
 def test_offset_pairs_of_the_open_loop_operating_point():
     stage = second.first_stage(second.parse_show(read("oppoint_tt.txt")))
     pairs, gm_in = second.offset_pairs(stage)
@@ -259,6 +267,205 @@ def test_offset_pairs_of_the_open_loop_operating_point():
     assert pairs[0].fingers == second.FINGERS and pairs[0].width_um == pytest.approx(10.0)
     assert gm_in == pytest.approx(pairs[0].gm)
     assert math.isclose(pairs[1].width_um, 64.0, rel_tol=1e-9) and pairs[1].fingers == 1
+
+
+# Noise and offset comparisons
+
+class Session:
+    """The runs a comparison asks for, made up."""
+
+    def __init__(self, stage=None, figures=None, samples=None):
+        self.made_stage, self.figures, self.samples = stage, figures, samples
+
+    def bench(self, name):
+        return SimpleNamespace(figures=self.figures)
+
+    def stage(self):
+        return self.made_stage
+
+    def offset_samples(self):
+        return self.samples
+
+
+def noise_stage(scale=1.0):
+    """Two sides of eight white pair fingers and one pmos fold source with flicker alone, densities scaled."""
+    finger = {"gm": 1e-4, "sid": 2.5e-25 * scale, "sfl": 0.0, "sfledge": 0.0}
+    fold = {"sid": 0.0, "sfl": 1e-17 * scale, "sfledge": 0.0}
+    side = second.Side(gm_in=8e-4, rows={"pair": [finger] * 8, "fold_b": fold}, gains={})
+    return {"p": side, "n": side}
+
+
+# A side: pair 8 x 2.5e-25 x 19980 = 3.996e-20 A^2, fold source 1e-17 x 2.71238 = 2.71238e-17 A^2
+# at the pmos slope 1.152, together 2.716376e-17 A^2 over (0.8 mS)^2, 4.244338e-11 V^2.
+# Two sides: 8.488675e-11 V^2, so 9.21340 uVrms.
+HAND_NOISE_UV = 9.21340
+
+
+def noise_comparison(monkeypatch, folder, stage, bench_uv):
+    monkeypatch.setattr(second.pdk, "model_dir", lambda: folder)
+    monkeypatch.setattr(second, "PARAMETER_FILE", "models.lib")
+    (comparison,) = second.check_noise(Session(stage, {"vn_uvrms": bench_uv, "white_nv": 5.0}))
+    print(comparison.line())
+    return comparison
+
+
+def test_noise_comparison_against_a_hand_figure(monkeypatch):
+    comparison = noise_comparison(monkeypatch, CASES, noise_stage(), HAND_NOISE_UV)
+    assert comparison.first == pytest.approx(HAND_NOISE_UV, rel=1e-5)
+    assert comparison.passed
+
+
+def test_noise_comparison_fails_for_a_density_off_by_two(monkeypatch):
+    # Twice the power gives 1.414 times the rms, past the 25 % tolerance
+    comparison = noise_comparison(monkeypatch, CASES, noise_stage(scale=2.0), HAND_NOISE_UV)
+    assert comparison.first == pytest.approx(HAND_NOISE_UV * math.sqrt(2), rel=1e-4)
+    assert not comparison.passed
+
+
+def test_noise_comparison_fails_for_a_wrong_exponent(monkeypatch, tmp_path):
+    # Give the pmos a 1/f slope: 1e-17 x ln(1000) = 6.907755e-17 A^2 a side, so 14.697 uVrms
+    text = (CASES / "models.lib").read_text()
+    assert "efo           =  1.152" in text
+    (tmp_path / "models.lib").write_text(text.replace("efo           =  1.152", "efo           =  1.0"))
+    comparison = noise_comparison(monkeypatch, tmp_path, noise_stage(), HAND_NOISE_UV)
+    assert comparison.first == pytest.approx(14.697, rel=1e-4)
+    assert not comparison.passed
+
+
+def offset_samples(sigma_mv, count=second.SAMPLES):
+    """Samples of alternate sign whose sigma is sigma_mv: n values of +-x have sigma x sqrt(n / (n - 1))."""
+    size = sigma_mv / math.sqrt(count / (count - 1))
+    return [SimpleNamespace(figures={"vos_mv": size if index % 2 else -size}) for index in range(count)]
+
+
+@pytest.mark.parametrize(
+    "scale, passed",
+    [(1.0, True), (1 / 1.3, True), (1.0 / 0.7, True), (0.5, False), (2.0, False)],
+    ids=["equal", "estimate_30%_above", "estimate_30%_below", "sigma_half", "sigma_twice"],
+)
+def test_offset_comparison_against_the_pelgrom_estimate(scale, passed):
+    stage = second.first_stage(second.parse_show(read("oppoint_tt.txt")))
+    pairs, gm_in = second.offset_pairs(stage)
+    estimate_mv = second.pelgrom.offset_sigma(pairs, gm_in) * 1e3
+    (comparison,) = second.check_offset(Session(stage, samples=offset_samples(estimate_mv * scale)))
+    print(comparison.line())
+    assert comparison.first == pytest.approx(estimate_mv, rel=1e-12)
+    assert comparison.second == pytest.approx(estimate_mv * scale, rel=1e-12)
+    assert comparison.passed is passed
+
+
+@pytest.mark.parametrize("count", [second.SAMPLES - 1, second.SAMPLES + 1])
+def test_offset_comparison_refuses_another_sample_count(count):
+    stage = second.first_stage(second.parse_show(read("oppoint_tt.txt")))
+    with pytest.raises(SecondError, match=f"gave {count} samples, not {second.SAMPLES}") as caught:
+        second.check_offset(Session(stage, samples=offset_samples(1.0, count)))
+    print(f"refused: {caught.value}")
+
+
+# Tolerance bounds and line formats
+
+@pytest.mark.parametrize(
+    "first, second_value, rule, tolerance",
+    [
+        (12.5, 10.0, "ratio", second.NOISE_RATIO),
+        (7.5, 10.0, "ratio", second.NOISE_RATIO),
+        (13.0, 10.0, "ratio", second.OFFSET_RATIO),
+        (7.0, 10.0, "ratio", second.OFFSET_RATIO),
+        (101.0, 100.0, "difference", second.GAIN_DB),
+        (99.0, 100.0, "difference", second.GAIN_DB),
+        (100.01, 100.0, "printed", 0.01),
+    ],
+)
+def test_figure_exactly_at_the_tolerance_passes(first, second_value, rule, tolerance):
+    comparison = second.Comparison("x", "a", first, "b", second_value, rule, tolerance)
+    print(comparison.line())
+    assert comparison.passed
+
+
+def test_printed_figure_at_its_tolerance_passes():
+    # 1e-4 of 100.00 is 0.01, coarser than half the last digit
+    assert second.printed_comparison("x", 100.01, "100.00").passed
+    assert not second.printed_comparison("x", 100.0101, "100.00").passed
+
+
+@pytest.mark.parametrize(
+    "comparison, line",
+    [
+        (
+            second.Comparison("noise", "hand", 12.5, "bench vn_uvrms", 10.0, "ratio", 0.25, "uVrms"),
+            "noise: hand 12.5 uVrms, bench vn_uvrms 10 uVrms, ratio 1.2500, tolerance 25%, PASS",
+        ),
+        (
+            second.Comparison("offset", "Pelgrom", 1.3012, "Monte Carlo sigma of 20", 1.0, "ratio", 0.3, "mV"),
+            "offset: Pelgrom 1.3012 mV, Monte Carlo sigma of 20 1 mV, ratio 1.3012, tolerance 30%, FAIL",
+        ),
+        (
+            second.Comparison("loop gain", "ac dc_gain_db", 123.11, "open-loop node gain", 122.61, "difference", 1.0, "dB"),
+            "loop gain: ac dc_gain_db 123.11 dB, open-loop node gain 122.61 dB, difference +0.5 dB, tolerance 1 dB, PASS",
+        ),
+        (
+            second.printed_comparison("signoff ac.dc_gain_db", 123.112, "123.11"),
+            "signoff ac.dc_gain_db: runner 123.112, signoff 123.11, difference 0.002, tolerance 0.0123, PASS",
+        ),
+    ],
+    ids=["ratio", "ratio_fails", "difference", "printed"],
+)
+def test_comparison_line_format(comparison, line):
+    print(comparison.line())
+    assert comparison.line() == line
+
+
+def test_report_lines_of_the_checks(capsys):
+    def passing(argument):
+        return [second.Comparison("gain", "a", 100.5, "b", 100.0, "difference", 1.0, "dB")]
+
+    def broken(argument):
+        raise SecondError("the open-loop run wrote no oppoint.txt")
+
+    checks = {"gain": passing, "noise": broken}
+    assert second.run_checks(checks, None, None, (SecondError,), "second simulations") == 1
+    assert second.run_checks(checks, ["gain"], None, (SecondError,), "second simulations") == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines == [
+        "== gain",
+        "gain: a 100.5 dB, b 100 dB, difference +0.5 dB, tolerance 1 dB, PASS",
+        "== noise",
+        "noise: cannot run: the open-loop run wrote no oppoint.txt, FAIL",
+        "second simulations: FAIL noise",
+        "== gain",
+        "gain: a 100.5 dB, b 100 dB, difference +0.5 dB, tolerance 1 dB, PASS",
+        "second simulations: PASS",
+    ]
+
+
+# Signoff and the checkout
+
+def test_signoff_missing_from_path_fails_clearly(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SecondError, match="signoff is not on PATH") as caught:
+        second.signoff_output("ac", jobs=1)
+    print(f"refused: {caught.value}")
+
+
+def test_script_loads_the_checkout_before_an_installed_copy(tmp_path):
+    # Put a stand-in for an installed trowelsize ahead of site-packages, and check that it shadows one
+    environment = dict(os.environ, PYTHONPATH=str(CASES / "installed"))
+    shadowed = subprocess.run(
+        [sys.executable, "-c", "import trowelsize"], cwd=tmp_path, env=environment, capture_output=True, text=True
+    )
+    assert shadowed.returncode != 0 and "stand-in for an installed trowelsize" in shadowed.stderr
+
+    # Run the script, which must load the checkout's trowelsize instead
+    print("running scripts/second_simulations.py --help with the stand-in on PYTHONPATH")
+    done = subprocess.run(
+        [sys.executable, str(ROOT / "scripts" / "second_simulations.py"), "--help"],
+        cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60,
+    )
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("usage:")
 
 
 # Exit status
