@@ -21,8 +21,10 @@ Run all four comparisons from the project root::
 Add ``--check loop_gain``, ``--check noise``, ``--check offset`` or
 ``--check signoff`` to run fewer, and ``-j N`` to set the ngspice processes at
 once (4 by default). The whole run takes under a minute. Each comparison prints
-both numbers, their difference or ratio, the tolerance and PASS or FAIL. The
-script exits non-zero when any comparison fails or cannot run.
+both numbers, their difference or ratio, the tolerance and PASS or FAIL. A
+figure exactly at its tolerance passes. The script exits non-zero when any
+comparison fails or cannot run. The signoff comparison cannot run when
+``signoff`` is not on your PATH, and the script then says so.
 
 The runs go under ``build/second/``, one folder a run with the kit's
 ``.spiceinit`` copied, since the script runs every deck through the project's
@@ -189,9 +191,14 @@ Tests
 -----
 
 ``tests/test_second_simulations.py`` covers the pure-Python parts without
-ngspice. These are the ``show all`` parser, each pass rule just inside and just
-outside its tolerance, a garbled or missing figure, and the noise formula
-against a hand number. Its inputs are under ``tests/cases/second/``.
+ngspice. These are the ``show all`` parser, each pass rule at, just inside and
+just outside its tolerance, the format of each printed line, a garbled or
+missing figure, and the noise formula against a hand number. The noise and
+offset comparisons also run on made-up runs, where a density off by a factor
+of 2, a wrong flicker exponent or a sample count other than 20 fails. One test
+runs the script with a stand-in for an installed trowelsize on PYTHONPATH, to
+show that the script loads your checkout's copy. Its inputs are under
+``tests/cases/second/``.
 
 Capacitor ratio of the integrator
 ---------------------------------
