@@ -129,11 +129,6 @@ def test_differences_name_a_changed_unit_count():
 SMALL_POINT = '[design]\nname = "a"\n[unit_cap]\nw_um = 1.0\n[cap_array]\ndummy_rings = 1\n[cap_array.units]\nCS1P = {}\n[budget]\nv = 1.0\n'
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="differences compares unit counts to the 1e-3 relative tolerance of the figures, so a count of "
-    "1000 or more may change by one unnoticed; budget.py is another member's to change",
-)
 def test_differences_name_a_count_changed_by_one_in_a_thousand():
     found = budget.differences(SMALL_POINT.format(1000), SMALL_POINT.format(1001))
     print(f"1000 to 1001 units: {found}")

@@ -1043,6 +1043,9 @@ def same(first, second, tolerance):
         return set(first) == set(second) and all(same(first[key], second[key], tolerance) for key in first)
     if isinstance(first, list) and isinstance(second, list):
         return len(first) == len(second) and all(same(a, b, tolerance) for a, b in zip(first, second))
+    # Compare counts exactly, since one unit in a thousand lies inside the figures' tolerance
+    if isinstance(first, int) and isinstance(second, int) and not isinstance(first, bool) and not isinstance(second, bool):
+        return first == second
     numbers = (int, float)
     if isinstance(first, numbers) and isinstance(second, numbers) and not isinstance(first, bool):
         return math.isclose(first, second, rel_tol=tolerance, abs_tol=1e-12)
