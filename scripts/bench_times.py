@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # Run budget of each bench on CI's two cores, in minutes (design review row R4)
-BUDGETS = {"ac": 2.0, "noise": 2.0, "offset": 6.0, "ratio": 2.0, "settle": 4.0, "startup": 4.0, "linearity": 5.0}
+BUDGETS = {"ac": 2.0, "noise": 2.0, "offset": 6.0, "swing": 1.0, "ratio": 2.0, "settle": 4.0, "startup": 4.0, "linearity": 5.0}
 
 
 class TimesError(RuntimeError):
