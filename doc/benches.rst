@@ -3,8 +3,8 @@ Benches
 
 The benches are plain ngspice decks under ``benches/``. Each deck runs on its
 own with the kit's models and under ``signoff``, which replaces models, cells
-and parameters. The ac, noise and offset benches of ota_fd are built, and
-doc/ota_fd.rst describes them and their results. The ratio bench of cap_array
+and parameters. The ac, noise, offset and swing benches of ota_fd are built,
+and the OTA ota_fd document describes them and their results. The ratio bench of cap_array
 and the settle, startup and linearity benches of cp_integrator are built too,
 and the sections below describe them. The modulator bench is not built yet,
 and the row it serves stands in ``signoff/pending``. This page holds the rules
@@ -31,6 +31,12 @@ each bench must keep, including those that the reviews added.
      - ota_fd
      - Unity gain, .op with the DC servos, 20 fixed-seed mismatch samples.
      - vos_mv
+   * - swing
+     - ota_fd
+     - Open loop, the DM servo holding the outputs at 0 to +-2.4 V
+       differential, gain at 0.1 Hz at each point. No row, figures for the
+       budget.
+     - gain0_db, range_6db_v, gain_1v2_drop_db
    * - settle
      - cp_integrator
      - Clocks running, largest packet, phase 2 then held.

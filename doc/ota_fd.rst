@@ -287,7 +287,9 @@ output is then held in triode.
 The benches
 -----------
 
-Three decks under ``benches/`` measure the OTA. Each runs standalone through
+Three decks under ``benches/`` measure the OTA against its rows, and a fourth,
+the swing bench, gives the budget its output range (see the section Output
+swing). Each runs standalone through
 ``trowelsize bench ota_fd BENCH`` and under ``signoff run``. All run with PHI2
 high, the integration phase.
 
@@ -729,6 +731,136 @@ Every sample reached its operating point and kept the operating-point rule. The
 CM error lay between -8.01 mV (ff at -40 C, both passive corners) and +7.47 mV
 (ss at 125 C, both passive corners).
 
+Output swing
+------------
+
+The swing bench gives the budget the differential output range over which the
+OTA keeps its gain. The budget scales the first integrator's state to
++-1.2 V differential, and this bench shows how much further the OTA can go.
+
+The deck ``benches/swing.sp`` runs ota_fd open loop with a 3.3 pF load a side.
+The inputs sit at VCM at DC and carry a DM excitation of 1 V. The DM servo of
+the ac and noise benches holds the outputs, with a source VTARGET added to its
+sense, so that it holds the differential output at the target instead of at
+zero. The deck steps VTARGET through 0, +-0.4, +-0.8, +-1.2, +-1.6, +-2.0,
++-2.2 and +-2.4 V. At each point it solves the operating point and reads the
+open-loop gain at 0.1 Hz, well below the open-loop pole near 10 Hz. The
+points at +-2.2 V are not in the issue's list. They are there because the gain
+falls steeply between 2.0 V and 2.4 V, where a straight line between two points
+would misplace the 6 dB point. The deck uses the sparse solver, since KLU gave
+"singular matrix" warnings at tt and ff_cold.
+
+The post command ``benches/swing.py`` reads one line a point from the log and
+prints the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - gain0_db
+     - open-loop gain at zero differential output
+   * - range_6db_v
+     - the smaller of the two magnitudes below
+   * - range_6db_pos_v, range_6db_neg_v
+     - differential output at which the gain has fallen by 6 dB from
+       gain0_db, on the positive and the negative side, interpolated linearly
+       in dB between the points on either side of the first crossing
+   * - range_6db_reached
+     - 1 when range_6db_v is a crossing, 0 when neither side fell by 6 dB
+   * - gain_1v2_drop_db
+     - the larger of the gain drops at +1.2 V and -1.2 V
+   * - points
+     - number of points the deck printed, 15
+
+When a side never falls by 6 dB within the sweep, its figure is the largest
+point swept, 2.4 V, and when neither side does, range_6db_reached is 0 and the
+post command says so in a note line. Read range_6db_v as a lower bound then.
+A run does not fail for this reason.
+
+The operating-point rule holds at every point, but the post command holds it
+rather than the runner, because the configuration has no row for the swing
+bench. The post command voids the run when the CM error of any point lies
+outside +-10 mV, when the servo holds a point more than 10 mV off its target,
+or when the DM servo's loop gain at 0.1 Hz exceeds 0.01. It prints the worst
+CM error as cm_error_mv and the worst holding error as dm_hold_error_mv. The
+deck prints no dm_error_mv, since the differential output is held away from
+zero on purpose, and the holding error takes its place. The deck measures the
+servo's loop gain at each point with VSERVO, as in the ac bench. It read at most
+8.5e-5, at ss_cold. The runner does not list cm_error_mv among the bench's
+figures, since it asks for a row for every figure of the rule that a deck
+names. ``signoff sim`` prints it, and ``scripts/swing_results.py`` reads it from
+each run's post.log.
+
+You run the bench at the locked corners with::
+
+    python -m trowelsize bench ota_fd swing -j 2
+    signoff sim signoff/cp_integrator.toml swing --schematic --corner ss_cold
+
+and you write ``results/ota_fd_swing.toml``, which the budget reads, with::
+
+    python scripts/swing_results.py
+
+The configuration lists the bench in a ``[[bench]]`` entry with its post
+command, and no row holds its figures.
+
+Swing results
+~~~~~~~~~~~~~
+
+``python scripts/swing_results.py`` made these figures and the results file.
+``python -m trowelsize bench ota_fd swing -j 2`` and ``signoff sim
+signoff/cp_integrator.toml swing --schematic`` at each of the four corners
+printed the same values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gain0_db
+     - 125.12
+     - 119.20
+     - 127.11
+     - 126.52
+   * - range_6db_v
+     - 2.291
+     - 1.774
+     - 2.047
+     - 2.400, not reached
+   * - gain_1v2_drop_db
+     - 0.795
+     - 1.263
+     - 0.832
+     - 0.683
+   * - cm_error_mv
+     - -0.32
+     - +4.37
+     - +0.74
+     - -4.08
+
+The two sides agree to the printed digits at every corner, as they should in
+the symmetric schematic without mismatch. At ff_cold, 3.6 V, the gain has
+fallen by less than 6 dB at 2.4 V, so the figure is the largest point swept.
+The budget reads range_6db_v at ss_hot and ss_cold only. ss_hot, not ss_cold,
+sets the range, 1.77 V. The issue reported about 2.07 V at ss_cold, and this
+bench reads 2.05 V there.
+
+The four runs took 17 s to 22 s of wall time on two workers, most of it the
+ss_cold run, whose operating points need gmin stepping. The run budget in
+``scripts/bench_times.py`` is 1 minute. ``make signoff`` does not time this bench,
+since it has no row. You time a signoff run of it with
+``scripts/bench_times.py --bench swing``.
+
+``scripts/swing_gain_check.py`` compares the gain at zero output with a second
+route. It runs the swing deck with its reading moved to 10 Hz and the ac bench,
+whose dc_gain_db is the Tian loop gain at 10 Hz over the network's feedback
+factor. At tt the swing deck read 122.65 dB and the ac bench 122.97 dB, 0.32 dB
+apart, against a tolerance of 0.5 dB. ``tests/test_swing.py`` runs the
+comparison. The 6 dB point has no second route yet.
+
 Misses
 ------
 
@@ -751,6 +883,9 @@ Misses
   for 5 samples at tt. The ac bench with mismatch samples, which no row asks
   for, gave KLU's "singular matrix" warning for a few samples at ss_cold, before
   and after this change, and the runner voids such a run.
+* The swing bench's 6 dB point at ff_cold lies beyond the sweep, and its
+  figure there is only the largest point swept. The 6 dB point is not
+  compared with a second route.
 * The half-width fault does not reach the layout. The layout generator draws the
   pair as one nmosHV whose fingers all have one width.
 * The unity-gain frequency at ss_hot is 12.6 MHz, against the budget's 19.9 MHz
