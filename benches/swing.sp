@@ -1,5 +1,5 @@
 * swing: ota_fd open-loop DC gain at differential outputs held by the DM servo
-* Figures: gain0_db range_6db_v range_6db_pos_v range_6db_neg_v range_6db_reached gain_1v2_drop_db points
+* Figures: gain0_db range_6db_v range_6db_pos_v range_6db_neg_v range_6db_reached gain_1v2_drop_db points cm_error_mv dm_hold_error_mv
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ

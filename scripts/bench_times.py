@@ -8,10 +8,6 @@ from pathlib import Path
 BUDGETS = {"ac": 2.0, "noise": 2.0, "offset": 6.0, "swing": 1.0, "ratio": 2.0, "settle": 4.0, "startup": 4.0, "linearity": 5.0}
 
 
-# Benches with no row, which a signoff run need not hold; name them with --bench
-NO_ROW = ("swing",)
-
-
 class TimesError(RuntimeError):
     pass
 
@@ -47,9 +43,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", nargs="?", default="cp_integrator")
     parser.add_argument("--root", default="build/signoff")
-    parser.add_argument("--bench", action="append", choices=sorted(BUDGETS), help="bench to time, repeatable (default: every bench with a row)")
+    parser.add_argument("--bench", action="append", choices=sorted(BUDGETS), help="bench to time, repeatable (default: every bench)")
     args = parser.parse_args(argv)
-    benches = args.bench or [name for name in BUDGETS if name not in NO_ROW]
+    benches = args.bench or list(BUDGETS)
 
     spec = Path(args.root) / args.config / "spec"
     print(f"bench run times of {spec}")
