@@ -129,3 +129,87 @@ def test_figures_refuse_empty_or_garbled_output():
     garbled = noisy_tone()
     garbled[100] = np.nan
     refuse(spectrum.figures, garbled, 21, OSR)
+
+
+def tone_with_harmonic(order, level_dbc, bin_=21, sigma=1e-4, seed=5):
+    """A noisy tone with one harmonic of the given order and level."""
+    phase = 2 * np.pi * bin_ * np.arange(SAMPLES) / SAMPLES
+    harmonic = 0.5 * 10 ** (level_dbc / 20) * np.sin(order * phase)
+    return noisy_tone(bin_=bin_, sigma=sigma, seed=seed) + harmonic
+
+
+def test_snr_leaves_out_the_harmonics():
+    # At OSR 16 the band holds bins 2 to 512 and harmonics 2 to 24 of bin 21.
+    # Without the tone's 3 bins and 3 a harmonic, the noise is 2 sigma^2 / N a bin,
+    # scattering by sqrt(1.94 / K) as in the white-noise test.
+    osr = 16
+    output = tone_with_harmonic(3, -60.0)
+    found = spectrum.figures(output, 21, osr)
+    kept = spectrum.band_bins(SAMPLES, osr) - spectrum.DC_BINS + 1 - 3 - 3 * len(found.orders)
+    expected = kept * 2 * 1e-8 / SAMPLES
+    scatter = math.sqrt((1 + 2 * 4 / 9 + 2 / 36) / kept)
+    print(f"orders 2 to {found.orders[-1]}, {kept} noise bins, scatter {100 * scatter:.1f} %")
+    print(f"SNDR {found.sndr_db[0]:.2f} dB, SNR without harmonics {found.snr_db[0]:.2f} dB")
+    assert found.orders == tuple(range(2, 25))
+    check("third harmonic (dBc)", float(found.harmonic_dbc(3)[0]), -60.0, abs=0.05)
+    noise = float(found.signal_v2[0] / 10 ** (found.snr_db[0] / 10))
+    check("noise without harmonics (V^2)", noise, expected, rel=3 * scatter)
+    assert found.sndr_db[0] < found.snr_db[0] - 20
+    assert np.isnan(found.harmonic_dbc(25)[0])
+
+
+def test_harmonic_at_the_band_edge():
+    # The band ends at bin 64, so a harmonic centred on 63 is in and one on 64 is just past it
+    last = spectrum.band_bins(SAMPLES, OSR)
+    inside = (last - spectrum.TONE_HALF_WIDTH) // 3
+    print(f"band ends at bin {last}, tone at bin {inside} puts its third at {3 * inside}")
+    assert 3 * inside + spectrum.TONE_HALF_WIDTH == last
+    assert spectrum.harmonic_orders(inside, last) == (2, 3)
+    assert spectrum.harmonic_orders(inside, last - 1) == (2,)
+
+    # Count the harmonic only where all its bins lie in band
+    output = tone_with_harmonic(3, -60.0, bin_=inside)
+    found = spectrum.figures(output, inside, OSR)
+    print(f"third {found.harmonic_dbc(3)[0]:.2f} dBc, SNR {found.snr_db[0]:.2f} dB")
+    assert found.snr_db[0] > found.sndr_db[0] + 20
+    shifted = tone_with_harmonic(3, -60.0, bin_=inside + 1)
+    outside = spectrum.figures(shifted, inside + 1, OSR)
+    print(f"tone one bin up: orders {outside.orders}, SNR {outside.snr_db[0]:.2f} dB")
+    assert outside.orders == (2,)
+    assert outside.snr_db[0] < outside.sndr_db[0] + 0.5
+
+
+def test_snr_refuses_a_band_of_harmonics_only():
+    # Noise just above the harmonics leaves an SNR, noise equal to them none
+    harmonics = np.array([[0.0, 1e-6]])
+    just = spectrum.Figures(np.array([0.125]), np.array([1e-6 * (1 + 1e-9)]), harmonics, (2, 3))
+    print(f"noise 1e-15 V^2 above the harmonics: SNR {just.snr_db[0]:.1f} dB")
+    assert just.snr_db[0] == pytest.approx(10 * math.log10(0.125 / 1e-15), abs=0.01)
+    refuse(lambda: spectrum.Figures(np.array([0.125]), np.array([1e-6]), harmonics, (2, 3)).snr_db)
+    refuse(lambda: spectrum.Figures(np.ones(1), np.ones(1)).snr_db)
+
+    # Refuse a garbled output
+    garbled = tone_with_harmonic(3, -60.0)
+    garbled[7] = np.inf
+    refuse(spectrum.figures, garbled, 21, OSR)
+
+
+def test_range_ends_at_the_stable_limit():
+    # Line intercept 110 dB, the loop stable up to -1.25 dBFS
+    amplitudes = [-80.0, -60.0, -40.0, -3.0, -1.25, -1.0, 0.0]
+    values = [30.5, 49.5, 70.0, 104.0, 105.0, 107.0, 60.0]
+    best, at, dynamic_range = spectrum.peak_and_range(amplitudes, values, stable_to_dbfs=-1.25)
+    print(f"peak {best} dB at {at} dBFS, range {dynamic_range} dB")
+    assert (best, at) == (105.0, -1.25)
+    check("dynamic range up to the stable limit (dB)", dynamic_range, 110.0 - 1.25, abs=1e-12)
+
+    # Leave out a point just past the limit
+    best, at, _ = spectrum.peak_and_range(amplitudes, values, stable_to_dbfs=-1.25 - 1e-9)
+    print(f"limit just below -1.25 dBFS: peak {best} dB at {at} dBFS")
+    assert (best, at) == (104.0, -3.0)
+
+    # Refuse limits above full scale, at the linear points, garbled or with no point under them
+    refuse(spectrum.peak_and_range, amplitudes, values, stable_to_dbfs=1e-9)
+    refuse(spectrum.peak_and_range, amplitudes, values, stable_to_dbfs=-30.0)
+    refuse(spectrum.peak_and_range, amplitudes, values, stable_to_dbfs=math.nan)
+    refuse(spectrum.peak_and_range, [-40.0, -3.0], [np.nan, 100.0], stable_to_dbfs=-6.0)

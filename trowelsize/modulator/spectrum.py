@@ -59,22 +59,54 @@ def power_spectrum(output):
 
 @dataclass(frozen=True)
 class Figures:
-    """Signal and in-band noise of each row, in V^2 and dB."""
+    """Signal, in-band noise and the tone's in-band harmonics of each row, in V^2 and dB.
+
+    noise_v2 holds noise plus distortion. harmonics_v2 has one column for each
+    order in orders, the harmonics whose bins all lie inside the band.
+    """
 
     signal_v2: np.ndarray
     noise_v2: np.ndarray
+    harmonics_v2: np.ndarray = None
+    orders: tuple = ()
 
     @property
     def sndr_db(self):
         return 10 * np.log10(self.signal_v2 / self.noise_v2)
 
     @property
+    def snr_db(self):
+        """Signal against the in-band noise without the tone's harmonics."""
+        if self.harmonics_v2 is None:
+            raise ValueError("these figures were made without the harmonics")
+        rest = self.noise_v2 - self.harmonics_v2.sum(axis=1)
+        if np.any(rest <= 0):
+            raise ValueError("no noise left in band once the harmonics are removed")
+        return 10 * np.log10(self.signal_v2 / rest)
+
+    def harmonic_dbc(self, order):
+        """Level of one harmonic against the tone, NaN for an order outside the band."""
+        if order not in self.orders:
+            return np.full(self.signal_v2.shape, np.nan)
+        return 10 * np.log10(self.harmonics_v2[:, self.orders.index(order)] / self.signal_v2)
+
+    @property
     def noise_uvrms(self):
         return np.sqrt(self.noise_v2) * 1e6
 
 
+def harmonic_orders(tone_bin, last):
+    """Harmonic orders 2, 3, ... whose bins lie wholly inside the band up to bin last."""
+    orders = []
+    order = 2
+    while order * tone_bin + TONE_HALF_WIDTH <= last:
+        orders.append(order)
+        order += 1
+    return tuple(orders)
+
+
 def figures(output, tone_bin, osr):
-    """Signal power around the tone bin and noise plus distortion over the rest of the band."""
+    """Signal power around the tone bin, noise plus distortion over the rest of the band, and the harmonics."""
     power = power_spectrum(output)
     last = band_bins(power.shape[1] * 2 - 2, osr)
     if not DC_BINS + TONE_HALF_WIDTH <= tone_bin <= last - TONE_HALF_WIDTH:
@@ -85,22 +117,44 @@ def figures(output, tone_bin, osr):
     noise = band - signal
     if np.any(noise <= 0):
         raise ValueError("no noise found in band; the output cannot be a modulator's")
-    return Figures(signal_v2=signal, noise_v2=noise)
+
+    # Sum each in-band harmonic over the tone's own width
+    orders = harmonic_orders(tone_bin, last)
+    harmonics = np.zeros((power.shape[0], len(orders)))
+    for column, order in enumerate(orders):
+        centre = order * tone_bin
+        harmonics[:, column] = power[:, centre - TONE_HALF_WIDTH : centre + TONE_HALF_WIDTH + 1].sum(axis=1)
+    return Figures(signal_v2=signal, noise_v2=noise, harmonics_v2=harmonics, orders=orders)
 
 
-def peak_and_range(amplitudes_dbfs, sndr_db, linear_below_dbfs=-30.0):
+def peak_and_range(amplitudes_dbfs, sndr_db, linear_below_dbfs=-30.0, stable_to_dbfs=0.0):
     """Peak SNDR with its amplitude, and the dynamic range from the low-amplitude line.
 
-    The dynamic range is the input span from the amplitude where a unit-slope
-    line through the low-amplitude points crosses 0 dB up to full scale.
+    Only amplitudes up to stable_to_dbfs, the loop's maximum stable amplitude,
+    count for the peak, and the dynamic range is the input span from where a
+    unit-slope line through the low-amplitude points crosses 0 dB up to that
+    amplitude. The default of full scale suits only a loop that is stable up
+    to 0 dBFS.
     """
     amplitudes = np.asarray(amplitudes_dbfs, dtype=float)
     values = np.asarray(sndr_db, dtype=float)
     if amplitudes.shape != values.shape or amplitudes.size == 0 or not np.all(np.isfinite(amplitudes)):
         raise ValueError("amplitudes and SNDR values must be finite arrays of one length")
-    best = int(np.nanargmax(values))
+    if not (np.isfinite(stable_to_dbfs) and linear_below_dbfs < stable_to_dbfs <= 0.0):
+        raise ValueError(
+            f"the stable limit {stable_to_dbfs} dBFS must lie above the linear points ({linear_below_dbfs} dBFS) "
+            f"and at or below full scale"
+        )
+
+    # Take the peak over the stable amplitudes only
+    stable = (amplitudes <= stable_to_dbfs) & np.isfinite(values)
+    if not np.any(stable):
+        raise ValueError(f"no finite sweep point at or below the stable limit of {stable_to_dbfs} dBFS")
+    best = int(np.flatnonzero(stable)[np.argmax(values[stable])])
+
+    # Fit the unit-slope line and measure up to the stable limit
     low = (amplitudes <= linear_below_dbfs) & np.isfinite(values)
     if not np.any(low):
         raise ValueError(f"no sweep point at or below {linear_below_dbfs} dBFS to fix the dynamic range")
     intercept = np.mean(values[low] - amplitudes[low])
-    return float(values[best]), float(amplitudes[best]), float(intercept)
+    return float(values[best]), float(amplitudes[best]), float(intercept + stable_to_dbfs)
