@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from trowelsize.modulator import trend
-from compare import refuse
+from compare import check, refuse
 
 # Report figures and swept values, tables 8 to 15
 SWEEPS = {
@@ -30,6 +30,7 @@ OVERALL = {
     "15": [134.8, 130.6, 134.8, 134.8, 134.8, 130.7, 110.4, 108.0, (107.0, 107.5)],
 }
 SMOKE_SAMPLES = 4096
+RANGE_SAMPLES = 16384
 
 
 
@@ -133,6 +134,16 @@ def test_garbled_tables_fail():
     assert len(trend.plan(trend.lookup("11").rows, 1)) == 1 + len(trend.lookup("11").rows)
 
 
+def test_outcome_compares_snr_and_keeps_sndr():
+    row = trend.make_row("Vn", 111.4, {"vn_v": 10e-6})
+    outcome = trend.Outcome(row, np.array([111.0, 110.0, 112.0]), 112.6, 124.2, np.array([103.9, 103.6, 104.0]))
+    print(f"SNR {outcome.loop_db} dB, SNDR {outcome.loop_sndr_db} dB, difference {outcome.difference_db:+.1f} dB")
+    assert outcome.loop_db == 111.0
+    assert outcome.loop_sndr_db == 103.9
+    assert outcome.difference_db == pytest.approx(-0.4)
+    assert math.isnan(trend.Outcome(row, np.array([111.0]), 112.6, 124.2).loop_sndr_db)
+
+
 def test_gap_and_spread_in_both_orders():
     assert trend.gap(96.0, 95.0, 96.5) == 0.0
     assert trend.gap(94.0, 95.0, 96.5) == pytest.approx(-1.0)
@@ -187,25 +198,58 @@ def test_verdicts_at_their_limits():
         assert case.verdict == expected
 
 
-def test_harmonics_of_a_known_wave():
-    samples, osr, tone_bin = 65536, 64, 31
-    phase = 2 * np.pi * tone_bin * np.arange(samples) / samples
-    noise = np.random.default_rng(5).standard_normal(samples) * 1e-4
-    wave = 0.5 * np.sin(phase) + 0.5e-3 * np.sin(3 * phase) + noise
-    found = trend.harmonics(wave, tone_bin, osr)
+def test_jitter_tone_fits_table_13():
+    # The fit puts every row of table 13 within 0.6 dB of the du/dt model on 124.2 dB
+    tone, misfit = trend.fit_jitter_tone()
+    print(f"fitted tone {tone:.1f} Hz, rms misfit {misfit:.3f} dB, eq. (62) tone {trend.TONE_HZ:.1f} Hz")
+    assert 5000 < tone < 5500
+    assert misfit < 0.3
+    for label, report, change in trend.JITTER:
+        model = trend.combined_db(124.2, trend.jitter_limit_db(tone, change["jitter_s"], 128))
+        print(f"  {label}: report {report}, model {model:.2f} dB")
+        assert abs(model - report) < 0.6
 
-    # Expect the third harmonic at 20 log(1e-3). The band holds bins 2 to 512, and
-    # without 3 of the tone and 45 of harmonics 2 to 16, 463 bins of 2 sigma^2 / N remain.
-    expected = 10 * math.log10(0.125 / (463 * 2 * 1e-8 / samples))
-    print(f"third {found.third_dbc:.2f} dBc, SNR without harmonics {found.snr_without_db:.2f} dB, hand {expected:.2f} dB")
-    assert found.third_dbc == pytest.approx(-60.0, abs=0.1)
-    assert found.snr_without_db == pytest.approx(expected, abs=0.5)
+    # By hand: 20 log(2 pi 2953.5 Hz 34 ps) = -124 dB, plus 10 log 128
+    check("du/dt limit of the eq. (62) tone (dB)", trend.jitter_limit_db(trend.TONE_HZ, 34e-12, 128),
+          124 + 10 * math.log10(128), abs=1e-9)
+
+    # Run table 13 on the fitted tone's odd bin, every other table on the eq. (62) tone
+    fitted = trend.tone_of(trend.lookup("13"), 65536)
+    plain = trend.tone_of(trend.lookup("12"), 65536)
+    print(f"table 13 tone bin {fitted.bin}, table 12 tone bin {plain.bin}")
+    assert (fitted.bin, plain.bin) == (61, 35)
+
+
+def test_report_checks_give_the_report_s_own_misses():
+    checks = {(check.table, check.row): check for check in trend.report_checks()}
+    for check in checks.values():
+        print(f"table {check.table}, {check.row}: report {check.report_db}, own model {check.model_db:.1f} dB, "
+              f"{check.difference_db:+.1f} dB")
+
+    # 10.6 dB from OSR 128 to 256 against about 21 dB less the 1.9 dB lower tone
+    gain = checks[("14, 15", "Ideal modulation, gain from OSR 128 to 256")]
+    assert gain.report_db[0] == pytest.approx(10.6)
+    assert gain.model_db == pytest.approx(21.0 - 20 * math.log10(0.5 / 0.4), abs=0.3)
+    assert not gain.consistent
+
+    # Eq. (60) holds for 2 pF and below, not for 2.5 pF nor for 10 pF at OSR 256
+    assert checks[("11", "2 pF")].consistent and checks[("11", "0.5 pF")].consistent
+    assert checks[("11", "2.5 pF")].difference_db == pytest.approx(1.9, abs=0.1)
+    assert checks[("15", "Switch kT/C noise, Cs 10 pF")].difference_db == pytest.approx(3.5, abs=0.1)
+
+    # Vn^2/OSR holds for table 12 and misses table 15 by about 21 dB
+    assert all(checks[("12", label)].consistent for label, _, _ in trend.OPAMP_NOISE)
+    assert checks[("15", "Op-amp noise, Vn 1.5 uV")].difference_db == pytest.approx(-20.4, abs=0.2)
+
+    # The fitted tone holds table 13 and misses the 17 ps row of table 15
+    assert all(checks[("13", label)].consistent for label, _, _ in trend.JITTER)
+    assert not checks[("15", "Sampling jitter, 17 ps")].consistent
 
 
 @pytest.fixture(scope="module")
 def smoke():
     model = trend.build(trend.NOISE_ANALYSIS, samples=SMOKE_SAMPLES)
-    print(f"smoke loop: MSA {model.scaling.msa_dbfs} dBFS, tone bin {model.tone.bin}")
+    print(f"smoke loop: MSA {model.msa_dbfs} dBFS, c {model.coefficients.c}")
     return trend.run_table(trend.lookup("14"), model)
 
 
@@ -214,15 +258,49 @@ def test_smoke_run_of_table_14(smoke):
     for result in smoke.outcomes:
         print(f"  {result.row.label}: {result.loop_db:.1f} dB, {len(result.sndr_db)} runs, {result.verdict}")
     assert len(smoke.outcomes) == len(trend.lookup("14").rows)
-    counts = [len(result.sndr_db) for result in smoke.outcomes]
+    counts = [len(result.snr_db) for result in smoke.outcomes]
     assert counts == [1, 1, 1, 1, 1, trend.REALISATIONS, trend.REALISATIONS, trend.REALISATIONS, trend.REALISATIONS]
     assert all(result.verdict in ("reference", "trend agrees", "added error agrees", "under the floor", "miss")
                for result in smoke.outcomes)
 
     # Noisy rows differ between realisations, and kT/C of 1 pF sits well under the ideal
-    assert np.ptp(smoke.outcomes[6].sndr_db) > 0
+    assert np.ptp(smoke.outcomes[6].snr_db) > 0
     assert smoke.outcomes[0].loop_db == smoke.outcomes[0].loop_ideal_db
     assert smoke.outcomes[6].loop_db < smoke.outcomes[0].loop_db - 3
+
+    # Run unscaled, and compare the SNR without harmonics, which lies above the SNDR
+    assert smoke.model.coefficients.c == (1.0, 1.0, 1.0)
+    assert all(np.all(result.snr_db >= result.sndr_db) for result in smoke.outcomes)
+
+
+def test_behavioural_model_g_and_dc_gain_unscaled():
+    # The report's g of section 6.3 comes from optimised zeros at OSR 256 with c = 1
+    # Resolving a few dB at OSR 256 needs the study's full run length
+    model = trend.build(trend.BEHAVIOURAL_MODEL)
+    print(f"g {model.coefficients.g:.4g} against {trend.REPORT_G}")
+    assert model.coefficients.g == pytest.approx(trend.REPORT_G, rel=1e-3)
+
+    # Unscaled, C1/C2 = 1 on integrators 2 and 3 makes 58, 58 and 50 dB cost the loop some dB
+    rows = trend.table("x", "DC gain", trend.BEHAVIOURAL_MODEL, trend.OVERALL_52[1:2])
+    run = trend.run_table(rows, model)
+    result = run.outcomes[0]
+    print(f"58, 58, 50 dB: change {result.loop_change_db:+.1f} dB against {result.report_change_db[0]:+.1f} dB, "
+          f"{result.verdict}")
+    assert result.loop_change_db < -1.0
+    assert result.verdict == "trend agrees"
+
+
+def test_dynamic_range_stops_at_the_msa():
+    # A -100 dBFS tone leaves the 4096-sample loop idle, so the sweep runs 16384 samples
+    model = trend.build(trend.NOISE_ANALYSIS, samples=RANGE_SAMPLES)
+    found = trend.dynamic_range(model)
+    print(f"MSA {model.msa_dbfs} dBFS, stable to {found.stable_dbfs} dBFS, amplitudes {found.amplitudes}")
+    print(f"range {found.range_db:.2f} dB up to the stable limit, {found.full_scale_db:.2f} dB up to 0 dBFS, "
+          f"peak {found.peak_db:.1f} dB at {found.peak_dbfs} dBFS")
+    assert found.stable_dbfs == model.msa_dbfs == -1.25
+    assert max(found.amplitudes) == found.stable_dbfs
+    assert found.peak_dbfs <= found.stable_dbfs
+    check("range less the full-scale line (dB)", found.range_db - found.full_scale_db, found.stable_dbfs, abs=1e-9)
 
 
 def test_wrong_section_fails(smoke):
@@ -236,14 +314,16 @@ def png_size(path):
 
 
 def test_command_writes_tables_and_plot(tmp_path):
-    argv = ["--out", str(tmp_path), "--tables", "8", "--samples", str(SMOKE_SAMPLES)]
+    argv = ["--out", str(tmp_path), "--tables", "8", "--samples", str(RANGE_SAMPLES)]
     print(f"running {trend.COMMAND} {' '.join(argv)}")
     assert trend.main(argv) == 0
     text = (tmp_path / trend.TABLES_FILE).read_text()
     first = text.splitlines()[0]
     print(first)
     assert first.startswith(".. Generated by") and "--tables 8" in first and "seed 1" in first
-    assert text.count(".. list-table::") == 4
+    assert text.count(".. list-table::") == 5
+    assert "Loop SNR (dB)" in text and "Loop SNDR (dB)" in text
+    assert "The report against its own models" in text
     width, height = png_size(tmp_path / trend.PLOTS_FOLDER / "table08_dc_gain.png")
     print(f"plot {width} x {height} px")
     assert (width, height) == (800, 500)

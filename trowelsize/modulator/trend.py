@@ -31,6 +31,14 @@ TOLERANCE_DB = 1.5
 RESOLVED_DB = 1.0
 # Tone implied by the report's eq. (62), 124 dB with 34 ps
 TONE_HZ = 10 ** (-124 / 20) / (2 * math.pi * 34e-12)
+# Lowest tone of the jitter fit, the bottom of the audio band
+LOWEST_TONE_HZ = 20.0
+# Amplitudes of the dynamic-range sweep below the maximum stable amplitude
+SWEEP_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3)
+# Grid steps below the MSA that the dynamic-range sweep may fall back to
+MSA_MARGIN_STEPS = 8
+# Third-order NTF gain per doubling of the OSR, stated in the report's section 2.4
+REPORT_GAIN_PER_OCTAVE_DB = 21.0
 # Resonator coefficient of the report's section 6.3, at OSR 256
 REPORT_G = 9.03e-5
 # Bracket of the linear-model H_inf search, inside the synthesis limits
@@ -107,13 +115,14 @@ class Plot:
 
 @dataclass(frozen=True)
 class Table:
-    """One report table of one section."""
+    """One report table of one section; fitted_tone runs it on the tone fitted to table 13."""
 
     name: str
     title: str
     section: Section
     rows: tuple
     plot: Plot = None
+    fitted_tone: bool = False
 
 
 def real(value):
@@ -148,7 +157,7 @@ def make_row(label, report, change):
     return Row(label, figure(report), tuple(sorted(change.items())))
 
 
-def table(name, title, section, rows, plot=None):
+def table(name, title, section, rows, plot=None, fitted_tone=False):
     """A table from literal (label, report figure, change) rows."""
     built = tuple(make_row(*entry) for entry in rows)
     if not built:
@@ -158,7 +167,7 @@ def table(name, title, section, rows, plot=None):
         raise ValueError(f"table {name} repeats a row label")
     if plot is not None and any(plot.parameter not in entry.settings for entry in built):
         raise ValueError(f"table {name} plots {plot.parameter}, which a row leaves unset")
-    return Table(name, title, section, built, plot)
+    return Table(name, title, section, built, plot, fitted_tone)
 
 
 FINITE_GAIN = (
@@ -268,7 +277,7 @@ TABLES = {
         table("12", "op-amp noise", NOISE_ANALYSIS, OPAMP_NOISE,
               Plot("vn_v", "input-referred op-amp noise Vn (uV rms)", 1 / UV, True, "table12_opamp_noise")),
         table("13", "sampling jitter", NOISE_ANALYSIS, JITTER,
-              Plot("jitter_s", "rms sampling jitter (ps)", 1 / PS, slug="table13_jitter")),
+              Plot("jitter_s", "rms sampling jitter (ps)", 1 / PS, slug="table13_jitter"), fitted_tone=True),
         table("14", "each non-ideality alone and all together", NOISE_ANALYSIS, OVERALL_51),
         table("15", "behavioural model at OSR 256", BEHAVIOURAL_MODEL, OVERALL_52),
     )
@@ -337,30 +346,66 @@ def matched_h_inf(section, target_db=None):
     return float(optimize.brentq(excess, low, high, xtol=1e-4))
 
 
+def jitter_limit_db(tone_hz, jitter_s, osr):
+    """SNR that white sampling jitter alone leaves a tone, the du/dt model with 1/osr of it in band."""
+    return -20 * math.log10(2 * math.pi * tone_hz * jitter_s) + 10 * math.log10(osr)
+
+
+def fit_jitter_tone(rows=JITTER, section=NOISE_ANALYSIS):
+    """Tone at which the du/dt model on the report's ideal best fits its table 13, least squares in dB.
+
+    Returns the tone and the rms misfit over the rows.
+    """
+    points = [(change["jitter_s"], report) for _, report, change in rows]
+
+    def misfit(log_tone):
+        tone = 10**log_tone
+        return sum(
+            (combined_db(section.ideal_db, jitter_limit_db(tone, jitter, section.osr)) - report) ** 2
+            for jitter, report in points
+        )
+
+    band = section.fs / (2 * section.osr)
+    found = optimize.minimize_scalar(
+        misfit, bounds=(math.log10(LOWEST_TONE_HZ), math.log10(band)), method="bounded", options={"xatol": 1e-7}
+    )
+    if not found.success:
+        raise ValueError(f"the jitter tone fit to table 13 did not converge: {found.message}")
+    tone = float(10**found.x)
+    return tone, math.sqrt(misfit(found.x) / len(points))
+
+
 @dataclass(frozen=True)
 class Model:
-    """The scaled loop of one section with its test tone."""
+    """The unscaled loop of one section (c = 1), with its maximum stable amplitude."""
 
     section: Section
     h_inf: float
-    realised: crfb.Crfb
-    scaling: scale.Scaling
-    tone: spectrum.Tone
-    wave: np.ndarray
-    slope: np.ndarray
+    coefficients: crfb.Crfb
+    msa_dbfs: float
+    msa_peaks: tuple
+    samples: int
 
 
 def build(section, h_inf=None, samples=SAMPLES):
-    """Synthesize, realise and scale the loop of a section, and make its tone."""
+    """Synthesize and realise the loop of a section and find its maximum stable amplitude.
+
+    The states stay unscaled, as the report's g of section 6.3 shows its loop
+    ran with c = 1.
+    """
     h_inf = section.h_inf if h_inf is None else h_inf
     realised = crfb.realize(ntf.synthesize(3, section.osr, h_inf))
-    limits = (section.swing_v, section.swing_v)
-    scaling = scale.scale(
-        realised, section.vref, section.fs, section.osr, limits, samples=min(samples, scale.RUN_SAMPLES)
+    msa, peaks = scale.max_stable_amplitude(
+        realised, section.vref, section.fs, section.osr, samples=min(samples, scale.RUN_SAMPLES)
     )
-    tone = spectrum.Tone(samples, spectrum.coherent_bin(samples, section.fs, section.tone_hz), section.amplitude_v)
-    wave, slope = tone.wave(section.fs)
-    return Model(section, h_inf, realised, scaling, tone, wave, slope)
+    return Model(section, h_inf, realised, msa, tuple(float(value) for value in peaks), samples)
+
+
+def tone_of(entry, samples):
+    """The test tone of a table, the eq. (62) tone or the one fitted to table 13."""
+    section = entry.section
+    frequency = fit_jitter_tone()[0] if entry.fitted_tone else section.tone_hz
+    return spectrum.Tone(samples, spectrum.coherent_bin(samples, section.fs, frequency), section.amplitude_v)
 
 
 def gap(value, low, high):
@@ -382,24 +427,35 @@ def combined_db(ideal_db, added):
 
 @dataclass(frozen=True)
 class Outcome:
-    """Loop figures of one report row, one SNDR per realisation (NaN where unstable)."""
+    """Loop figures of one report row, one value per realisation (NaN where unstable).
+
+    snr_db leaves out the tone's in-band harmonics and is the figure compared
+    with the report's SNR. sndr_db keeps them and is shown on its own.
+    """
 
     row: Row
-    sndr_db: np.ndarray
+    snr_db: np.ndarray
     loop_ideal_db: float
     report_ideal_db: float
+    sndr_db: np.ndarray = None
 
     @property
     def unstable(self):
-        return int(np.count_nonzero(np.isnan(self.sndr_db)))
+        return int(np.count_nonzero(np.isnan(self.snr_db)))
 
     @property
     def loop_db(self):
-        return math.nan if self.unstable else float(np.median(self.sndr_db))
+        return math.nan if self.unstable else float(np.median(self.snr_db))
+
+    @property
+    def loop_sndr_db(self):
+        if self.sndr_db is None or np.any(np.isnan(self.sndr_db)):
+            return math.nan
+        return float(np.median(self.sndr_db))
 
     @property
     def spread_db(self):
-        return float(np.min(self.sndr_db)), float(np.max(self.sndr_db))
+        return float(np.min(self.snr_db)), float(np.max(self.snr_db))
 
     @property
     def difference_db(self):
@@ -448,52 +504,21 @@ class Outcome:
 
 
 @dataclass(frozen=True)
-class Harmonics:
-    """The ideal loop's in-band error split into the tone's harmonics and the rest."""
-
-    third_dbc: float
-    harmonics_dbc: float
-    snr_without_db: float
-
-
-def harmonics(output, tone_bin, osr):
-    """Harmonic content of the first row of a run, NaN for a third harmonic beyond the band."""
-    output = np.atleast_2d(output)[:1]
-    power = spectrum.power_spectrum(output)[0]
-    last = spectrum.band_bins(output.shape[1], osr)
-    figures = spectrum.figures(output, tone_bin, osr)
-    width = spectrum.TONE_HALF_WIDTH
-
-    # Sum each in-band harmonic over the tone's own width
-    parts = {
-        order: float(power[order * tone_bin - width : order * tone_bin + width + 1].sum())
-        for order in range(2, last // tone_bin + 1)
-        if order * tone_bin + width <= last
-    }
-    signal, noise = float(figures.signal_v2[0]), float(figures.noise_v2[0])
-    total = sum(parts.values())
-    return Harmonics(
-        third_dbc=10 * math.log10(parts[3] / signal) if 3 in parts else math.nan,
-        harmonics_dbc=10 * math.log10(total / signal) if total > 0 else -math.inf,
-        snr_without_db=10 * math.log10(signal / (noise - total)),
-    )
-
-
-@dataclass(frozen=True)
 class TableRun:
-    """Outcomes of one table on one loop, with the spectrum and state peaks of its ideal row."""
+    """Outcomes of one table on one loop, with the tone, third harmonic and state peaks of its ideal row."""
 
     table: Table
     model: Model
+    tone: spectrum.Tone
     outcomes: tuple
     seconds: float
-    ideal: Harmonics
+    ideal_third_dbc: float
     ideal_peaks: tuple
 
     @property
     def step_bounds(self):
         """Largest input step each ideal integrator can take, from the coefficients and state peaks."""
-        coefficients, section = self.model.scaling.coefficients, self.model.section
+        coefficients, section = self.model.coefficients, self.model.section
         (a1, a2, a3), b1, (c1, c2, _), g = coefficients.a, coefficients.b[0], coefficients.c, coefficients.g
         p1, p2, p3 = self.ideal_peaks
         return (
@@ -521,32 +546,78 @@ def run_table(entry, model, seed=SEED, realisations=REALISATIONS):
     start = time.perf_counter()
     owners = plan(entry.rows, realisations)
     changes = [{} if owner < 0 else entry.rows[owner].settings for owner in owners]
+    tone = tone_of(entry, model.samples)
+    wave, slope = tone.wave(section.fs)
 
     # Run all rows at once
     result = loop.simulate(
-        model.scaling.coefficients,
-        np.broadcast_to(model.wave, (len(owners), model.wave.size)),
+        model.coefficients,
+        np.broadcast_to(wave, (len(owners), wave.size)),
         section.vref,
         section.fs,
         section.osr,
         nonideal(changes, section.osr),
-        slopes=model.slope,
+        slopes=slope,
         seed=seed,
     )
-    sndr = spectrum.figures(result.output_v, model.tone.bin, section.osr).sndr_db
-    sndr = np.where(result.stable, sndr, np.nan)
+    found = spectrum.figures(result.output_v, tone.bin, section.osr)
+    snr = np.where(result.stable, found.snr_db, np.nan)
+    sndr = np.where(result.stable, found.sndr_db, np.nan)
 
-    # Compare each row with the loop's ideal
-    reference = float(sndr[0])
+    # Compare each row's SNR with the loop's ideal
+    reference = float(snr[0])
     if math.isnan(reference):
         raise ValueError(f"the ideal loop of section {section.name} ran unstable")
     outcomes = tuple(
-        Outcome(entry.rows[index], sndr[owners == index], reference, section.ideal_db)
+        Outcome(entry.rows[index], snr[owners == index], reference, section.ideal_db, sndr[owners == index])
         for index in range(len(entry.rows))
     )
-    ideal = harmonics(result.output_v[:1], model.tone.bin, section.osr)
     peaks = tuple(float(value) for value in result.state_peaks[0])
-    return TableRun(entry, model, outcomes, time.perf_counter() - start, ideal, peaks)
+    third = float(found.harmonic_dbc(3)[0])
+    return TableRun(entry, model, tone, outcomes, time.perf_counter() - start, third, peaks)
+
+
+@dataclass(frozen=True)
+class Range:
+    """Peak SNDR and dynamic range of the ideal loop, up to its stable limit and, for comparison, up to 0 dBFS."""
+
+    peak_db: float
+    peak_dbfs: float
+    range_db: float
+    full_scale_db: float
+    stable_dbfs: float
+    amplitudes: tuple
+
+
+def dynamic_range(model, seed=SEED):
+    """Sweep the ideal loop's eq. (62) tone over the stable amplitudes and fit its dynamic range.
+
+    The MSA comes from short runs of three other tones, so a full-length run
+    of the test tone may fail at it. The sweep therefore steps down from the
+    MSA on the MSA's own grid, for at most MSA_MARGIN_STEPS steps, and ends
+    the range at the highest amplitude below which every run was stable.
+    """
+    section = model.section
+    top = tuple(model.msa_dbfs - step * scale.STEP_DB for step in range(MSA_MARGIN_STEPS + 1))
+    amplitudes = tuple(sorted({float(level) for level in SWEEP_DBFS if level < top[-1]} | set(top)))
+    bin_ = spectrum.coherent_bin(model.samples, section.fs, section.tone_hz)
+    waves = [spectrum.Tone(model.samples, bin_, section.vref * 10 ** (level / 20)).wave(section.fs)[0]
+             for level in amplitudes]
+    result = loop.simulate(model.coefficients, np.array(waves), section.vref, section.fs, section.osr, seed=seed)
+
+    # End the range below the first unstable amplitude, which must lie near the MSA
+    failures = [level for level, stable in zip(amplitudes, result.stable) if not stable]
+    stable_dbfs = amplitudes[amplitudes.index(failures[0]) - 1] if failures else amplitudes[-1]
+    if stable_dbfs < top[-1]:
+        raise ValueError(
+            f"the ideal loop of section {section.name} ran unstable at {failures[0]} dBFS, "
+            f"more than {MSA_MARGIN_STEPS * scale.STEP_DB:g} dB below its MSA of {model.msa_dbfs} dBFS"
+        )
+    kept = amplitudes[: amplitudes.index(stable_dbfs) + 1]
+    sndr = spectrum.figures(result.output_v[: len(kept)], bin_, section.osr).sndr_db
+    peak, at, stable_range = spectrum.peak_and_range(kept, sndr, stable_to_dbfs=stable_dbfs)
+    _, _, full_scale = spectrum.peak_and_range(kept, sndr)
+    return Range(peak, at, stable_range, full_scale, stable_dbfs, kept)
 
 
 @dataclass(frozen=True)
@@ -556,6 +627,7 @@ class Study:
     main: dict
     second: dict
     models: dict
+    ranges: dict
     samples: int
     seed: int
     realisations: int
@@ -570,7 +642,7 @@ def run_study(names=None, samples=SAMPLES, seed=SEED, realisations=REALISATIONS,
     start = time.perf_counter()
 
     # Build the loops of each section in use
-    models = {}
+    models, ranges = {}, {}
     for section in SECTIONS:
         if not any(entry.section == section for entry in chosen):
             continue
@@ -580,16 +652,28 @@ def run_study(names=None, samples=SAMPLES, seed=SEED, realisations=REALISATIONS,
             model = build(section, h_inf, samples)
             models[(section.name, run)] = model
             report(
-                f"section {section.name} {run} loop: H_inf {h_inf:.3f}, MSA {model.scaling.msa_dbfs:.2f} dBFS, "
-                f"tone {model.tone.frequency(section.fs):.1f} Hz (bin {model.tone.bin}), "
-                f"g {model.realised.g:.4g} before scaling and {model.scaling.coefficients.g:.4g} after, "
-                f"{time.perf_counter() - began:.1f} s"
+                f"section {section.name} {run} loop: H_inf {h_inf:.3f}, MSA {model.msa_dbfs:.2f} dBFS, "
+                f"unscaled, g {model.coefficients.g:.4g}, {time.perf_counter() - began:.1f} s"
             )
         if section.osr == BEHAVIOURAL_MODEL.osr:
             report(
-                f"section {section.name}: resonator g {models[(section.name, 'main')].realised.g:.4g} "
+                f"section {section.name}: resonator g {models[(section.name, 'main')].coefficients.g:.4g} "
                 f"against {REPORT_G:.3g} in the report's section 6.3"
             )
+
+        # Sweep the main loop for its dynamic range
+        began = time.perf_counter()
+        found = dynamic_range(models[(section.name, "main")], seed)
+        ranges[section.name] = found
+        report(
+            f"section {section.name} main loop: dynamic range {found.range_db:.1f} dB up to the stable limit "
+            f"of {found.stable_dbfs:.2f} dBFS "
+            f"({found.full_scale_db:.1f} dB if run to 0 dBFS), peak SNDR {found.peak_db:.1f} dB at "
+            f"{found.peak_dbfs:.2f} dBFS, {len(found.amplitudes)} amplitudes, {time.perf_counter() - began:.1f} s"
+        )
+    if any(entry.fitted_tone for entry in chosen):
+        tone, misfit = fit_jitter_tone()
+        report(f"table 13: jitter tone {tone:.1f} Hz fitted to the report's rows, rms misfit {misfit:.2f} dB")
 
     # Run each table on both loops
     main, second = {}, {}
@@ -602,9 +686,10 @@ def run_study(names=None, samples=SAMPLES, seed=SEED, realisations=REALISATIONS,
             report(
                 f"table {entry.name} {run} loop (H_inf {model.h_inf:.2f}): "
                 f"{len(plan(entry.rows, realisations))} rows of {samples} samples, "
-                f"ideal {result.outcomes[0].loop_ideal_db:.1f} dB, lowest {lowest:.1f} dB, {result.seconds:.1f} s"
+                f"tone {result.tone.frequency(entry.section.fs):.1f} Hz, ideal SNR {result.outcomes[0].loop_ideal_db:.1f} dB, "
+                f"lowest {lowest:.1f} dB, {result.seconds:.1f} s"
             )
-    return Study(main, second, models, samples, seed, realisations, time.perf_counter() - start)
+    return Study(main, second, models, ranges, samples, seed, realisations, time.perf_counter() - start)
 
 
 def decibels(value, signed=False):
@@ -623,6 +708,7 @@ def span(pair, signed=False):
 
 
 def loop_cell(outcome):
+    """Median SNR of a row, with its spread over the realisations where noise is drawn."""
     text = decibels(outcome.loop_db)
     if outcome.row.random:
         low, high = outcome.spread_db
@@ -648,43 +734,63 @@ def peaks_text(values):
     return ", ".join(f"{value:.3f}" for value in values) + " V"
 
 
-def setup_values(section, main_model, second_model, main_run, second_run):
+def setup_values(section, main_model, second_model, main_run, second_run, found, jitter_run):
     """Label and value of each set-up item of one section."""
-    third = main_run.ideal.third_dbc
-    return [
+    third = main_run.ideal_third_dbc
+    coefficients = main_model.coefficients
+    values = [
         ("OSR", f"{section.osr}"),
         ("Sampling rate", f"{section.fs / 1e6:.4f} MHz"),
-        ("Tone", f"{main_model.tone.frequency(section.fs):.1f} Hz, bin {main_model.tone.bin} of {main_model.tone.samples}"),
+        ("Tone of every table but 13", f"{main_run.tone.frequency(section.fs):.1f} Hz, bin {main_run.tone.bin} of "
+                                       f"{main_run.tone.samples}"),
+    ]
+    if jitter_run is not None:
+        tone, misfit = fit_jitter_tone()
+        values.append((
+            "Tone of table 13, fitted to its rows",
+            f"{tone:.1f} Hz fitted (rms misfit {misfit:.2f} dB), run at {jitter_run.tone.frequency(section.fs):.1f} Hz, "
+            f"bin {jitter_run.tone.bin}",
+        ))
+    values += [
         ("Amplitude, reference", f"{section.amplitude_v:g} V, {section.vref:g} V"),
         ("Report's ideal SNR", f"{section.ideal_db:.1f} dB"),
         ("H_inf, main run", f"{main_model.h_inf:g}"),
-        ("Maximum stable amplitude, main run", f"{main_model.scaling.msa_dbfs:.2f} dBFS"),
-        ("State peaks at the MSA before scaling", peaks_text(main_model.scaling.unscaled_peaks)),
-        ("Coefficients a1, a2, a3 after scaling", ", ".join(f"{value:.4f}" for value in main_model.scaling.coefficients.a)),
-        ("Coefficients c1, c2, c3 after scaling", ", ".join(f"{value:.4f}" for value in main_model.scaling.coefficients.c)),
-        ("Resonator g before scaling (c = 1)", f"{main_model.realised.g:.4g}"),
-        ("Resonator g after scaling", f"{main_model.scaling.coefficients.g:.4g}"),
+        ("Maximum stable amplitude, main run", f"{main_model.msa_dbfs:.2f} dBFS"),
+        ("State peaks at the MSA, main run", peaks_text(main_model.msa_peaks)),
+        ("Coefficients a1, a2, a3", ", ".join(f"{value:.4f}" for value in coefficients.a)),
+        ("Coefficients c1, c2, c3, unscaled", ", ".join(f"{value:g}" for value in coefficients.c)),
+        ("Resonator g", f"{coefficients.g:.4g}"),
         ("Report's g, section 6.3", f"{REPORT_G:.3g}" if section.osr == BEHAVIOURAL_MODEL.osr else "not given"),
         ("Linear-model SQNR, main run", f"{linear_sqnr_db(section, main_model.h_inf):.1f} dB"),
-        ("Ideal loop SNDR, main run", f"{main_run.outcomes[0].loop_ideal_db:.1f} dB"),
+        ("Ideal loop SNR without the tone's harmonics, main run", f"{main_run.outcomes[0].loop_ideal_db:.1f} dB"),
+        ("Ideal loop SNDR, main run", f"{main_run.outcomes[0].loop_sndr_db:.1f} dB"),
         ("Third harmonic of the ideal loop, main run", f"{third:.1f} dBc" if math.isfinite(third) else "beyond the band"),
-        ("Ideal loop SNR without the tone's harmonics, main run", f"{main_run.ideal.snr_without_db:.1f} dB"),
+        ("Peak SNDR of the ideal loop, stable amplitudes only, main run", f"{found.peak_db:.1f} dB at {found.peak_dbfs:.2f} dBFS"),
+        ("Highest stable amplitude of the test tone, main run", f"{found.stable_dbfs:.2f} dBFS"),
+        ("Dynamic range of the ideal loop up to that amplitude, main run", f"{found.range_db:.1f} dB"),
+        ("The same line run up to 0 dBFS, not used", f"{found.full_scale_db:.1f} dB"),
         ("State peaks with the test tone, main run", peaks_text(main_run.ideal_peaks)),
         ("Integrator step bound, main run", peaks_text(main_run.step_bounds)),
         ("H_inf for the report's ideal in the linear model, second run", f"{second_model.h_inf:.2f}"),
-        ("Maximum stable amplitude, second run", f"{second_model.scaling.msa_dbfs:.2f} dBFS"),
-        ("Ideal loop SNDR, second run", f"{second_run.outcomes[0].loop_ideal_db:.1f} dB"),
-        ("Ideal loop SNR without the tone's harmonics, second run", f"{second_run.ideal.snr_without_db:.1f} dB"),
+        ("Maximum stable amplitude, second run", f"{second_model.msa_dbfs:.2f} dBFS"),
+        ("Ideal loop SNR without the tone's harmonics, second run", f"{second_run.outcomes[0].loop_ideal_db:.1f} dB"),
+        ("Ideal loop SNDR, second run", f"{second_run.outcomes[0].loop_sndr_db:.1f} dB"),
         ("State peaks with the test tone, second run", peaks_text(second_run.ideal_peaks)),
         ("Integrator step bound, second run", peaks_text(second_run.step_bounds)),
     ]
+    return values
 
 
 def setup_lines(study):
-    runs = {}
+    runs, jitter_runs = {}, {}
     for run, store in (("main", study.main), ("second", study.second)):
         for result in store.values():
-            runs.setdefault((result.table.section.name, run), result)
+            if result.table.fitted_tone:
+                jitter_runs.setdefault((result.table.section.name, run), result)
+            else:
+                runs.setdefault((result.table.section.name, run), result)
+    for key, result in jitter_runs.items():
+        runs.setdefault(key, result)
     sections = [section for section in SECTIONS if (section.name, "main") in runs]
     columns = [
         setup_values(
@@ -693,21 +799,118 @@ def setup_lines(study):
             study.models[(section.name, "second")],
             runs[(section.name, "main")],
             runs[(section.name, "second")],
+            study.ranges[section.name],
+            jitter_runs.get((section.name, "main")),
         )
         for section in sections
     ]
-    rows = [[label, *(column[index][1] for column in columns)] for index, (label, _) in enumerate(columns[0])]
+
+    # Line up the items, since only section 5.1 has a table 13
+    labels = list(dict.fromkeys(label for column in columns for label, _ in column))
+    rows = [[label, *(dict(column).get(label, "none") for column in columns)] for label in labels]
     lines = [
-        "Both sections run the loop with the parameters below. The second run keeps every assumption but H_inf, "
-        "which it sets so that the linear model reaches the report's ideal figure.",
+        "Both sections run the loop unscaled, with c1 = c2 = c3 = 1 as the report's g of section 6.3 implies. The "
+        "second run keeps every assumption but H_inf, which it sets so that the linear model reaches the report's "
+        "ideal figure.",
         "",
     ]
     header = ["Item", *(f"Section {section.name}" for section in sections)]
     return lines + list_table(header, rows, [40] + [30] * len(sections))
 
 
+@dataclass(frozen=True)
+class Check:
+    """One report figure against the report's own model of it."""
+
+    table: str
+    row: str
+    report_db: tuple
+    model_db: float
+    model: str
+
+    @property
+    def difference_db(self):
+        return gap(self.model_db, *self.report_db) * -1.0
+
+    @property
+    def consistent(self):
+        return abs(self.difference_db) <= TOLERANCE_DB
+
+
+def signal_v2(section):
+    return section.amplitude_v**2 / 2
+
+
+def report_checks():
+    """The report's figures against its own equations and its own other rows."""
+    checks = []
+    low, high = NOISE_ANALYSIS, BEHAVIOURAL_MODEL
+
+    # Compare the ideal's gain from OSR 128 to 256 with a third-order NTF's
+    ntf_gain = linear_sqnr_db(high, high.h_inf) - linear_sqnr_db(low, high.h_inf)
+    amplitude_db = 20 * math.log10(high.amplitude_v / low.amplitude_v)
+    checks.append(Check(
+        "14, 15", "Ideal modulation, gain from OSR 128 to 256", (high.ideal_db - low.ideal_db,) * 2, ntf_gain,
+        f"fixed third-order NTF, H_inf {high.h_inf:g}, with the tone {-amplitude_db:.1f} dB lower "
+        f"(section 2.4 states {REPORT_GAIN_PER_OCTAVE_DB:g} dB a doubling)",
+    ))
+
+    # Set kT/C rows against eq. (60)
+    for section, rows, name in ((low, SWITCH_NOISE, "11"), (high, OVERALL_52[6:7], "15")):
+        for label, report, change in rows:
+            alone = 10 * math.log10(signal_v2(section) / ktc_v2(change["cs_f"], section.osr))
+            checks.append(Check(name, label, figure(report), combined_db(section.ideal_db, alone),
+                                f"eq. (60) at OSR {section.osr}, {section.amplitude_v:g} V"))
+
+    # Set op-amp rows against Vn^2/OSR
+    for section, rows, name in ((low, OPAMP_NOISE, "12"), (high, OVERALL_52[7:8], "15")):
+        for label, report, change in rows:
+            alone = 10 * math.log10(signal_v2(section) / opamp_v2(change["vn_v"], section.osr))
+            checks.append(Check(name, label, figure(report), combined_db(section.ideal_db, alone),
+                                f"Vn^2/OSR at OSR {section.osr}, {section.amplitude_v:g} V"))
+
+    # Set jitter rows against du/dt on the tone fitted to table 13
+    tone, _ = fit_jitter_tone()
+    for section, rows, name in ((low, JITTER, "13"), (high, OVERALL_52[5:6], "15")):
+        for label, report, change in rows:
+            alone = jitter_limit_db(tone, change["jitter_s"], section.osr)
+            checks.append(Check(name, label, figure(report), combined_db(section.ideal_db, alone),
+                                f"du/dt at {tone:.0f} Hz, OSR {section.osr}"))
+
+    # Compare the saturation row of table 14 with the same clip level in table 10
+    checks.append(Check("14", OVERALL_51[4][0], figure(OVERALL_51[4][1]), SATURATION[3][1],
+                        "table 10 at the same ±1 V"))
+
+    # Add the report's own single rows up for its all-together rows
+    for section, rows, name in ((low, OVERALL_51, "14"), (high, OVERALL_52, "15")):
+        power = 10 ** (-section.ideal_db / 10)
+        for label, report, change in rows[1:-1]:
+            added = added_db(figure(report)[0], section.ideal_db, resolution=0.0)
+            power += 10 ** (-added / 10) if math.isfinite(added) else 0.0
+        label, report, _ = rows[-1]
+        checks.append(Check(name, label, figure(report), -10 * math.log10(power), "the table's own single rows added"))
+    return checks
+
+
+def check_lines(checks):
+    lines = heading("The report against its own models")
+    lines += [
+        "Each row sets a report figure against the model that the report's own equations, or its own other rows, "
+        "give for it on the report's ideal level. A row off by more than "
+        f"{TOLERANCE_DB:g} dB is a disagreement inside the report, whatever the loop does.",
+        "",
+    ]
+    rows = [
+        [check.table, check.row, span(check.report_db), decibels(check.model_db), check.model,
+         decibels(check.difference_db, signed=True), "yes" if check.consistent else "no"]
+        for check in checks
+    ]
+    header = ["Table", "Row", "Report (dB)", "Own model (dB)", "Model", "Report less model (dB)", "Consistent"]
+    return lines + list_table(header, rows, [8, 20, 11, 11, 28, 11, 11])
+
+
 def outcome_cells(outcome, difference=True):
-    cells = [outcome.row.label, span(outcome.row.report_db), loop_cell(outcome)]
+    cells = [outcome.row.label, span(outcome.row.report_db), loop_cell(outcome), decibels(outcome.loop_sndr_db)]
     if difference:
         cells.append(decibels(outcome.difference_db, signed=True))
     return cells + [
@@ -721,24 +924,28 @@ def outcome_cells(outcome, difference=True):
 def table_lines(result, second, command, seed):
     entry = result.table
     lines = heading(f"Table {entry.name}, {entry.title}")
+    tone = f"{result.tone.frequency(entry.section.fs):.1f} Hz"
+    if entry.fitted_tone:
+        tone += ", the tone fitted to this table"
     lines += [
-        f"Section {entry.section.name} of the report, run ``{command}``, seed {seed}. The change columns start from "
-        f"the ideal modulation, {entry.section.ideal_db:.1f} dB in the report and "
-        f"{decibels(result.outcomes[0].loop_ideal_db)} dB in this loop.",
+        f"Section {entry.section.name} of the report, run ``{command}``, seed {seed}, tone {tone}. The change columns "
+        f"start from the ideal modulation, {entry.section.ideal_db:.1f} dB in the report and "
+        f"{decibels(result.outcomes[0].loop_ideal_db)} dB SNR in this loop.",
         "",
     ]
-    header = ["Row", "Report SNR (dB)", "Loop SNDR (dB)", "Difference (dB)", "Report change (dB)",
+    header = ["Row", "Report SNR (dB)", "Loop SNR (dB)", "Loop SNDR (dB)", "Difference (dB)", "Report change (dB)",
               "Loop change (dB)", "Added error alone, report / loop (dB)", "Verdict"]
-    lines += list_table(header, [outcome_cells(outcome) for outcome in result.outcomes], [22, 10, 16, 10, 11, 10, 13, 10])
+    widths = [20, 9, 15, 9, 9, 9, 9, 12, 9]
+    lines += list_table(header, [outcome_cells(outcome) for outcome in result.outcomes], widths)
     if second is not None:
         lines += [
             f"Second run of table {entry.name}, H_inf {second.model.h_inf:.2f}, ideal "
-            f"{decibels(second.outcomes[0].loop_ideal_db)} dB:",
+            f"{decibels(second.outcomes[0].loop_ideal_db)} dB SNR:",
             "",
         ]
         header = [cell for cell in header if cell != "Difference (dB)"]
         rows = [outcome_cells(outcome, difference=False) for outcome in second.outcomes]
-        lines += list_table(header, rows, [24, 11, 17, 12, 11, 15, 10])
+        lines += list_table(header, rows, [22, 10, 16, 10, 10, 10, 12, 10])
     return lines
 
 
@@ -750,7 +957,9 @@ def write_tables(study, path, command):
         "",
         f"These tables were generated by ``{command}`` with seed {study.seed}, {study.samples:,} samples a run and "
         f"{study.realisations} noise realisations of each row that draws random noise, run as separate rows of one "
-        f"call. Noisy rows show the median with the lowest and highest realisation in brackets. A difference is "
+        f"call. The loop's SNR leaves out the tone's in-band harmonics and is the figure compared with the "
+        f"report's SNR. Its SNDR keeps them and stands in its own column. "
+        f"Noisy rows show the median with the lowest and highest realisation in brackets. A difference is "
         f"measured to the nearest end of a report range. The added error alone is the SNR of the error a row adds "
         f"to its own ideal, given only where the row lies more than {RESOLVED_DB:g} dB below that ideal. Each row "
         f"carries one of the verdicts below.",
@@ -776,6 +985,7 @@ def write_tables(study, path, command):
     lines += setup_lines(study)
     for name, result in study.main.items():
         lines += table_lines(result, study.second.get(name), command, study.seed)
+    lines += check_lines(report_checks())
     path.write_text("\n".join(lines).rstrip() + "\n")
     return path
 
@@ -817,7 +1027,7 @@ def plot_table(result, second, folder, command, seed):
         absolute.axhline(ideal, color=colour, linestyle=":", linewidth=1)
 
     # Label the axes
-    for axes, title in ((absolute, "SNR (dB)"), (change, "change from the ideal (dB)")):
+    for axes, title in ((absolute, "SNR without harmonics (dB)"), (change, "change from the ideal (dB)")):
         axes.set_ylabel(title)
         axes.set_xlabel(entry.plot.axis)
         axes.grid(True, alpha=0.3)
