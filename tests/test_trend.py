@@ -270,6 +270,7 @@ def test_smoke_run_of_table_14(smoke):
 
     # Run unscaled, and compare the SNR without harmonics, which lies above the SNDR
     assert smoke.model.coefficients.c == (1.0, 1.0, 1.0)
+    assert smoke.ideal_sndr_db == smoke.outcomes[0].loop_sndr_db
     assert all(np.all(result.snr_db >= result.sndr_db) for result in smoke.outcomes)
 
 

@@ -512,6 +512,7 @@ class TableRun:
     tone: spectrum.Tone
     outcomes: tuple
     seconds: float
+    ideal_sndr_db: float
     ideal_third_dbc: float
     ideal_peaks: tuple
 
@@ -574,7 +575,7 @@ def run_table(entry, model, seed=SEED, realisations=REALISATIONS):
     )
     peaks = tuple(float(value) for value in result.state_peaks[0])
     third = float(found.harmonic_dbc(3)[0])
-    return TableRun(entry, model, tone, outcomes, time.perf_counter() - start, third, peaks)
+    return TableRun(entry, model, tone, outcomes, time.perf_counter() - start, float(sndr[0]), third, peaks)
 
 
 @dataclass(frozen=True)
@@ -763,7 +764,7 @@ def setup_values(section, main_model, second_model, main_run, second_run, found,
         ("Report's g, section 6.3", f"{REPORT_G:.3g}" if section.osr == BEHAVIOURAL_MODEL.osr else "not given"),
         ("Linear-model SQNR, main run", f"{linear_sqnr_db(section, main_model.h_inf):.1f} dB"),
         ("Ideal loop SNR without the tone's harmonics, main run", f"{main_run.outcomes[0].loop_ideal_db:.1f} dB"),
-        ("Ideal loop SNDR, main run", f"{main_run.outcomes[0].loop_sndr_db:.1f} dB"),
+        ("Ideal loop SNDR, main run", f"{main_run.ideal_sndr_db:.1f} dB"),
         ("Third harmonic of the ideal loop, main run", f"{third:.1f} dBc" if math.isfinite(third) else "beyond the band"),
         ("Peak SNDR of the ideal loop, stable amplitudes only, main run", f"{found.peak_db:.1f} dB at {found.peak_dbfs:.2f} dBFS"),
         ("Highest stable amplitude of the test tone, main run", f"{found.stable_dbfs:.2f} dBFS"),
@@ -774,7 +775,7 @@ def setup_values(section, main_model, second_model, main_run, second_run, found,
         ("H_inf for the report's ideal in the linear model, second run", f"{second_model.h_inf:.2f}"),
         ("Maximum stable amplitude, second run", f"{second_model.msa_dbfs:.2f} dBFS"),
         ("Ideal loop SNR without the tone's harmonics, second run", f"{second_run.outcomes[0].loop_ideal_db:.1f} dB"),
-        ("Ideal loop SNDR, second run", f"{second_run.outcomes[0].loop_sndr_db:.1f} dB"),
+        ("Ideal loop SNDR, second run", f"{second_run.ideal_sndr_db:.1f} dB"),
         ("State peaks with the test tone, second run", peaks_text(second_run.ideal_peaks)),
         ("Integrator step bound, second run", peaks_text(second_run.step_bounds)),
     ]
