@@ -893,6 +893,22 @@ def report_checks():
     return checks
 
 
+def settling_residuals(step_v=None, section=NOISE_ANALYSIS):
+    """Error left by the loop's settling model after a full-swing step, for each row of table 9.
+
+    The report's table 10 keeps the states inside ±1 V, so no integrator
+    step exceeds 2 V.
+    """
+    step = 2 * SATURATION[3][2]["saturation_v"] if step_v is None else step_v
+    residuals = []
+    for label, report, change in SETTLING:
+        integrator = loop.Integrator(gbw_hz=change["gbw_hz"], slew_v_per_s=change["slew_v_per_us"] * 1e6)
+        stage = loop.Stage(integrator, 1, 0, 1.0)
+        left = step - float(loop.settle(np.zeros(1), np.full(1, step), stage, 0.5 / section.fs)[0])
+        residuals.append((label, report, left))
+    return step, residuals
+
+
 def check_lines(checks):
     lines = heading("The report against its own models")
     lines += [
@@ -907,7 +923,18 @@ def check_lines(checks):
         for check in checks
     ]
     header = ["Table", "Row", "Report (dB)", "Own model (dB)", "Model", "Report less model (dB)", "Consistent"]
-    return lines + list_table(header, rows, [8, 20, 11, 11, 28, 11, 11])
+    lines += list_table(header, rows, [8, 20, 11, 11, 28, 11, 11])
+
+    # Give the settling error of the largest step the report's swings allow
+    step, residuals = settling_residuals()
+    lines += [
+        f"The table below gives, for each row of table 9, the error that the loop's single-pole settling model "
+        f"leaves after a {step:g} V step in half a clock period at {NOISE_ANALYSIS.fs / 1e6:.4f} MHz. A {step:g} V "
+        f"step is the largest the report's ±1 V states of table 10 allow.",
+        "",
+    ]
+    rows = [[label, f"{report:.1f}", f"{left * 1e6:.3g}"] for label, report, left in residuals]
+    return lines + list_table(["Row of table 9", "Report SNR (dB)", "Error left (uV)"], rows, [40, 30, 30])
 
 
 def outcome_cells(outcome, difference=True):
