@@ -4,21 +4,24 @@ Noise-budget trend against the reference report
 This page reruns the noise budget of the report "A 107dB DR, 106dB SNDR
 Sigma-Delta ADC Using a Charge-Pump Integrator for Audio Application" on the
 project's behavioural loop. You get the report's tables 8 to 14 (section 5.1)
-and table 15 (section 5.2) side by side with the SNDR of this loop, and a
-statement for each row of whether the loop moves the way the report says.
-The absolute levels differ, so the page compares the trends, that is how far
-each non-ideality pulls a row below its own ideal.
+and table 15 (section 5.2) side by side with this loop, and a statement for
+each row of whether the loop moves the way the report says. The loop's SNR
+without the tone's harmonics is the figure compared with the report's SNR.
+Its SNDR stands in a column of its own. The absolute levels differ, so the
+page compares the trends, that is how far each non-ideality pulls a row
+below its own ideal.
 
 The loop
 --------
 
 The loop is the third-order CRFB modulator of ``trowelsize.modulator``, with
 a three-level quantizer and a DAC of one reference voltage per level. Its NTF
-has an out-of-band gain H_inf of 1.5 and optimised zeros. Its states are
-scaled so that the first two integrators swing to ±1 V at the maximum stable
-amplitude (MSA), and the input feeds the first integrator only. One call of
-``loop.simulate`` runs every row of a table at once, with one set of
-non-idealities per row.
+has an out-of-band gain H_inf of 1.5 and optimised zeros. The study runs it
+unscaled, with c1 = c2 = c3 = 1, and the input feeds the first integrator
+only. The report's resonator coefficient of 9.03e-5 in its section 6.3 is the
+one of optimised zeros at OSR 256 with c = 1, so its loop ran unscaled too.
+One call of ``loop.simulate`` runs every row of a table at once, with one set
+of non-idealities per row.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +34,7 @@ non-idealities per row.
      - Finite DC gain
      - The same gain on all three integrators, or 58, 58 and 50 dB in
        table 15, with the pole (1 + A)/(1 + A + C1/C2) of the report's
-       eq. (54). C1/C2 is each integrator's own input coefficient.
+       eq. (54). C1/C2 is each integrator's own input coefficient, a1 on the first and c = 1 on the other two.
    * - 9
      - GBW and slew rate
      - All three integrators, single-pole settling with β = 1 over half a
@@ -58,9 +61,10 @@ non-idealities per row.
 Running the study
 -----------------
 
-You run the whole study from the project root with the command below. It
-prints a line for each loop it builds and for each table it runs, with the
-wall time, and the run that made this page took about two minutes.
+You run the whole study from the project root with the command below, or
+with ``make trend``. It prints a line for each loop it builds, for each
+dynamic-range sweep, for the jitter-tone fit and for each table it runs,
+with the wall time. The run that made this page took about one minute.
 
 .. code-block:: text
 
@@ -78,7 +82,9 @@ wall time, and the run that made this page took about two minutes.
    * - ``--seed``
      - Seed of the noise generator, 1 unless you give another.
    * - ``--samples``
-     - Samples of each run, 65,536 unless you give another.
+     - Samples of each run, 65,536 unless you give another. At 4,096 the
+       ideal loop of section 5.1 idles at -100 dBFS, and the dynamic-range
+       sweep stops with an error.
    * - ``--tables``
      - Report tables to run, all of 8 to 15 unless you name some. An unknown
        table stops the run before anything is written.
@@ -90,9 +96,8 @@ eight. The generated file records the command and the seed that made it.
 
 Every table also runs a second time on a loop whose H_inf is set so that the
 linear model reaches the report's ideal figure. This second run is a changed
-assumption and is listed apart from the main run. It exists because the main
-loop's ideal level is 20 dB below the report's at OSR 128, and a floor that
-low hides the small changes of tables 8, 9, 10 and 13.
+assumption and is listed apart from the main run. It places the loop's
+ideal near the report's, so that small changes show above the floor.
 
 Parameters
 ----------
@@ -128,6 +133,10 @@ give, and the study takes the values shown.
      - Tables 8 to 14
      - Table 15
      - Report
+   * - State scaling
+     - None, c = 1
+     - None, c = 1
+     - Report, from its g of section 6.3
    * - NTF
      - H_inf 1.5, optimised zeros
      - H_inf 1.5, optimised zeros
@@ -136,15 +145,15 @@ give, and the study takes the values shown.
      - 1 V
      - 1 V
      - Assumed, as the design runs from 1 V
-   * - State scaling
-     - ±1 V at the MSA
-     - ±1 V at the MSA
-     - Assumed
-   * - Tone
+   * - Tone of every table but 13
      - 3014.6 Hz, the odd bin nearest 2953.5 Hz
      - 2968.8 Hz, the odd bin nearest 2953.5 Hz
      - Assumed. 2953.5 Hz is the frequency at which eq. (62) gives 124 dB
        with 34 ps.
+   * - Tone of table 13
+     - 5254.1 Hz, the odd bin nearest the fitted 5242.6 Hz
+     - none
+     - Fitted to the report's table 13, see below
    * - Samples and window
      - 65,536, Hann
      - 65,536, Hann
@@ -162,25 +171,82 @@ give, and the study takes the values shown.
      - 8, seed 1
      - Assumed
 
+The report states no tone frequency. Jitter costs a tone in proportion to its
+frequency, so the study takes the tone from a least-squares fit of the du/dt
+model, -20 log(2π f t) + 10 log(OSR), added to the report's 124.2 dB ideal,
+to the seven rows of table 13. The fit gives 5242.6 Hz with an rms misfit of
+0.26 dB, and table 13 runs at the nearest odd bin, 5254.1 Hz. Every other
+table keeps the eq. (62) tone.
+
 How the rows are compared
 -------------------------
 
-The generated tables give four comparisons for each row. The difference is
-this loop's SNDR less the report's SNR, taken to the nearer end where the
-report gives a range. The change is each figure less its own ideal, 124.2 dB
-(section 5.1) or 134.8 dB (section 5.2) for the report, and the loop's ideal
-row for the loop. The added error alone is the SNR that the error of that
-row would give on its own, found by removing the ideal's error power from
-the row's, and is given only for drops of more than 1 dB. The verdict is
-"trend agrees" when the two changes lie within 1.5 dB, the spread the report
-itself gives for its noisy all-together row. It is "added error agrees" when
-the added errors lie within 1.5 dB, "under the floor" when neither the loop
-nor the report's added error would move this loop by 1 dB, and "miss"
-otherwise.
+The generated tables give four comparisons for each row, all of them on the
+loop's SNR without the tone's harmonics. A harmonic counts where its three
+bins lie wholly inside the band. The difference is this loop's SNR less the
+report's SNR, taken to the nearer end where the report gives a range. The
+change is each figure less its own ideal, 124.2 dB (section 5.1) or 134.8 dB
+(section 5.2) for the report, and the loop's ideal row for the loop. The
+added error alone is the SNR that the error of that row would give on its
+own, found by removing the ideal's error power from the row's, and is given
+only for drops of more than 1 dB. The verdict is "trend agrees" when the two
+changes lie within 1.5 dB, the spread the report itself gives for its noisy
+all-together row. It is "added error agrees" when the added errors lie within
+1.5 dB, "under the floor" when neither the loop nor the report's added error
+would move this loop by 1 dB, and "miss" otherwise.
 
 The 1 dB resolution comes from the loop itself. The loop is deterministic,
 so any small change to it reshuffles its quantization noise, and the ideal
 row then moves by up to about 1 dB although nothing was added.
+
+The SNDR column keeps the harmonics. The ideal loop of section 5.1 has its
+third harmonic at -105.3 dBc, which holds its SNDR at 104.3 dB against an SNR
+of 112.6 dB. Clipping also shows mostly as harmonics, so for table 10 read
+both columns.
+
+The generated file ends with two tables about the report alone. The first
+sets each report figure against the report's own equations or its other
+rows. The second gives the error that the loop's settling model leaves after
+a 2 V step for each row of table 9. Both decide whose a miss is.
+
+Dynamic range
+-------------
+
+The study sweeps the ideal main loop with its test tone from -100 dBFS up to
+the highest amplitude at which that tone runs stable, and fits a unit-slope
+line through the points at or below -30 dBFS. The dynamic range runs from
+where that line crosses 0 dB up to the highest stable amplitude, never up to
+0 dBFS. The maximum stable amplitude (MSA) comes from short runs of three
+other tones, so the sweep steps down from it in 0.25 dB steps, at most 2 dB,
+until the full-length run is stable. ``spectrum.peak_and_range`` takes that
+limit as ``stable_to_dbfs`` and leaves every amplitude above it out of the
+peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Ideal main loop, from ``python -m trowelsize.modulator.trend --out doc``, seed 1
+     - Section 5.1
+     - Section 5.2
+   * - MSA of the three-tone search
+     - -1.25 dBFS
+     - -1.00 dBFS
+   * - Highest stable amplitude of the test tone
+     - -1.25 dBFS
+     - -1.25 dBFS
+   * - Peak SNDR at stable amplitudes
+     - 109.6 dB at -1.25 dBFS
+     - 129.1 dB at -1.25 dBFS
+   * - Dynamic range up to the stable amplitude
+     - 110.5 dB
+     - 130.5 dB
+   * - The same line run up to 0 dBFS, not used
+     - 111.8 dB
+     - 131.7 dB
+
+The report's 107 dB dynamic range is a measured figure of its chip, and this
+page does not compare it with the ideal loop.
 
 Results
 -------
@@ -191,10 +257,10 @@ Plots
 -----
 
 Each plot shows the report and both runs of the loop against the swept
-parameter. The left panel gives the absolute SNR with the ideal levels as
-dotted lines, and the right panel the change from each ideal. Error bars
-span the eight noise realisations. All six plots come from
-``python -m trowelsize.modulator.trend --out doc`` with seed 1.
+parameter. The left panel gives the absolute SNR, the loop's without
+harmonics, with the ideal levels as dotted lines, and the right panel the
+change from each ideal. Error bars span the eight noise realisations. All six
+plots come from ``python -m trowelsize.modulator.trend --out doc`` with seed 1.
 
 Table 8, finite DC gain, from ``python -m trowelsize.modulator.trend --out doc``, seed 1.
 
@@ -229,185 +295,186 @@ Table 13, sampling jitter, from ``python -m trowelsize.modulator.trend --out doc
 Where the trends agree
 ----------------------
 
-The figures below are those of the run named above, seed 1.
+The figures below are those of the run ``python -m trowelsize.modulator.trend --out doc``, seed 1.
 
 Table 8, finite DC gain
-   At 80, 60 and 54 dB both the report and the loop stay within 0.3 dB of
-   their ideals. At 52 and 50 dB the report loses 1.7 and 3.8 dB, while the
-   main loop loses at most 0.4 dB. The report's added error there, 127.4 and
-   122.7 dB, is too small to move a 104.3 dB floor, so the main run cannot
-   tell. The second run, with its 121.9 dB floor, agrees at 52 dB and loses
-   1.6 dB at 50 dB against the report's 3.8 dB.
+   At 80, 60 and 54 dB both the report and the main loop stay within 1.1 dB
+   of their ideals, and the main loop does not tell 52 dB from its floor. The
+   second run agrees at all five rows, losing 2.4 dB at 50 dB against the
+   report's 3.8 dB.
 
 Table 9, GBW and slew rate
    Nine of the twelve rows agree in both runs, all of them rows where the
    report loses 0.9 dB or less. The report's drops at 12 MHz with 90 and
-   80 V/us and at 40 MHz with 30 V/us do not appear in either run.
+   80 V/us and at 40 MHz with 30 V/us appear in neither run, and are listed
+   as the report's misses below.
 
 Table 10, saturation voltage
-   From ±3 V down to ±1 V neither the report nor the main loop changes. Both
-   fall off a cliff below ±1 V, but at different points and by different
-   amounts. With the 0.5 V tone the main loop's states peak at 0.64, 0.72 and
-   0.48 V, so ±0.8 V clips nothing, and ±0.6 V breaks the loop down to
-   60.6 dB where the report still gives 104.9 dB. The second run's states
-   peak at 0.85, 0.86 and 1.15 V, so it already loses 1.7 dB at ±1 V.
+   From ±3 V down to ±1 V neither the report nor the main loop changes. The
+   unscaled main loop's states peak at 0.158, 0.459 and 0.957 V with the
+   0.5 V tone, so ±0.8 V clips the third state.
 
 Table 11, switch kT/C noise
-   The added error agrees for 2 pF to 0.5 pF in the main run, and every row
-   agrees in the second run. The main run's trend cannot agree, because its
-   ideal sits 19.9 dB lower and kT/C noise then costs it less. From 2 pF to
-   0.5 pF the report's figures lie within 1 dB of its own eq. (60), which
-   gives 98.9, 97.6, 95.9 and 92.9 dB.
+   From 2 pF to 0.5 pF the added error agrees in the main run, and the
+   second run agrees at those rows too. The loop's 1 pF row gives 95.8 dB
+   against the report's 96.6 dB.
 
 Table 12, op-amp noise
-   The added error agrees for 50 and 20 uV in the main run and for all five
-   rows in the second run. At 10 uV and below the noise lies under the main
-   loop's floor. The report's figures follow the Vn²/OSR model within 0.7 dB.
+   At 50 and 20 uV the added error agrees in the main run. The second run
+   agrees in trend at all five rows, within 0.6 dB. The report's rows follow
+   the Vn²/OSR model within 0.5 dB.
 
 Table 13, sampling jitter
-   From 34 to 100 ps the report and both runs agree, and the second run also
-   agrees at 150 ps. In the main run no jitter row can show an effect,
-   because the du/dt model at 3.01 kHz, 0.5 V and OSR 128 puts the jitter
-   error at 144.9 dB for 34 ps and 126.0 dB for 300 ps, far under 104.3 dB.
+   On the fitted 5254.1 Hz tone the second run agrees in trend at all seven
+   rows, within 0.8 dB. The main run's rows lie under its floor, as its
+   ideal of 111.8 dB on that tone hides the report's added errors, whose
+   SNR is 120.6 dB or more.
 
 Table 14, each alone and all together
    In the main run every single non-ideality but op-amp noise agrees in
-   trend or added error, and op-amp noise lies under the floor. All
-   non-idealities together give 95.3 dB, from 95.0 to 96.1 dB over the eight
-   realisations, inside the report's 95 to 96.5 dB. In the second run every
-   row agrees, and all together give 95.8 dB. The report's saturation row
-   gives 123.6 dB here against 124.2 dB for the same ±1 V in its table 10.
+   trend or added error. All non-idealities together give 95.9 dB, from
+   95.6 to 96.6 dB over the eight realisations, inside the report's 95 to
+   96.5 dB.
 
 Table 15, behavioural model at OSR 256
-   GBW, slew rate and saturation change neither the report nor the loop. The
-   loop's resonator coefficient before scaling is g = 9.036e-5, which matches
-   the report's 9.03e-5 of section 6.3. That is the coefficient of the
-   optimised zeros with unit c coefficients. After the state scaling the
-   loop uses 2.417e-4. All together the main loop gives 107.2 dB, inside the
-   report's 107 to 107.5 dB, but this agreement pairs two misses of opposite
-   sign, listed below.
+   Unscaled, the loop's resonator coefficient is g = 9.036e-5, the report's
+   9.03e-5. With c = 1 the finite-gain pole of eq. (54) uses C1/C2 = 1 on the
+   second and third integrators, and 58, 58 and 50 dB cost the main loop
+   2.8 dB against the report's 4.2 dB, so the row agrees. Scaled states
+   would take C1/C2 from the scaled coefficients and lose less. GBW, slew rate and
+   saturation change neither the report nor the main loop. All together the
+   main loop gives 107.9 dB against the report's 107 to 107.5 dB.
 
 Listed misses
 -------------
 
-These rows disagree, and they stay in the tables above. A row that the main
-run marks "under the floor" is listed here when the second run, or the way
-the loop behaves, shows the disagreement.
+Every row marked "miss" in either run is listed here, with whose miss it is.
+A miss is the report's when the report's figure departs by more than 1.5 dB
+from its own equations or its own other rows, in the two tables at the end
+of the generated file. It is the loop's when the report is consistent there
+and the loop is not. All figures come from ``python -m trowelsize.modulator.trend --out doc``, seed 1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 14 16 36
+   :widths: 9 19 12 14 9 37
 
    * - Table
      - Row
      - Report (dB)
-     - Loop (dB)
-     - Reason
+     - Loop SNR (dB)
+     - Whose
+     - Numbers
    * - 14, 15
      - Ideal modulation
      - 124.2, 134.8
-     - 104.3, 124.3
-     - The report's NTF and quantizer scaling are not the ones assumed here.
-       The linear model gives 109.0 dB at OSR 128 and needs H_inf 2.27 for
-       124.2 dB, but only H_inf 1.73 for the report's 134.8 dB at OSR 256.
-       The report gains 10.6 dB from OSR 128 to 256 although its tone also
-       falls by 1.9 dB, where a fixed third-order NTF gains 21 dB per octave.
-       The loop's own SNDR at OSR 128 is a further 4.7 dB below the linear
-       model, because its third harmonic at -105.3 dBc dominates. Without the
-       harmonics its SNR is 112.6 dB.
+     - 112.6, 131.7
+     - Report's, then the loop's
+     - The report gains 10.6 dB from OSR 128 to 256. A fixed third-order NTF
+       gains 21.0 dB, which its own section 2.4 also states, and 19.1 dB
+       once the 0.4 V tone of section 5.2 is counted. From its 134.8 dB at
+       OSR 256 the report's ideal at OSR 128 would be about 115.7 dB, so
+       8.5 dB of the 11.6 dB gap is the report's. The 3.1 dB left at both
+       OSRs is the loop's, from its assumed NTF and quantizer scaling.
    * - 8
-     - 50 dB
+     - 50 dB, main run
      - 120.4
-     - 120.3 in the second run, -1.6 against -3.8
-     - Not known. One possible reason is the capacitor ratio of eq. (54).
-       The loop takes C1/C2 from its scaled coefficients, 0.18 to 0.39, and
-       the report does not state the ratios its simulation used.
+     - 111.3
+     - Loop's
+     - The main loop loses 1.3 dB against the report's 3.8 dB. The second
+       run, with its ideal near the report's, loses 2.4 dB and agrees, so
+       the miss belongs to the main loop's lower ideal and its NTF.
    * - 9
      - 12 MHz with 90 and 80 V/us, 40 MHz with 30 V/us
      - 118.8, 112.8, 121.8
-     - 121.0, 121.0, 121.3 in the second run
-     - These settings leave no visible error in this loop's settling model.
-       At 12 MHz, τ = 13.3 ns and SR × τ is 1.19 V at 90 V/us and 1.06 V at
-       80 V/us, above the main loop's integrator step bound of 0.63 V, and
-       settling leaves 0.13 % of each step. The second run's step bound is
-       1.03 V, and its three 12 MHz rows lose the same 0.9 dB
-       whatever the slew rate. At 40 MHz and 30 V/us, SR × τ is 0.12 V and a
-       0.63 V step slews for 17 ns, then settles for 18 τ. The report's drops
-       need larger steps or another settling model. Its integrator swings are
-       shown only in its Figure 46, whose values the text does not give, so
-       the exact reason is not known.
+     - 112.9, 112.9, 112.6 (second run 124.3, 125.2, 124.7)
+     - Report's
+     - With the states inside ±1 V, as the report's table 10 shows, no step
+       exceeds 2 V. After a 2 V step the report's lossless 12 MHz, 100 V/us
+       row leaves 2.77 mV, 15.6 times the 178 uV of its 40 MHz, 30 V/us row,
+       which loses 2.4 dB, and 35 times the 79 uV of its 20 MHz, 80 V/us
+       row, which loses 0.9 dB. No settling of the single-pole kind that
+       its Figure 44 describes can order these rows. From 100 to 80 V/us at
+       12 MHz the error grows only from 2.77 to 3.23 mV, while the report
+       loses 11.4 dB.
    * - 10
-     - ±0.8 V and ±0.6 V
+     - ±0.8 V and ±0.6 V, main run
      - 120.3, 104.9
-     - 104.3, 60.6 in the main run
-     - The states' peaks against the clip level differ between the report
-       and this loop. The loop's scaling puts the ±1 V swing at the MSA of
-       -1.25 dBFS, 4.8 dB above the 0.5 V tone, and the report's integrator
-       swings are not given in its text. Why the report degrades gently at
-       ±0.6 V is not known.
-   * - 10
-     - ±1 V, second run
-     - 124.2
-     - 120.2
-     - The second run's third state peaks at 1.15 V with the 0.5 V tone, so
-       ±1 V clips it. This belongs to the changed H_inf, not to the report.
+     - 96.2, 77.1
+     - Loop's
+     - The report's own ±1 V rows of tables 10 and 14 agree within 0.6 dB.
+       The loop's third state peaks at 0.957 V, so ±0.8 V clips it and
+       costs 16.4 dB against the report's 3.9 dB. The report gives its
+       swings only in its Figure 46, so the loop's swing is the one known to
+       differ.
+   * - 10, 14, 15
+     - Saturation, and all together in table 14, second run
+     - 124.2 to 104.9 (table 10), 123.6 and 95 to 96.5 (table 14), 134.8
+       (table 15)
+     - 122.8 to 60.6 (table 10), 87.6 and 87.1 (table 14), 131.5
+       (table 15)
+     - Loop's
+     - The second run's states peak at 0.706, 1.252 and 2.297 V at OSR 128
+       and at 0.245, 0.595 and 1.086 V at OSR 256, so ±2 V and ±1 V clip
+       them. This belongs to the changed H_inf.
    * - 11
-     - 2.5 pF, main run
+     - 2.5 pF, both runs
      - 101.8
-     - 98.6
-     - The report's row lies 1.9 dB above its own eq. (60), which gives
-       99.9 dB. Why is not known.
-   * - 13
-     - 200, 250 and 300 ps, second run
-     - 121.5, 120.7, 119.0
-     - 120.7, 120.4, 120.1
-     - Not known. The report's added error at 300 ps, 120.6 dB, is 5.4 dB
-       larger than the du/dt model gives at 3.01 kHz. A tone near 5.6 kHz
-       would account for it, and the report states no tone frequency.
+     - 99.8, 99.9
+     - Report's
+     - Eq. (60) on the report's ideal gives 99.8 dB, and the report's row
+       lies 2.0 dB above it. The loop lies on eq. (60).
+   * - 12, 14
+     - 10, 8.3 and 5 uV, and 8.3 uV in table 14, main run
+     - 111.4, 112.8, 116.6, 112.8
+     - 110.1, 110.6, 112.6, 110.6
+     - Loop's
+     - The report follows Vn²/OSR within 0.5 dB, and the second run agrees
+       at every row within 0.6 dB. The main loop's added error is 2.1 and
+       2.0 dB smaller than the report's at 10 and 8.3 uV, and 5 uV leaves
+       it at 112.6 dB. The noise changes the main loop's own floor, which is
+       not a fixed noise at 112.6 dB. The rows differ from the report by
+       1.3, 2.2 and 4.0 dB.
    * - 15
-     - Finite DC gain, 58, 58 and 50 dB
+     - Finite DC gain, 58, 58 and 50 dB, second run
      - 130.6
-     - 123.6 in the main run, 134.0 in the second
-     - Not known. The second run loses nothing where the report loses
-       4.2 dB. The capacitor ratio named for table 8 is one possible reason.
+     - 134.2
+     - Loop's
+     - The second run loses 2.6 dB against the report's 4.2 dB, 0.1 dB past
+       the tolerance, where the main run agrees. This belongs to the changed
+       H_inf.
    * - 15
      - Sampling jitter, 17 ps
      - 130.7
-     - 124.5, 134.6 in the second run
-     - Not known. The du/dt model gives 154.1 dB at 2.97 kHz, 0.4 V and
-       OSR 256. The report's 132.8 dB of added error would need a tone near
-       34 kHz, above the 20 kHz band.
+     - 131.1, 136.6 in the second run
+     - Report's
+     - The tone fitted to the report's table 13 gives 134.6 dB for 17 ps at
+       OSR 256, and the report's row lies 3.9 dB below it. Halving the
+       jitter and doubling the OSR should gain 9 dB on table 13's 34 ps row,
+       which already loses nothing.
    * - 15
-     - Switch kT/C noise, Cs 10 pF
+     - Switch kT/C noise, Cs 10 pF, second run
      - 110.4
-     - 107.2
-     - Not known. Eq. (60) gives 106.9 dB at 10 pF, OSR 256 and 0.4 V, and
-       the loop follows it. The report's row lies 3.5 dB above, although its
-       section 5.1 rows follow the same equation.
+     - 107.9
+     - Report's
+     - Eq. (60) gives 106.9 dB at 10 pF, OSR 256 and 0.4 V, and the report's
+       row lies 3.5 dB above it, although its table 11 follows the same
+       equation within 1 dB from 2 pF down. The main run agrees only in
+       trend, as both drop by about 24 dB from ideals that differ.
    * - 15
-     - Op-amp noise, Vn 1.5 uV
+     - Op-amp noise, Vn 1.5 uV, both runs
      - 108.0
-     - 123.2
-     - Not known. The Vn²/OSR model that fits the report's table 12 gives
-       129.6 dB for 1.5 uV at OSR 256, and would need about 18 uV rms for
-       108 dB.
-   * - 15
-     - All non-idealities
-     - 107 to 107.5
-     - 107.2
-     - The figure agrees, but only because the loop's kT/C row is 3.1 dB
-       worse and its op-amp noise row 21.6 dB better than the report's. The
-       report's own kT/C and op-amp rows, 110.4 and 108.0 dB, would add to
-       about 106.0 dB, below its all-together range.
+     - 127.6, 129.4
+     - Report's
+     - Vn²/OSR, which fits the report's table 12 within 0.5 dB, gives
+       128.4 dB for 1.5 uV at OSR 256. The report's row lies 20.4 dB below.
+       Its own single rows of table 15 add up to 106.0 dB, below its
+       all-together range of 107 to 107.5 dB.
 
-Notes on the loop
------------------
+What was not run
+----------------
 
-The loop adds ``ktc_v2``, ``ota_inband_v2`` and ``ota_sampled_v2`` into one
-input noise, so the choice of ``ota_inband_v2`` for the op-amp noise makes no
-difference to the figures.
-
-The ideal loop of section 5.1 shows a third harmonic of the tone at
--105.3 dBc, which sets its SNDR to 104.3 dB. The set-up table lists the SNR
-without the harmonics beside it, so you can tell the harmonic from the noise
-floor when you compare with other loops.
+The study runs only the behavioural loop. No transistor-level bench, no
+other tone than the two named above and no other seed than 1 made the
+figures on this page. The budget of the Budget page still calls
+``spectrum.peak_and_range`` without a stable limit, so its dynamic range
+still runs up to 0 dBFS until that caller passes the loop's MSA.
