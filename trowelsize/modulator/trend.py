@@ -831,7 +831,7 @@ class Check:
 
     @property
     def difference_db(self):
-        return gap(self.model_db, *self.report_db) * -1.0
+        return -gap(self.model_db, *self.report_db)
 
     @property
     def consistent(self):
