@@ -71,8 +71,8 @@ release, loop seed 1, 65,536 samples a run.
      - 101.4 dB at -1.5 dBFS
      - every non-ideality below
    * - Dynamic range
-     - 102.7 dB
-     - unit-slope line through -100 to -40 dBFS
+     - 101.4 dB
+     - unit-slope line through -100 to -40 dBFS, up to the -1.25 dBFS stable limit
 
 The first integrator's gain is small because the loop is scaled at its
 maximum stable amplitude, where the unscaled first state peaks at 5.5 times

@@ -347,3 +347,40 @@ Faults in the budget
        the measured OTA). tests/test_budget_measured.py covers the reader and
        the interpolation of the needed noise.
      - row:cp_integrator:sndr
+   * - Swing unmeasured
+     - The budget scales the first state to the +-1.2 V reference, while the
+       OTA keeps its gain further out. No bench measured the OTA's range.
+     - major
+     - The swing bench (benches/swing.sp) measures the DC gain at held
+       differential outputs and prints where it has fallen by 6 dB.
+       ``scripts/swing_results.py`` writes results/ota_fd_swing.toml. The
+       budget does not read it yet, and a1 and Ci2 are not rescaled.
+     - The project's row swing_cm_error and tests/test_swing.py, which also
+       sets the swing deck's gain against the ac bench at tt (OTA ota_fd,
+       section Output swing). The rescaling is not built.
+     - row:cp_integrator:area
+   * - SNDR against SNR
+     - The trend study set the loop's SNDR, floored by its third harmonic at
+       104.3 dB, against the report's SNR, ran the report's sections with
+       scaled states, and fitted the dynamic range above the loop's stable
+       limit.
+     - minor
+     - The study compares the loop's SNR without harmonics with the report's
+       SNR and keeps SNDR apart, runs both sections unscaled, fits the jitter
+       tone to table 13, and ends every dynamic range at the stable limit, the
+       budget's as well.
+     - tests/test_spectrum.py and tests/test_trend.py (Noise budget trend,
+       which names whose each remaining miss is).
+     - none
+   * - Untested measurement code
+     - A mutation score found behaviours of the runner, the Pelgrom reader,
+       the second simulations, the budget and the centroid check that no test
+       reached. The centroid check took its centre from the dummies as well,
+       so a dummy moved within the allowance failed every group.
+     - minor
+     - A short test for each behaviour. The centroid takes its centre from the
+       active units alone, a figure exactly at a comparison's tolerance
+       passes, and unit counts in the design point are compared exactly.
+     - tests/test_ngspice.py, test_pelgrom.py, test_second_simulations.py,
+       test_budget_table.py and test_layoutcheck.py.
+     - none

@@ -475,6 +475,6 @@ What was not run
 
 The study runs only the behavioural loop. No transistor-level bench, no
 other tone than the two named above and no other seed than 1 made the
-figures on this page. The budget of the Budget page still calls
-``spectrum.peak_and_range`` without a stable limit, so its dynamic range
-still runs up to 0 dBFS until that caller passes the loop's MSA.
+figures on this page. The budget of the Budget page passes the loop's maximum
+stable amplitude as the stable limit, and its dynamic range fell from 102.7 dB
+to 101.4 dB (``trowelsize budget`` of this release).

@@ -778,19 +778,15 @@ point swept, 2.4 V, and when neither side does, range_6db_reached is 0 and the
 post command says so in a note line. Read range_6db_v as a lower bound then.
 A run does not fail for this reason.
 
-The operating-point rule holds at every point, but the post command holds it
-rather than the runner, because the configuration has no row for the swing
-bench. The post command voids the run when the CM error of any point lies
-outside +-10 mV, when the servo holds a point more than 10 mV off its target,
-or when the DM servo's loop gain at 0.1 Hz exceeds 0.01. It prints the worst
-CM error as cm_error_mv and the worst holding error as dm_hold_error_mv. The
-deck prints no dm_error_mv, since the differential output is held away from
-zero on purpose, and the holding error takes its place. The deck measures the
-servo's loop gain at each point with VSERVO, as in the ac bench. It read at most
-8.5e-5, at ss_cold. The runner does not list cm_error_mv among the bench's
-figures, since it asks for a row for every figure of the rule that a deck
-names. ``signoff sim`` prints it, and ``scripts/swing_results.py`` reads it from
-each run's post.log.
+The operating-point rule holds at every point. The post command voids the run
+when the CM error of any point lies outside +-10 mV, when the servo holds a
+point more than 10 mV off its target, or when the DM servo's loop gain at
+0.1 Hz exceeds 0.01. It prints the worst CM error as cm_error_mv, which the
+project's own row swing_cm_error also holds, and the worst holding error as
+dm_hold_error_mv. The deck prints no dm_error_mv, since the differential output
+is held away from zero on purpose, and the holding error takes its place. The
+deck measures the servo's loop gain at each point with VSERVO, as in the ac
+bench. It read at most 8.5e-5, at ss_cold.
 
 You run the bench at the locked corners with::
 

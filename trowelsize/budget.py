@@ -749,7 +749,7 @@ def design_budget(limits, unit_f, assumptions=None):
     amplitudes = LOW_AMPLITUDES + PEAK_AMPLITUDES
     print(f"running the loop: {len(amplitudes)} amplitudes of the chosen size")
     sweep, state_peaks = loop_sndr(coefficients, [chosen], amplitudes, goals, assumptions)
-    peak, peak_amplitude, intercept = spectrum.peak_and_range(amplitudes, sweep[0])
+    peak, peak_amplitude, intercept = spectrum.peak_and_range(amplitudes, sweep[0], stable_to_dbfs=scaling.msa_dbfs)
     first_peak = float(state_peaks[0, amplitudes.index(peak_amplitude), 0])
 
     # Check the finite-gain corner and static error at the gain row
