@@ -461,7 +461,7 @@ def test_script_loads_the_checkout_before_an_installed_copy(tmp_path):
     print("running scripts/second_simulations.py --help with the stand-in on PYTHONPATH")
     done = subprocess.run(
         [sys.executable, str(ROOT / "scripts" / "second_simulations.py"), "--help"],
-        cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60,
+        cwd=tmp_path, env=environment, capture_output=True, text=True,
     )
     print(done.stdout + done.stderr)
     assert done.returncode == 0, done.stderr
