@@ -32,6 +32,7 @@ def test_goals_come_from_the_locked_limits():
     assert found.sndr_db == 100
     assert (found.hot_c, found.cold_c) == (125, -40)
     assert found.vdd_max == 3.6
+    assert found.area_um2 == 60000
 
 
 @pytest.mark.parametrize("halves", [1, 2, 3, 6, 8])
@@ -92,30 +93,48 @@ def test_output_stage_limits():
         budget.output_stage({"class_a_a": 1.2 * limit, "class_ab_a": 1.0001 * limit}, goals())
 
 
-def test_ota_noise_past_the_noise_row_fails():
-    found = goals()
-    assumptions = budget.Assumptions()
+def measured_ota(white_nv=12.5):
+    return budget.MeasuredOta(
+        corner="ss_hot", run="case", inband_v=12e-6, white_v_per_rthz=white_nv * 1e-9, density_1k_v_per_rthz=125e-9,
+        loop_unity_hz=12.5e6, beta=0.9, phase_margin_deg=45.0, supply_a=640e-6, output_a=240e-6,
+    )
 
-    # Find the kT/C share that puts the OTA exactly on the row
-    unit = budget.ota_noise(1e-12, 0.9, 20e6, found, assumptions)
-    scale = found.ota_noise_v**2 / unit["inband_v2"]
-    inside = budget.ota_noise(1e-12 * scale * 0.999, 0.9, 20e6, found, assumptions)
+
+def test_ota_noise_against_a_hand_calculation():
+    # 4 x allowance = 64e-12 V^2; the sampled term of 12.5 nV/rtHz at beta 0.9 and 20 MHz takes
+    # 3.4515e-11, which leaves 2.9485e-11 in band, 3.1219e-12 of it white over 19,980 Hz. The
+    # flicker of a 99 kHz corner, 1.0685e-10 over the band, must fall to 2.6363e-11.
+    noise = budget.ota_noise(16e-12, 0.9, 20e6, measured_ota(), goals(), budget.Assumptions())
+    print(f"in band {noise['inband_v2']:.5e} V^2, sampled {noise['sampled_v2']:.5e} V^2, area x {noise['pair_area_factor']:.4f}")
+    assert noise["sampled_v2"] == pytest.approx(3.4515e-11, rel=1e-4)
+    assert noise["inband_v2"] == pytest.approx(2.9485e-11, rel=1e-4)
+    assert noise["pair_area_factor"] == pytest.approx(4.053, rel=1e-3)
+    total = noise["inband_at_input_v2"] + noise["sampled_at_input_v2"]
+    assert total == pytest.approx(16e-12)
+
+
+def test_ota_noise_fails_where_the_white_density_alone_fills_the_share():
+    # The sampled and white in-band terms of 12.5 nV/rtHz come to 3.7637e-11 V^2
+    inside = budget.ota_noise(3.7637e-11 / 4 * 1.001, 0.9, 20e6, measured_ota(), goals(), budget.Assumptions())
+    print(f"just inside: area x {inside['pair_area_factor']:.1f}")
+    with pytest.raises(ValueError, match="white density alone"):
+        budget.ota_noise(3.7637e-11 / 4 * 0.999, 0.9, 20e6, measured_ota(), goals(), budget.Assumptions())
+
+
+def test_ota_noise_past_the_noise_row_fails():
+    # A share of (15 uV)^2 in band plus the sampled term puts the OTA on the noise row
+    found = goals()
+    sampled = 3.4515e-11
+    on_row = (found.ota_noise_v**2 + sampled) / 4
+    inside = budget.ota_noise(on_row * 0.999, 0.9, 20e6, measured_ota(), found, budget.Assumptions())
     print(f"just inside: {math.sqrt(inside['inband_v2']) * 1e6:.3f} uVrms")
     with pytest.raises(ValueError, match="above the 15 uVrms row"):
-        budget.ota_noise(1e-12 * scale * 1.001, 0.9, 20e6, found, assumptions)
-
-
-def test_ota_noise_fills_its_share():
-    found = goals()
-    noise = budget.ota_noise(4e-12, 0.9, 20e6, found, budget.Assumptions())
-    total = noise["inband_at_input_v2"] + noise["sampled_at_input_v2"]
-    print(f"OTA at the input {total:.3e} V^2 against a kT/C share of 4e-12")
-    assert total == pytest.approx(4e-12)
+        budget.ota_noise(on_row * 1.001, 0.9, 20e6, measured_ota(), found, budget.Assumptions())
 
 
 def test_phase_two_against_a_hand_calculation():
     assumptions = budget.Assumptions()
-    phase = budget.phase_two(10e-12, 30e-12, goals(), assumptions)
+    phase = budget.phase_two(10e-12, 30e-12, 0.5e-12, goals(), assumptions)
 
     # Scale every MIM by cap wcs, then divide the 2.4 V step
     cs, ci, load = 11e-12, 33e-12, 3.63e-12
@@ -142,7 +161,7 @@ def test_committed_design_point_realises_its_budget():
     assert (units["CS1P"] + units["CS2P"]) * unit * 1e12 == pytest.approx(table["cs_side_pf"], rel=1e-3)
     assert units["CI2P"] * unit * 1e12 == pytest.approx(table["ci2_pf"], rel=1e-3)
     assert list(point.cap_array.upper_halves) == budget.array_pattern(round(1 / table["a1"]))
-    assert table["a1"] <= table["a1_scaled"]
+    assert table["first_swing_v"] <= table["first_excursion_v"] <= table["swing_v"]
 
 
 def test_replace_tables_keeps_comments_and_appends():
@@ -217,6 +236,9 @@ min = 70
 [[spec]]
 name = "sndr"
 min = 100
+[[spec]]
+name = "area"
+max = 60000
 """
 HOT = '[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 3.0\ntemp = 125\n'
 COLD = '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 3.0\ntemp = -40\n'

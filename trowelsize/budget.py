@@ -423,17 +423,36 @@ MOST_CI2_HALVES = 8
 PEAK_AMPLITUDES = tuple(-4.0 + 0.5 * step for step in range(8))
 LOW_AMPLITUDES = (-100.0, -90.0, -80.0, -70.0, -60.0, -50.0, -40.0)
 
+# Tones of the excursion search as fractions of the band edge, levels below the
+# stable limit in dB, and runs of each, each with its own kT/C noise
+EXCURSION_TONES = tuple(step / 16 for step in range(1, 17))
+EXCURSION_BELOW_DB = (0.0, 0.25, 0.5, 1.0)
+EXCURSION_REPEATS = 4
+
+# Phase margin that the second pole is placed for, deg
+PHASE_MARGIN_GOAL = 60.0
+
+# Measured OTA, read from the bench results that the scripts write
+MEASURED = Path("results/ota_fd_noise.toml")
+SWING = Path("results/ota_fd_swing.toml")
+VIRTUAL_GROUND = Path("results/virtual_ground.toml")
+MEASURED_FIGURES = ("vn_uvrms", "white_nv", "density_1k_nv", "ugf_mhz", "beta", "pm_deg", "supply_ua", "output_ua")
+
+# Corners at 3.0 V whose swing bounds the first state, ss at both temperatures
+SWING_CORNERS = ("ss_hot", "ss_cold")
+
+# In-band OTA noise levels, uVrms, over which the loop finds the noise it needs
+NEEDED_NOISE_UVRMS = tuple(2.0 + 1.0 * step for step in range(11))
+
 
 @dataclass(frozen=True)
 class Assumptions:
-    """Values the budget takes before the OTA and switches exist; the benches replace them."""
+    """Values the budget takes before the OTA and switches are laid out; the benches replace them."""
 
     load_f: float = 3.3e-12
-    virtual_ground_f: float = 0.5e-12
     slew_time_s: float = 20e-9
     gap_s: float = 3e-9
     cap_spread: float = 0.10
-    flicker_corner_hz: float = 10e3
     gamma: float = 2 / 3
     noise_excess: float = 1.0
     gm_over_id: float = 12.0
@@ -444,18 +463,18 @@ class Assumptions:
     ota_share: float = 0.5
     margin_db: float = 1.0
     jitter_s: float = 10e-12
-    swing_v: float = 2.4
+    later_swing_v: float = 2.4
     later_gain_db: float = 60.0
     most_units: int = 8
+    device_area_factor: float = 3.0
+    capacitor_area_factor: float = 1.2
 
     def rows(self):
         return [
             ("load a side (next-stage sampling, CMFB, wiring)", f"{self.load_f * 1e12:.2f} pF"),
-            ("virtual-ground capacitance (pair gates, switch junctions)", f"{self.virtual_ground_f * 1e12:.2f} pF"),
             ("slewing time of the largest packet", f"{self.slew_time_s * 1e9:.0f} ns"),
             ("non-overlap gap", f"{self.gap_s * 1e9:.0f} ns"),
             ("MIM spread at cap wcs (cornerCAP.lib)", f"+{self.cap_spread * 100:.0f} %"),
-            ("OTA flicker corner", f"{self.flicker_corner_hz / 1e3:.0f} kHz"),
             ("input-pair gamma, folding and cascode excess", f"{self.gamma:.2f}, {self.noise_excess:.1f}"),
             ("input-pair gm/Id", f"{self.gm_over_id:.0f} /V"),
             ("cascode branch over half-tail", f"{self.fold_ratio:.1f}"),
@@ -465,8 +484,10 @@ class Assumptions:
             ("OTA share of the thermal noise power", f"{self.ota_share:.2f}"),
             ("SNDR margin over the goal", f"{self.margin_db:.1f} dB"),
             ("clock jitter, rms", f"{self.jitter_s * 1e12:.0f} ps"),
-            ("integrator output swing, differential", f"+-{self.swing_v:.1f} V"),
-            ("DC gain of integrators 2 and 3", f"{self.later_gain_db:.0f} dB"),
+            ("integrators 2 and 3: swing, differential", f"+-{self.later_swing_v:.1f} V"),
+            ("integrators 2 and 3: DC gain", f"{self.later_gain_db:.0f} dB"),
+            ("drawn area over gate area, OTA and switches", f"{self.device_area_factor:.1f}"),
+            ("drawn area over plate area, OTA capacitors", f"{self.capacitor_area_factor:.1f}"),
         ]
 
 
@@ -482,6 +503,7 @@ class Goals:
     hot_c: float
     cold_c: float
     vdd_max: float
+    area_um2: float
 
     @classmethod
     def from_limits(cls, limits):
@@ -494,12 +516,125 @@ class Goals:
             hot_c=max(corner.temp for corner in limits.corners.values()),
             cold_c=min(corner.temp for corner in limits.corners.values()),
             vdd_max=max(corner.vdd for corner in limits.corners.values()),
+            area_um2=limits.bound("area", "max"),
+        )
+
+
+def read_results(path, run_key="run"):
+    """A committed results file as a dict, refusing a missing file, bad TOML or a file that names no run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no results file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from error
+    run = data.get(run_key)
+    if not isinstance(run, str) or not run.strip():
+        raise ValueError(f"{path} does not name the run that made it")
+    return data
+
+
+def corner_table(data, path, corner):
+    table = data.get("corner", {}).get(corner)
+    if not isinstance(table, dict):
+        raise ValueError(f"{path} has no [corner.{corner}]")
+    return table
+
+
+@dataclass(frozen=True)
+class MeasuredOta:
+    """The OTA's measured noise, loop crossing and currents at one corner."""
+
+    corner: str
+    run: str
+    inband_v: float
+    white_v_per_rthz: float
+    density_1k_v_per_rthz: float
+    loop_unity_hz: float
+    beta: float
+    phase_margin_deg: float
+    supply_a: float
+    output_a: float
+
+    @property
+    def unity_hz(self):
+        return self.loop_unity_hz / self.beta
+
+    @property
+    def flicker_corner_hz(self):
+        """Corner of white (1 + fc/f) through the white density and the density at 1 kHz."""
+        white = self.white_v_per_rthz**2
+        return max(self.density_1k_v_per_rthz**2 / white - 1.0, 0.0) * 1e3
+
+    @property
+    def second_pole_hz(self):
+        """Second pole of a two-pole loop with this crossing and phase margin."""
+        return self.loop_unity_hz * math.tan(math.radians(self.phase_margin_deg))
+
+    @classmethod
+    def load(cls, path, corner):
+        data = read_results(path)
+        table = corner_table(data, path, corner)
+        values = {name: _positive(f"{path} {corner} {name}", table.get(name)) for name in MEASURED_FIGURES}
+        if values["pm_deg"] >= 90.0:
+            raise ValueError(f"{path} {corner} pm_deg must be below 90, got {values['pm_deg']!r}")
+        if values["output_ua"] >= values["supply_ua"]:
+            raise ValueError(f"{path} {corner} output_ua must be below supply_ua")
+        return cls(
+            corner=corner,
+            run=data["run"],
+            inband_v=values["vn_uvrms"] * 1e-6,
+            white_v_per_rthz=values["white_nv"] * 1e-9,
+            density_1k_v_per_rthz=values["density_1k_nv"] * 1e-9,
+            loop_unity_hz=values["ugf_mhz"] * 1e6,
+            beta=_feedback(f"{path} {corner} beta", values["beta"]),
+            phase_margin_deg=values["pm_deg"],
+            supply_a=values["supply_ua"] * 1e-6,
+            output_a=values["output_ua"] * 1e-6,
         )
 
 
 @dataclass(frozen=True)
+class Measured:
+    """What the benches measured that the budget takes: the OTA, its swing and the virtual-ground capacitance."""
+
+    ota: MeasuredOta
+    swing_v: float
+    swing_corner: str
+    swing_run: str
+    virtual_ground_f: float
+    virtual_ground_run: str
+
+    @classmethod
+    def load(cls, corner="ss_hot", noise=MEASURED, swing=SWING, virtual_ground=VIRTUAL_GROUND):
+        ota = MeasuredOta.load(noise, corner)
+        swing_v, swing_corner, swing_run = swing_range_v(swing)
+        c_vg, c_vg_run = virtual_ground_f(virtual_ground, corner)
+        return cls(ota, swing_v, swing_corner, swing_run, c_vg, c_vg_run)
+
+
+def swing_range_v(path, corners=SWING_CORNERS):
+    """The least differential output range over corners, where the OTA's gain has fallen 6 dB, with its corner and run."""
+    data = read_results(path, "command")
+    ranges = {}
+    for corner in corners:
+        table = corner_table(data, path, corner)
+        ranges[corner] = _positive(f"{path} {corner} range_6db_v", table.get("range_6db_v"))
+    corner = min(sorted(ranges), key=ranges.get)
+    return ranges[corner], corner, data["command"]
+
+
+def virtual_ground_f(path, corner):
+    """The virtual-ground capacitance a side at one corner, F, and the run that measured it."""
+    data = read_results(path)
+    table = corner_table(data, path, corner)
+    return _positive(f"{path} {corner} c_vg_pf", table.get("c_vg_pf")) * 1e-12, data["run"]
+
+
+@dataclass(frozen=True)
 class Candidate:
-    """One array size: units per half-column and the figures that follow."""
+    """One array size: units per half-column, Ci2 half-columns and the figures that follow."""
 
     half_units: int
     ci2_halves: int
@@ -514,6 +649,10 @@ class Candidate:
     def ci2(self):
         return 2 * self.half_units * self.ci2_halves * self.unit_f
 
+    @property
+    def a1(self):
+        return 1 / self.ci2_halves
+
 
 def array_pattern(ci2_halves):
     """Upper half-columns of the array, positive side left of the centre, for one Cs1 half-column."""
@@ -526,11 +665,10 @@ def array_pattern(ci2_halves):
     return positive + negative
 
 
-def phase_two(cs_side, ci2, goals, assumptions):
+def phase_two(cs_side, ci2, c_vg, goals, assumptions):
     """Kick, slewing and settling of the largest packet at cap wcs."""
     spread = 1 + assumptions.cap_spread
     cs, ci, load = cs_side * spread, ci2 * spread, assumptions.load_f * spread
-    c_vg = assumptions.virtual_ground_f
     step = dac_step_v(VIN_PEAK, VREF)
     kick = kick_v(step, cs, c_vg, ci, load)
     jump = wrong_way_jump_v(kick, ci, load)
@@ -543,6 +681,7 @@ def phase_two(cs_side, ci2, goals, assumptions):
         "step_v": step,
         "kick_v": kick,
         "jump_v": jump,
+        "jump_ratio": jump / out,
         "out_step_v": out,
         "travel_v": travel,
         "packet_c": charge,
@@ -554,26 +693,61 @@ def phase_two(cs_side, ci2, goals, assumptions):
     }
 
 
-def ota_noise(ktc_v2, beta, unity_hz, goals, assumptions):
-    """OTA white density, in-band and sampled noise that fill the OTA's share at the modulator input."""
+def settling_need(phase, ota, current_row_a):
+    """Loop crossing, second pole and supply current that the settling row needs, scaled from the measured OTA.
+
+    The loop crossing needs the OTA's gain bandwidth raised by need/measured,
+    which a smaller Miller capacitor gives at no current. The second pole
+    needs the output stage's gm, so its current, raised by the ratio of the
+    second poles, at the same overdrive.
+    """
+    crossing = 1.0 / (2.0 * math.pi * phase["tau_s"])
+    second_pole = crossing * math.tan(math.radians(PHASE_MARGIN_GOAL))
+    output_ratio = max(second_pole / ota.second_pole_hz, 1.0)
+    current = ota.supply_a + ota.output_a * (output_ratio - 1.0)
+    return {
+        "loop_crossing_hz": crossing,
+        "gbw_need_hz": crossing / phase["beta"],
+        "gbw_ratio": crossing / phase["beta"] / ota.unity_hz,
+        "second_pole_hz": second_pole,
+        "output_ratio": output_ratio,
+        "current_need_a": current,
+        "current_fits": current <= current_row_a,
+    }
+
+
+def ota_noise(ktc_v2, beta, unity_hz, ota, goals, assumptions):
+    """In-band and sampled OTA noise that fill the OTA's share at the modulator input, with the measured white density.
+
+    The sampled term follows from the measured white density, and the in-band
+    target is what the share leaves. The white part of the band stays as
+    measured, so the flicker noise takes the cut, which a larger input-pair
+    gate area gives at no current.
+    """
     share = _fraction("ota_share", assumptions.ota_share)
     allowance = ktc_v2 * share / (1 - share)
 
-    # Solve 4 x allowance = S x (in-band bandwidth + sampled noise bandwidth / OSR)
-    inband_per_density = inband_noise_v2(1.0, assumptions.flicker_corner_hz, BAND_LOW, BAND_HIGH)
-    sampled_per_density = sampled_ota_noise_v2(1.0, beta, unity_hz, OSR)
-    density = 4 * allowance / (inband_per_density + sampled_per_density)
-    inband = inband_noise_v2(density, assumptions.flicker_corner_hz, BAND_LOW, BAND_HIGH)
-    sampled = sampled_ota_noise_v2(density, beta, unity_hz, OSR)
+    # Split 4 x allowance into the sampled white term and the in-band target
+    white = ota.white_v_per_rthz**2
+    sampled = sampled_ota_noise_v2(white, beta, unity_hz, OSR)
+    inband = 4 * allowance - sampled
+    white_inband = inband_noise_v2(white, 0.0, BAND_LOW, BAND_HIGH)
+    if inband <= white_inband:
+        raise ValueError(
+            f"the measured white density alone gives {math.sqrt(white_inband + sampled) * 1e6:.2f} uVrms, "
+            f"above the OTA's share of {math.sqrt(4 * allowance) * 1e6:.2f} uVrms"
+        )
     if math.sqrt(inband) > goals.ota_noise_v:
         raise ValueError(
             f"the OTA's share gives {math.sqrt(inband) * 1e6:.1f} uVrms in band, above the "
             f"{goals.ota_noise_v * 1e6:.0f} uVrms row"
         )
+    flicker = inband_noise_v2(white, ota.flicker_corner_hz, BAND_LOW, BAND_HIGH) - white_inband
     return {
-        "density_v2_per_hz": density,
+        "density_v2_per_hz": white,
         "inband_v2": inband,
         "sampled_v2": sampled,
+        "pair_area_factor": flicker / (inband - white_inband),
         "inband_at_input_v2": at_modulator_input(inband),
         "sampled_at_input_v2": at_modulator_input(sampled),
     }
@@ -618,32 +792,106 @@ def pick_capacitance(candidates, peaks_db, goal_db):
     raise ValueError(f"no candidate reaches {goal_db:.1f} dB; the best gives {best:.1f} dB")
 
 
-def loop_design():
-    """NTF, CRFB coefficients scaled to the swing limit, and the realisable first gain."""
+def largest_gain(excursions_v, range_v):
+    """Ci2 half-columns of the largest a1 = 1/halves whose excursion stays inside the range, or None.
+
+    excursions_v maps half-columns to the first state's excursion, differential.
+    """
+    range_v = _positive("range_v", range_v)
+    if not excursions_v:
+        raise ValueError("no excursion was found")
+    fitting = [halves for halves, excursion in excursions_v.items() if _non_negative("excursion", excursion) <= range_v]
+    return min(fitting) if fitting else None
+
+
+def loop_scaling():
+    """NTF and CRFB coefficients with states 1 and 2 scaled to the reference at the maximum stable amplitude."""
     from .modulator import crfb, ntf, scale
 
     function = ntf.synthesize(ORDER, OSR, H_INF)
     scaling = scale.scale(crfb.realize(function), VREF, FS, OSR, (VREF, VREF), seed=SEED)
-
-    # Round a1 down to whole half-columns, so the first integrator stays inside its swing
-    choices = [(1, halves) for halves in range(1, MOST_CI2_HALVES + 1)]
-    _, ci2_halves = realisable_gain(scaling.coefficients.a[0], choices)
-    coefficients = scaling.coefficients.with_first_gain(1 / ci2_halves)
-    return function, scaling, ci2_halves, coefficients
+    return function, scaling
 
 
-def candidate(half_units, ci2_halves, unit_f, goals, assumptions):
+def excursion_inputs(msa_dbfs):
+    """Input rows of the excursion search: every tone at every level, EXCURSION_REPEATS times each."""
+    from .modulator import scale, spectrum
+
+    rows = []
+    for below in EXCURSION_BELOW_DB:
+        for fraction in EXCURSION_TONES:
+            tone_bin = spectrum.coherent_bin(scale.RUN_SAMPLES, FS, fraction * FS / (2 * OSR))
+            wave, _ = spectrum.Tone(scale.RUN_SAMPLES, tone_bin, VREF * 10 ** ((msa_dbfs - below) / 20)).wave(FS)
+            rows += [wave] * EXCURSION_REPEATS
+    return np.array(rows)
+
+
+def excursions(scaling, sizes, unit_f, c_vg, goals, assumptions, range_v):
+    """First-state excursion of each size at each a1 = 1/halves: the state less its wrong-way jump.
+
+    Every tone runs at the stable limit and just below it, each with its own
+    kT/C noise draws, and the worst sample of all counts. The search stops at
+    the first a1 that keeps every size inside range_v, which is then the
+    loop's a1 whatever the size, so that no size rides on a lucky noise draw.
+    """
+    from .modulator import loop
+
+    waves = excursion_inputs(scaling.msa_dbfs)
+    runs = len(waves)
+    found = {}
+    for halves in range(1, MOST_CI2_HALVES + 1):
+        coefficients = scaling.coefficients.with_first_gain(1 / halves)
+        ratios, noise = [], []
+        for half_units in sizes:
+            size = Candidate(half_units=half_units, ci2_halves=halves, unit_f=unit_f, figures={})
+            phase = phase_two(size.cs_side, size.ci2, c_vg, goals, assumptions)
+            ratios += [phase["jump_ratio"]] * runs
+            noise += [ktc_noise_v2(size.cs_side, goals.hot_c, OSR)] * runs
+        inputs = np.tile(waves, (len(sizes), 1))
+        nonideal = loop.Nonideal(ktc_v2=np.array(noise), first_jump_ratio=np.array(ratios))
+        run = loop.simulate(coefficients, inputs, VREF, FS, OSR, nonideal, seed=SEED)
+        if not np.all(run.stable):
+            raise ValueError(f"the loop ran unstable at a1 = 1/{halves} in the excursion search")
+        peaks = run.excursion_peaks.reshape(len(sizes), runs).max(axis=1)
+        states = run.state_peaks[:, 0].reshape(len(sizes), runs)
+        for index, half_units in enumerate(sizes):
+            found[(half_units, halves)] = {
+                "excursion_v": float(peaks[index]),
+                "state_peak_v": float(states[index].max()),
+                "state_least_v": float(states[index].min()),
+            }
+        print(f"  a1 1/{halves}: worst excursion {peaks.max():.3f} V against {range_v:.3f} V")
+        if largest_gain({halves: float(peaks.max())}, range_v) == halves:
+            return found, halves
+    raise ValueError(f"no a1 down to 1/{MOST_CI2_HALVES} keeps the first state inside {range_v:.3f} V")
+
+
+def candidate(half_units, ci2_halves, unit_f, measured, goals, assumptions):
     """Figures of one array size at the hot corner and cap wcs."""
     size = Candidate(half_units=half_units, ci2_halves=ci2_halves, unit_f=unit_f, figures={})
-    phase = phase_two(size.cs_side, size.ci2, goals, assumptions)
+    phase = phase_two(size.cs_side, size.ci2, measured.virtual_ground_f, goals, assumptions)
     ktc = ktc_noise_v2(size.cs_side, goals.hot_c, OSR)
-    noise = ota_noise(ktc, phase["beta"], phase["unity_hz"], goals, assumptions)
+    noise = ota_noise(ktc, phase["beta"], phase["unity_hz"], measured.ota, goals, assumptions)
     currents = ota_current(noise["density_v2_per_hz"], phase, goals, assumptions)
-    size.figures.update({"ktc_v2": ktc, **phase, **noise, **currents})
+    need = settling_need(phase, measured.ota, goals.current_a)
+    size.figures.update({"ktc_v2": ktc, **phase, **noise, **currents, **need})
     return size
 
 
-def nonideal_rows(candidates, repeats, goals, assumptions):
+def size_candidate(half_units, unit_f, swing, swing_halves, measured, goals, assumptions):
+    """The size at the largest a1 inside the OTA's range, taken smaller until the settling need fits the current row."""
+    for halves in range(swing_halves, MOST_CI2_HALVES + 1):
+        size = candidate(half_units, halves, unit_f, measured, goals, assumptions)
+        if size.figures["current_fits"]:
+            break
+    else:
+        size = candidate(half_units, swing_halves, unit_f, measured, goals, assumptions)
+    size.figures.update(swing.get((half_units, size.ci2_halves), swing[(half_units, swing_halves)]))
+    size.figures["swing_halves"] = swing_halves
+    return size
+
+
+def nonideal_rows(candidates, repeats, goals, assumptions, swing_v):
     """Loop non-idealities, one row per candidate, amplitude and repeat."""
     from .modulator.loop import Integrator, Nonideal
 
@@ -656,10 +904,10 @@ def nonideal_rows(candidates, repeats, goals, assumptions):
         gbw_hz=column("unity_hz"),
         slew_v_per_s=2 * column("slew_rate_v_per_s"),
         beta=column("beta"),
-        saturation_v=assumptions.swing_v,
+        saturation_v=swing_v,
         capacitor_ratio=ratio,
     )
-    later = Integrator(dc_gain=10 ** (assumptions.later_gain_db / 20), saturation_v=assumptions.swing_v)
+    later = Integrator(dc_gain=10 ** (assumptions.later_gain_db / 20), saturation_v=assumptions.later_swing_v)
     return Nonideal(
         integrators=(first, later, later),
         ktc_v2=column("ktc_v2"),
@@ -669,12 +917,26 @@ def nonideal_rows(candidates, repeats, goals, assumptions):
     )
 
 
-def loop_sndr(coefficients, candidates, amplitudes_dbfs, goals, assumptions):
+def loop_sndr(scaled, candidates, amplitudes_dbfs, goals, assumptions, swing_v):
     """SNDR of the loop with every non-ideality, rows candidates by amplitudes.
 
-    Each point runs REPEATS times with its own noise, and the signal and noise
-    powers are averaged before the ratio is taken. An unstable run voids its point.
+    Each candidate runs at its own a1, the scaled coefficients with the first
+    gain set to 1/ci2_halves. Each point runs REPEATS times with its own noise,
+    and the signal and noise powers are averaged before the ratio is taken.
+    An unstable run voids its point.
     """
+    sndr = np.empty((len(candidates), len(amplitudes_dbfs)))
+    peaks = np.empty((len(candidates), len(amplitudes_dbfs), 3))
+    for halves in sorted({item.ci2_halves for item in candidates}):
+        rows = [index for index, item in enumerate(candidates) if item.ci2_halves == halves]
+        coefficients = scaled.with_first_gain(1 / halves)
+        found, states = loop_group(coefficients, [candidates[index] for index in rows], amplitudes_dbfs, goals, assumptions, swing_v)
+        sndr[rows], peaks[rows] = found, states
+    return sndr, peaks
+
+
+def loop_group(coefficients, candidates, amplitudes_dbfs, goals, assumptions, swing_v):
+    """SNDR and state peaks of candidates that share one set of coefficients."""
     from .modulator import loop, spectrum
 
     tone_bin = spectrum.coherent_bin(SAMPLES, FS, TONE_HZ)
@@ -684,7 +946,7 @@ def loop_sndr(coefficients, candidates, amplitudes_dbfs, goals, assumptions):
         waves += [wave] * REPEATS
         slopes += [slope] * REPEATS
     rows = len(amplitudes_dbfs) * REPEATS
-    nonideal = nonideal_rows(candidates, rows, goals, assumptions)
+    nonideal = nonideal_rows(candidates, rows, goals, assumptions, swing_v)
     waves = np.tile(np.array(waves), (len(candidates), 1))
     slopes = np.tile(np.array(slopes), (len(candidates), 1))
     run = loop.simulate(coefficients, waves, VREF, FS, OSR, nonideal, slopes, seed=SEED)
@@ -706,12 +968,14 @@ class Budget:
 
     assumptions: Assumptions
     goals: Goals
+    measured: Measured
     ntf: object
     scaling: object
     coefficients: object
     chosen: Candidate
     candidates: list
     peaks_db: list
+    measured_peaks_db: list
     peak_amplitude_dbfs: float
     dynamic_range_db: float
     first_peak_v: float
@@ -721,34 +985,43 @@ class Budget:
     peak_db: float
 
 
-def design_budget(limits, unit_f, assumptions=None):
-    """Size Cs, Ci2 and the OTA's noise, bandwidth and current from the noise sum and the loop."""
+def design_budget(limits, unit_f, measured, assumptions=None):
+    """Size Cs, a1 and the OTA's noise, bandwidth and current from the noise sum, the loop and the measured OTA."""
     from .modulator import spectrum
 
     assumptions = assumptions or Assumptions()
     goals = Goals.from_limits(limits)
-    function, scaling, ci2_halves, coefficients = loop_design()
+    function, scaling = loop_scaling()
+
+    # Find each size's first-state excursion at every a1
+    sizes = list(range(2, assumptions.most_units + 1))
+    print(f"running the loop: first-state excursions of {len(sizes)} sizes at {MOST_CI2_HALVES} gains")
+    swing, swing_halves = excursions(scaling, sizes, unit_f, measured.virtual_ground_f, goals, assumptions, measured.swing_v)
 
     # Size each candidate array
     candidates = []
-    for half_units in range(2, assumptions.most_units + 1):
+    for half_units in sizes:
         try:
-            candidates.append(candidate(half_units, ci2_halves, unit_f, goals, assumptions))
+            candidates.append(size_candidate(half_units, unit_f, swing, swing_halves, measured, goals, assumptions))
         except ValueError as error:
             print(f"  {half_units} units a half-column left out: {error}")
     if not candidates:
-        raise ValueError("no array size meets the noise and settling equations")
+        raise ValueError("no array size meets the swing, noise and settling equations")
 
-    # Find each candidate's peak SNDR with the loop
-    print(f"running the loop: {len(candidates)} sizes x {len(PEAK_AMPLITUDES)} amplitudes, {SAMPLES} samples")
-    sndr, _ = loop_sndr(coefficients, candidates, PEAK_AMPLITUDES, goals, assumptions)
+    # Find each candidate's peak SNDR with its OTA target and with the measured OTA
+    print(f"running the loop: {len(candidates)} sizes x {len(PEAK_AMPLITUDES)} amplitudes, {SAMPLES} samples, OTA targets")
+    sndr, _ = loop_sndr(scaling.coefficients, candidates, PEAK_AMPLITUDES, goals, assumptions, measured.swing_v)
     peaks = [float(np.max(row)) for row in sndr]
+    print(f"running the loop: {len(candidates)} sizes with the OTA measured at {measured.ota.corner}")
+    sizes_measured = [with_ota_noise(item, measured.ota.inband_v, measured.ota) for item in candidates]
+    sndr, _ = loop_sndr(scaling.coefficients, sizes_measured, PEAK_AMPLITUDES, goals, assumptions, measured.swing_v)
+    measured_peaks = [float(np.max(row)) for row in sndr]
     chosen, _ = pick_capacitance(candidates, peaks, goals.sndr_db + assumptions.margin_db)
 
     # Sweep the chosen size down to the noise floor
     amplitudes = LOW_AMPLITUDES + PEAK_AMPLITUDES
     print(f"running the loop: {len(amplitudes)} amplitudes of the chosen size")
-    sweep, state_peaks = loop_sndr(coefficients, [chosen], amplitudes, goals, assumptions)
+    sweep, state_peaks = loop_sndr(scaling.coefficients, [chosen], amplitudes, goals, assumptions, measured.swing_v)
     peak, peak_amplitude, intercept = spectrum.peak_and_range(amplitudes, sweep[0], stable_to_dbfs=scaling.msa_dbfs)
     first_peak = float(state_peaks[0, amplitudes.index(peak_amplitude), 0])
 
@@ -758,12 +1031,14 @@ def design_budget(limits, unit_f, assumptions=None):
     return Budget(
         assumptions=assumptions,
         goals=goals,
+        measured=measured,
         ntf=function,
         scaling=scaling,
-        coefficients=coefficients,
+        coefficients=scaling.coefficients.with_first_gain(chosen.a1),
         chosen=chosen,
         candidates=candidates,
         peaks_db=peaks,
+        measured_peaks_db=measured_peaks,
         peak_amplitude_dbfs=peak_amplitude,
         dynamic_range_db=intercept,
         first_peak_v=first_peak,
@@ -772,57 +1047,6 @@ def design_budget(limits, unit_f, assumptions=None):
         static_error=static_error(gain, chosen.figures["beta"]),
         peak_db=peak,
     )
-
-
-# Measured OTA, read from the noise and ac benches' results
-MEASURED = Path("results/ota_fd_noise.toml")
-MEASURED_FIGURES = ("vn_uvrms", "white_nv", "ugf_mhz", "beta")
-
-# In-band OTA noise levels, uVrms, over which the loop finds the noise it needs
-NEEDED_NOISE_UVRMS = tuple(2.0 + 1.0 * step for step in range(11))
-
-
-@dataclass(frozen=True)
-class MeasuredOta:
-    """The OTA's measured noise and loop crossing at one corner."""
-
-    corner: str
-    run: str
-    inband_v: float
-    white_v_per_rthz: float
-    loop_unity_hz: float
-    beta: float
-
-    @property
-    def unity_hz(self):
-        return self.loop_unity_hz / self.beta
-
-    @classmethod
-    def load(cls, path, corner):
-        path = Path(path)
-        if not path.is_file():
-            raise ValueError(f"no measured OTA results at {path}")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: {error}") from error
-        run = data.get("run")
-        if not isinstance(run, str) or not run.strip():
-            raise ValueError(f"{path} does not name the run that made it")
-        table = data.get("corner", {}).get(corner)
-        if not isinstance(table, dict):
-            raise ValueError(f"{path} has no [corner.{corner}]")
-        values = {}
-        for name in MEASURED_FIGURES:
-            values[name] = _positive(f"{path} {corner} {name}", table.get(name))
-        return cls(
-            corner=corner,
-            run=run,
-            inband_v=values["vn_uvrms"] * 1e-6,
-            white_v_per_rthz=values["white_nv"] * 1e-9,
-            loop_unity_hz=values["ugf_mhz"] * 1e6,
-            beta=_feedback(f"{path} {corner} beta", values["beta"]),
-        )
 
 
 def with_ota_noise(size, inband_v, measured):
@@ -856,37 +1080,142 @@ def noise_needed_v(levels_v, peaks_db, goal_db):
     return pairs[-1][0]
 
 
-def measured_check(budget, measured):
-    """Peak SNDR of the chosen size with the measured OTA, and the in-band OTA noise that the goal needs."""
-    goal = budget.goals.sndr_db + budget.assumptions.margin_db
+def noise_need(budget, size, goal_db):
+    """The in-band OTA noise that one size needs for goal_db, with the measured OTA's white term and loop."""
+    ota = budget.measured.ota
     levels = [level * 1e-6 for level in NEEDED_NOISE_UVRMS]
-    sizes = [with_ota_noise(budget.chosen, measured.inband_v, measured)]
-    sizes += [with_ota_noise(budget.chosen, level, measured) for level in levels]
-    print(f"running the loop: the measured OTA at {measured.corner} and {len(levels)} in-band noise levels")
-    sndr, _ = loop_sndr(budget.coefficients, sizes, PEAK_AMPLITUDES, budget.goals, budget.assumptions)
-    peaks = [float(np.max(row)) for row in sndr]
-    return {"goal_db": goal, "peak_db": peaks[0], "needed_v": noise_needed_v(levels, peaks[1:], goal)}
+    sizes = [with_ota_noise(size, level, ota) for level in levels]
+    print(f"running the loop: Cs {size.cs_side * 1e12:.0f} pF at {len(levels)} in-band OTA noise levels")
+    sndr, _ = loop_sndr(budget.scaling.coefficients, sizes, PEAK_AMPLITUDES, budget.goals, budget.assumptions, budget.measured.swing_v)
+    return noise_needed_v(levels, [float(np.max(row)) for row in sndr], goal_db)
 
 
-def print_measured(measured, check):
+def measured_check(budget):
+    """The chosen size's SNDR with the measured OTA, and the in-band OTA noise that the goal needs there."""
+    goal = budget.goals.sndr_db + budget.assumptions.margin_db
+    index = budget.candidates.index(budget.chosen)
+    reaching = [item for item, peak in zip(budget.candidates, budget.measured_peaks_db) if peak >= goal]
+    return {
+        "goal_db": goal,
+        "peak_db": budget.measured_peaks_db[index],
+        "reaching": reaching,
+        "needed_v": noise_need(budget, budget.chosen, goal),
+    }
+
+
+def other_area_um2(netlists, assumptions):
+    """Drawn area of the OTA and the switches, estimated from the gate and plate areas in their netlists.
+
+    Every transistor's W x L and every cap_cmim's plate outside the array
+    counts once per instance, times the drawn-area factors of the assumptions.
+    """
+    gates, plates = 0.0, 0.0
+    for path in netlists:
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"no netlist at {path}")
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if not fields or not fields[0].upper().startswith("X"):
+                continue
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            if "w" not in values or "l" not in values:
+                continue
+            width, length = si_microns(values["w"], path), si_microns(values["l"], path)
+            if any(name.startswith("sg13_hv_") for name in fields):
+                gates += width * length
+            elif "cap_cmim" in fields:
+                plates += width * length
+    if gates <= 0.0:
+        raise ValueError(f"no transistor found in {', '.join(str(path) for path in netlists)}")
+    return gates * assumptions.device_area_factor + plates * assumptions.capacitor_area_factor
+
+
+def si_microns(text, path):
+    """A netlist length such as 10.0u or 1e-5 in um."""
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    try:
+        if text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text) * 1e6
+    except (ValueError, IndexError) as error:
+        raise ValueError(f"{path}: cannot read the length {text!r}") from error
+
+
+def area_allowance(limit_um2, other_um2, unit_area_um2, unit_f, a1):
+    """Capacitance a side that the area row leaves for the array, and the Cs it gives at a1.
+
+    A side holds Cs (Cs1 and Cs2) and Ci2 = Cs/(2 a1), the CP integrator's gain.
+    """
+    limit_um2 = _positive("limit_um2", limit_um2)
+    other_um2 = _non_negative("other_um2", other_um2)
+    unit_area_um2 = _positive("unit_area_um2", unit_area_um2)
+    unit_f = _positive("unit_f", unit_f)
+    a1 = _positive("a1", a1)
+    left = limit_um2 - other_um2
+    if left <= 0.0:
+        raise ValueError(f"the OTA and switches alone take {other_um2:.0f} um2 of the {limit_um2:.0f} um2 row")
+    side = left / unit_area_um2 / 2 * unit_f
+    return {"array_um2": left, "side_f": side, "cs_f": side / (1 + 1 / (2 * a1))}
+
+
+def area_check(budget, other_um2, unit_area_um2):
+    """The capacitance the area row allows, and the in-band OTA noise that the SNDR row needs at that Cs."""
+    chosen = budget.chosen
+    allowance = area_allowance(budget.goals.area_um2, other_um2, unit_area_um2, chosen.unit_f, chosen.a1)
+
+    # Size the array at that Cs, which need not be a whole number of units
+    half_units = allowance["cs_f"] / (4 * chosen.unit_f)
+    size = candidate(half_units, chosen.ci2_halves, chosen.unit_f, budget.measured, budget.goals, budget.assumptions)
+    return {**allowance, "other_um2": other_um2, "unit_area_um2": unit_area_um2, "needed_v": noise_need(budget, size, budget.goals.sndr_db)}
+
+
+def print_measured(budget, check):
     """The measured OTA's loop check as the budget command prints it."""
+    measured, goal = budget.measured.ota, check["goal_db"]
 
     def line(name, value):
         print(f"  {name:<58} {value}")
 
     print(f"measured OTA, {measured.corner} ({measured.run})")
     line("in band, white density", f"{measured.inband_v * 1e6:.2f} uVrms, {measured.white_v_per_rthz * 1e9:.2f} nV/rtHz")
-    line("loop crossing, beta", f"{measured.loop_unity_hz / 1e6:.2f} MHz, {measured.beta:.3f}")
-    line("chosen Cs: peak SNDR with the measured OTA", f"{check['peak_db']:.2f} dB (goal {check['goal_db']:.1f} dB)")
-    if check["peak_db"] < check["goal_db"]:
-        print(f"  the measured OTA misses the SNDR goal at the chosen Cs by {check['goal_db'] - check['peak_db']:.2f} dB")
-    needed = check["needed_v"]
-    if needed is None:
-        line("in-band OTA noise the goal needs at the chosen Cs", f"below {NEEDED_NOISE_UVRMS[0]:.1f} uVrms, the quietest level run")
-    elif needed >= NEEDED_NOISE_UVRMS[-1] * 1e-6:
-        line("in-band OTA noise the goal needs at the chosen Cs", f"{NEEDED_NOISE_UVRMS[-1]:.1f} uVrms or more, the loudest level run")
+    line("flicker corner fitted at 1 kHz", f"{measured.flicker_corner_hz / 1e3:.0f} kHz")
+    line("loop crossing, beta, phase margin", f"{measured.loop_unity_hz / 1e6:.2f} MHz, {measured.beta:.3f}, {measured.phase_margin_deg:.1f} deg")
+    line("second pole, two-pole estimate", f"{measured.second_pole_hz / 1e6:.1f} MHz")
+    line("supply current, output stage", f"{measured.supply_a * 1e3:.3f} mA, {measured.output_a * 1e3:.3f} mA")
+    for item, peak in zip(budget.candidates, budget.measured_peaks_db):
+        mark = "  chosen" if item is budget.chosen else ""
+        line(f"Cs {item.cs_side * 1e12:.0f} pF, a1 1/{item.ci2_halves}: peak SNDR, measured OTA", f"{peak:.2f} dB{mark}")
+    if check["reaching"]:
+        smallest = min(check["reaching"], key=lambda item: item.cs_side)
+        print(f"  with the measured OTA, Cs {smallest.cs_side * 1e12:.0f} pF is the smallest that reaches {goal:.1f} dB")
     else:
-        line("in-band OTA noise the goal needs at the chosen Cs", f"{needed * 1e6:.2f} uVrms")
+        print(f"  no candidate Cs reaches {goal:.1f} dB with the measured OTA; the best gives {max(budget.measured_peaks_db):.2f} dB")
+    print(f"  the chosen Cs is the smallest that reaches {goal:.1f} dB with an OTA at its noise target")
+    needed = check["needed_v"]
+    line("in-band OTA noise the goal needs at the chosen Cs", noise_text(needed))
+
+
+def noise_text(needed):
+    if needed is None:
+        return f"below {NEEDED_NOISE_UVRMS[0]:.1f} uVrms, the quietest level run"
+    if needed >= NEEDED_NOISE_UVRMS[-1] * 1e-6:
+        return f"{NEEDED_NOISE_UVRMS[-1]:.1f} uVrms or more, the loudest level run"
+    return f"{needed * 1e6:.2f} uVrms"
+
+
+def print_area(budget, area):
+    """The area row's allowance as the budget command prints it."""
+
+    def line(name, value):
+        print(f"  {name:<58} {value}")
+
+    print(f"area row, {budget.goals.area_um2:.0f} um2 (stretch)")
+    line("OTA and switches, estimated from gate and plate areas", f"{area['other_um2']:.0f} um2")
+    line("array area per active unit (layout generator)", f"{area['unit_area_um2']:.0f} um2")
+    line("left for the array, capacitance a side", f"{area['array_um2']:.0f} um2, {area['side_f'] * 1e12:.1f} pF")
+    line(f"Cs at a1 1/{budget.chosen.ci2_halves}", f"{area['cs_f'] * 1e12:.2f} pF")
+    line(f"in-band OTA noise {budget.goals.sndr_db:.0f} dB needs there", noise_text(area["needed_v"]))
 
 
 def group_units(half_units, ci2_halves):
@@ -896,13 +1225,16 @@ def group_units(half_units, ci2_halves):
     return {"CS1P": cs, "CS1N": cs, "CS2P": cs, "CS2N": cs, "CI2P": ci2, "CI2N": ci2}
 
 
-def budget_table(budget, area):
+def budget_table(budget, area, check, allowance):
     """The [budget] table of the design point."""
     chosen, figures = budget.chosen, budget.chosen.figures
     coefficients = budget.coefficients
 
     def signed(value, digits=4):
         return float(f"{value:.{digits}g}")
+
+    def noise(value):
+        return signed(value * 1e6, 3) if value is not None else 0.0
 
     return {
         "order": ORDER,
@@ -914,13 +1246,23 @@ def budget_table(budget, area):
         "a1": signed(coefficients.a[0]),
         "a1_scaled": signed(budget.scaling.coefficients.a[0]),
         "msa_dbfs": budget.scaling.msa_dbfs,
+        "swing_v": signed(budget.measured.swing_v, 4),
+        "first_excursion_v": signed(figures["excursion_v"], 3),
+        "first_swing_v": signed(figures["state_peak_v"], 3),
+        "jump_ratio": signed(figures["jump_ratio"], 3),
         "cs_side_pf": signed(chosen.cs_side * 1e12),
         "ci2_pf": signed(chosen.ci2 * 1e12),
+        "virtual_ground_pf": signed(budget.measured.virtual_ground_f * 1e12, 3),
         "ktc_uvrms_hot": signed(math.sqrt(figures["ktc_v2"]) * 1e6, 3),
         "ota_white_nv": signed(math.sqrt(figures["density_v2_per_hz"]) * 1e9, 3),
         "ota_inband_uvrms": signed(math.sqrt(figures["inband_v2"]) * 1e6, 3),
         "ota_sampled_uvrms": signed(math.sqrt(figures["sampled_v2"]) * 1e6, 3),
+        "ota_flicker_khz": signed(budget.measured.ota.flicker_corner_hz / 1e3, 3),
+        "pair_area_factor": signed(figures["pair_area_factor"], 3),
         "ota_unity_mhz": signed(figures["unity_hz"] / 1e6, 3),
+        "loop_crossing_mhz": signed(figures["loop_crossing_hz"] / 1e6, 3),
+        "second_pole_mhz": signed(figures["second_pole_hz"] / 1e6, 3),
+        "current_need_ma": signed(figures["current_need_a"] * 1e3, 3),
         "beta": signed(figures["beta"], 3),
         "tau_ns": signed(figures["tau_s"] * 1e9, 3),
         "kick_v": signed(figures["kick_v"], 3),
@@ -933,27 +1275,30 @@ def budget_table(budget, area):
         "peak_sndr_db": signed(budget.peak_db, 4),
         "peak_amplitude_dbfs": budget.peak_amplitude_dbfs,
         "dynamic_range_db": signed(budget.dynamic_range_db, 4),
-        "first_swing_v": signed(budget.first_peak_v, 3),
+        "measured_sndr_db": signed(check["peak_db"], 4),
+        "ota_noise_need_uvrms": noise(check["needed_v"]),
+        "area_cs_pf": signed(allowance["cs_f"] * 1e12, 3),
+        "area_noise_need_uvrms": noise(allowance["needed_v"]),
         "array_cell_area_um2": signed(area, 4),
         "seed": SEED,
         "samples": SAMPLES,
     }
 
 
-def design_text(budget, point, area=None):
+def design_text(budget, point, table=None):
     """The design point rewritten with the budget's array and [budget] table."""
     chosen = budget.chosen
     tables = {
         "design": {
             "name": point.name,
             "status": "budget",
-            "basis": "trowelsize budget: Cs from the noise sum and the behavioural loop, a1 from CRFB scaling",
+            "basis": "trowelsize budget: Cs from the noise sum and the behavioural loop, a1 from the OTA's measured swing",
         },
         "cap_array.units": group_units(chosen.half_units, chosen.ci2_halves),
         "cap_array": {"upper_halves": array_pattern(chosen.ci2_halves), "dummy_rings": point.cap_array.dummy_rings},
     }
-    if area is not None:
-        tables["budget"] = budget_table(budget, area)
+    if table is not None:
+        tables["budget"] = table
     comments = {"budget": ("Written by trowelsize budget; the figures behind the sizes above",)}
     return design_module.replace_tables(point.path.read_text(), tables, comments)
 
@@ -973,7 +1318,7 @@ def floor_plan_area(text, folder):
 def print_budget(budget, area):
     """The budget table as the command prints it."""
     chosen, figures, goals = budget.chosen, budget.chosen.figures, budget.goals
-    scaling = budget.scaling
+    scaling, measured = budget.scaling, budget.measured
 
     def line(name, value):
         print(f"  {name:<58} {value}")
@@ -981,9 +1326,19 @@ def print_budget(budget, area):
     print("loop")
     line("NTF", f"order {ORDER}, OSR {OSR}, H_inf {H_INF}, optimised zeros, fs {FS / 1e6:.2f} MHz")
     line("maximum stable amplitude", f"{scaling.msa_dbfs:.2f} dBFS (full scale {VREF} V differential peak)")
-    line("a1 scaled to +-1.2 V at that amplitude", f"{scaling.coefficients.a[0]:.4f}")
-    line("a1 realised (Cs1 half-columns : Ci2)", f"{budget.coefficients.a[0]:.4f} (1 : {chosen.ci2_halves})")
+    line("a1 with state 1 scaled to +-1.2 V", f"{scaling.coefficients.a[0]:.4f}")
     line("CRFB a, c, g", f"{fmt(budget.coefficients.a)}, {fmt(budget.coefficients.c)}, {budget.coefficients.g:.4g}")
+    print(f"first state, {len(EXCURSION_TONES)} tones x {len(EXCURSION_BELOW_DB)} levels x {EXCURSION_REPEATS} noise draws at and below the stable limit")
+    line("OTA range where its gain falls 6 dB", f"+-{measured.swing_v:.3f} V differential at {measured.swing_corner} ({measured.swing_run})")
+    line("virtual-ground capacitance a side", f"{measured.virtual_ground_f * 1e12:.3f} pF at {measured.ota.corner} ({measured.virtual_ground_run})")
+    line("wrong-way jump over settled step", f"{figures['jump_ratio']:.2f}")
+    line("state peak (least to greatest run)", f"{figures['state_least_v']:.3f} to {figures['state_peak_v']:.3f} V differential")
+    line("state less the wrong-way jump, worst sample", f"{figures['excursion_v']:.3f} V differential")
+    line("state peak plus the largest jump (no sample has both)", f"{figures['state_peak_v'] + 2 * figures['jump_v']:.3f} V differential")
+    line("largest a1 inside the range at every size", f"1/{figures['swing_halves']}")
+    line("a1 realised (Cs1 half-columns : Ci2)", f"{budget.coefficients.a[0]:.4f} (1 : {chosen.ci2_halves})")
+    if chosen.ci2_halves != figures["swing_halves"]:
+        print(f"  a1 is taken down to 1/{chosen.ci2_halves}, a larger Ci2, so that the settling need fits the current row")
     print("capacitors")
     line("Cs a side, Ci2 a side", f"{chosen.cs_side * 1e12:.1f} pF, {chosen.ci2 * 1e12:.1f} pF")
     line("units per group", " ".join(f"{name} {count}" for name, count in group_units(chosen.half_units, chosen.ci2_halves).items()))
@@ -992,25 +1347,32 @@ def print_budget(budget, area):
     line("kT/C, 4kT/(Cs OSR)", f"{math.sqrt(figures['ktc_v2']) * 1e6:.2f} uVrms")
     line("OTA in band, halved", f"{math.sqrt(figures['inband_at_input_v2']) * 1e6:.2f} uVrms")
     line("OTA sampled white term, halved", f"{math.sqrt(figures['sampled_at_input_v2']) * 1e6:.2f} uVrms")
-    print("OTA targets")
-    line("white density", f"{math.sqrt(figures['density_v2_per_hz']) * 1e9:.1f} nV/rtHz")
+    print(f"OTA targets, from the white density and flicker fit of the OTA measured at {measured.ota.corner}")
+    line("white density, flicker corner as measured", f"{math.sqrt(figures['density_v2_per_hz']) * 1e9:.1f} nV/rtHz, {measured.ota.flicker_corner_hz / 1e3:.0f} kHz")
     line("in band 20 Hz to 20 kHz (noise row)", f"{math.sqrt(figures['inband_v2']) * 1e6:.2f} uVrms (row {goals.ota_noise_v * 1e6:.0f})")
-    line("unity-gain frequency at beta", f"{figures['unity_hz'] / 1e6:.1f} MHz at {figures['beta']:.3f}")
+    line("input-pair gate area over today's, for that flicker noise", f"{figures['pair_area_factor']:.1f}")
     line("gain for the shaping corner 10x below band", f"{budget.gain_need_db:.1f} dB (row {goals.dc_gain_db:.0f} dB)")
     line("static error at the gain row", f"{budget.static_error * 100:.4f} %")
     print("phase 2, largest packet, cap wcs")
-    line("DAC-edge step, kick, wrong-way jump", f"{figures['step_v']:.2f} V, {figures['kick_v']:.3f} V, {figures['jump_v']:.3f} V")
+    line("DAC-edge step, kick, wrong-way jump a side", f"{figures['step_v']:.2f} V, {figures['kick_v']:.3f} V, {figures['jump_v']:.3f} V")
     line("settled step, travel a side", f"{figures['out_step_v']:.3f} V, {figures['travel_v']:.3f} V")
     line("packet a side, slew current", f"{figures['packet_c'] * 1e12:.2f} pC, {figures['slew_current_a'] * 1e3:.3f} mA")
     line("tau for the settling row", f"{figures['tau_s'] * 1e9:.2f} ns")
-    print("supply current")
+    print(f"settling need, scaled from the OTA measured at {measured.ota.corner}")
+    line("beta from the virtual-ground capacitance", f"{figures['beta']:.3f}")
+    line("loop crossing, OTA gain bandwidth", f"{figures['loop_crossing_hz'] / 1e6:.1f} MHz, {figures['gbw_need_hz'] / 1e6:.1f} MHz ({figures['gbw_ratio']:.2f} x measured)")
+    line(f"second pole for {PHASE_MARGIN_GOAL:.0f} deg", f"{figures['second_pole_hz'] / 1e6:.1f} MHz ({figures['output_ratio']:.2f} x measured)")
+    line("supply current, output stage scaled with the second pole", f"{figures['current_need_a'] * 1e3:.3f} mA (row {goals.current_a * 1e3:.1f} mA)")
+    if not figures["current_fits"]:
+        print(f"  the settling need does not fit the current row even at a1 1/{chosen.ci2_halves}")
+    print("supply current of the budget's own OTA")
     line("tail, Miller capacitor", f"{figures['tail_a'] * 1e6:.1f} uA, {figures['miller_f'] * 1e12:.2f} pF")
     line("class A, class AB", f"{figures['class_a_a'] * 1e3:.3f} mA, {figures['class_ab_a'] * 1e3:.3f} mA (row {goals.current_a * 1e3:.1f} mA)")
     line("output stage", budget.output_stage)
-    print(f"loop check, every non-ideality, {goals.hot_c:.0f} C, {REPEATS} runs a point")
+    print(f"loop check, every non-ideality, OTA at its targets, {goals.hot_c:.0f} C, {REPEATS} runs a point")
     for item, peak in zip(budget.candidates, budget.peaks_db):
         mark = "  chosen" if item is chosen else ""
-        line(f"Cs {item.cs_side * 1e12:.0f} pF peak SNDR", f"{peak:.2f} dB{mark}")
+        line(f"Cs {item.cs_side * 1e12:.0f} pF, a1 1/{item.ci2_halves}: peak SNDR", f"{peak:.2f} dB{mark}")
     line("chosen: peak SNDR, amplitude", f"{budget.peak_db:.2f} dB at {budget.peak_amplitude_dbfs:.1f} dBFS (goal {goals.sndr_db:.0f} + {budget.assumptions.margin_db:.1f} dB)")
     line("chosen: dynamic range", f"{budget.dynamic_range_db:.1f} dB")
     line("chosen: first integrator peak at that amplitude", f"{budget.first_peak_v:.3f} V differential")

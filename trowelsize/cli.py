@@ -8,6 +8,9 @@ from . import design as design_module
 from . import pdk
 
 DEFAULT_DESIGN = "designs/cp_integrator.toml"
+
+# Cells drawn beside the array, whose area the area row also holds
+AREA_CELLS = ("ota_fd", "input_pair", "cp_integrator")
 LAYOUT_CELLS = ("cap_array", "input_pair")
 
 
@@ -49,20 +52,33 @@ def command_budget(args):
 
     point = design_module.load(args.design)
     print(f"budget of {args.design} against {args.limits}")
-    result = budget.design_budget(limits.load(args.limits), point.unit_cap.farads)
-
-    # Build the chosen array for its floor-plan area
-    area = budget.floor_plan_area(budget.design_text(result, point), args.work)
-    text = budget.design_text(result, point, area)
-    budget.print_budget(result, area)
-
-    # Check the loop with the measured OTA
+    table_of_limits = limits.load(args.limits)
     try:
-        measured = budget.MeasuredOta.load(args.measured, args.measured_corner)
+        measured = budget.Measured.load(args.measured_corner, args.measured, args.swing, args.virtual_ground)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    budget.print_measured(measured, budget.measured_check(result, measured))
+    result = budget.design_budget(table_of_limits, point.unit_cap.farads, measured)
+
+    # Build the chosen array for its floor-plan area
+    area = budget.floor_plan_area(budget.design_text(result, point), args.work)
+    budget.print_budget(result, area)
+
+    # Check the loop with the measured OTA
+    check = budget.measured_check(result)
+    budget.print_measured(result, check)
+
+    # Find the capacitance that the area row leaves
+    chosen = result.chosen
+    units = sum(budget.group_units(chosen.half_units, chosen.ci2_halves).values())
+    try:
+        other = budget.other_area_um2([Path(args.cells) / f"{cell}.spice" for cell in AREA_CELLS], result.assumptions)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    allowance = budget.area_check(result, other, area / units)
+    budget.print_area(result, allowance)
+    text = budget.design_text(result, point, budget.budget_table(result, area, check, allowance))
 
     if args.check:
         found = budget.differences(point.path.read_text(), text)
@@ -99,10 +115,10 @@ def command_bench(args):
     return 0
 
 
-def budget_module_measured():
+def budget_results():
     from . import budget
 
-    return budget.MEASURED
+    return budget.MEASURED, budget.SWING, budget.VIRTUAL_GROUND
 
 
 def parser():
@@ -129,7 +145,11 @@ def parser():
     budget.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     budget.add_argument("--limits", default="signoff/cp_integrator.limits.toml")
     budget.add_argument("--work", default="build/budget", help="folder for the array built for its area")
-    budget.add_argument("--measured", default=str(budget_module_measured()), help="measured OTA results")
+    noise, swing, virtual_ground = budget_results()
+    budget.add_argument("--measured", default=str(noise), help="measured OTA noise, loop and current results")
+    budget.add_argument("--swing", default=str(swing), help="measured OTA swing results")
+    budget.add_argument("--virtual-ground", default=str(virtual_ground), help="measured virtual-ground capacitance results")
+    budget.add_argument("--cells", default="cells", help="folder of the netlists whose area the array shares")
     budget.add_argument("--measured-corner", default="ss_hot", help="corner of the measured OTA that the loop takes")
     budget.add_argument("--check", action="store_true", help="compare with the design point instead of writing it")
     budget.set_defaults(run=command_budget)

@@ -34,7 +34,9 @@ class Nonideal:
 
     Noise terms are input-referred in-band powers in V^2, drawn as white noise
     over 0 to fs/2. Gain errors are fractions of the first integrator's input
-    and DAC coefficients.
+    and DAC coefficients. first_jump_ratio is the first integrator's wrong-way
+    jump at the DAC edge over its settled step; the run keeps the peak of the
+    state less that jump, the excursion the OTA output sees before it settles.
     """
 
     integrators: tuple = field(default_factory=lambda: (Integrator(), Integrator(), Integrator()))
@@ -44,6 +46,7 @@ class Nonideal:
     jitter_s: object = 0.0
     input_gain_error: object = 0.0
     dac_gain_error: object = 0.0
+    first_jump_ratio: object = 0.0
 
 
 @dataclass
@@ -54,6 +57,7 @@ class Run:
     vref: float
     state_peaks: np.ndarray
     stable: np.ndarray
+    excursion_peaks: np.ndarray = None
 
     @property
     def output_v(self):
@@ -170,6 +174,7 @@ def simulate(coefficients, inputs, vref, fs, osr, nonideal=None, slopes=None, se
     jitter = per_row(nonideal.jitter_s, rows, "jitter_s", 0.0)
     input_error = per_row(nonideal.input_gain_error, rows, "input_gain_error", -1.0, 1.0, low_open=True)
     dac_error = per_row(nonideal.dac_gain_error, rows, "dac_gain_error", -1.0, 1.0, low_open=True)
+    jump_ratio = per_row(nonideal.first_jump_ratio, rows, "first_jump_ratio", 0.0)
     stages = [
         Stage(integrator, rows, index, coefficient)
         for index, (integrator, coefficient) in enumerate(zip(nonideal.integrators, (b1, c1, c2)))
@@ -200,6 +205,7 @@ def simulate(coefficients, inputs, vref, fs, osr, nonideal=None, slopes=None, se
     x2 = np.zeros(rows)
     x3 = np.zeros(rows)
     peaks = np.zeros((rows, 3))
+    excursions = np.zeros(rows)
     history = np.empty((3, HISTORY, rows))
     levels = np.empty((samples, rows), dtype=np.int8)
     for index in range(samples):
@@ -207,8 +213,10 @@ def simulate(coefficients, inputs, vref, fs, osr, nonideal=None, slopes=None, se
         level = quantize(c3 * x3, vref)
         levels[index] = level
 
-        # Integrate
-        target = first.leak(x1, driven[:, index] - dac1 * level)
+        # Integrate, keeping the wrong-way excursion before the first state settles
+        increment = driven[:, index] - dac1 * level
+        np.maximum(excursions, np.abs(x1 - jump_ratio * increment), out=excursions)
+        target = first.leak(x1, increment)
         new1 = settle(x1, target, first, half)
         target = second.leak(x2, c1 * x1 - g * x3 - dac2 * level)
         new2 = settle(x2, target, second, half)
@@ -231,4 +239,5 @@ def simulate(coefficients, inputs, vref, fs, osr, nonideal=None, slopes=None, se
             np.maximum(peaks, np.abs(history[:, : slot + 1]).max(axis=1).T, out=peaks)
 
     stable = np.all(peaks < UNSTABLE_STATE * vref, axis=1)
-    return Run(levels=levels.T.copy(), vref=vref, state_peaks=peaks, stable=stable)
+    excursions = np.maximum(excursions, peaks[:, 0])
+    return Run(levels=levels.T.copy(), vref=vref, state_peaks=peaks, stable=stable, excursion_peaks=excursions)
