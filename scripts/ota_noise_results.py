@@ -9,18 +9,26 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import op_report  # noqa: E402
+import second_simulations  # noqa: E402
 from trowelsize import limits, ngspice, pdk  # noqa: E402
 
 RESULTS = ROOT / "results" / "ota_fd_noise.toml"
 AC_BENCH = ROOT / "benches" / "ac.sp"
 RUNS = Path("build/ota_noise_results")
 CORNERS = ("tt", "ss_hot")
-FIGURES = {"noise": ("vn_uvrms", "white_nv", "density_1k_nv", "density_20k_nv"), "ac": ("ugf_mhz", "beta")}
+FIGURES = {"noise": ("vn_uvrms", "white_nv", "density_1k_nv", "density_20k_nv"), "ac": ("ugf_mhz", "beta", "pm_deg")}
 COMMAND = "python scripts/ota_noise_results.py"
 
-# Figures of each corner beside the benches': the phase-2 beta where the network is capacitive, and
-# the corner's MIM factor
-OWN_FIGURES = ("beta_100k", "mim_factor")
+# Figures of each corner beside the benches': the phase-2 beta where the network is capacitive, the
+# corner's MIM factor, and the supply and output-stage currents at the noise bench's operating point
+OWN_FIGURES = ("beta_100k", "mim_factor", "supply_ua", "output_ua")
+NOISE_BENCH = ROOT / "benches" / "noise.sp"
+
+# Output-stage PMOS devices, whose drain current is the output stage's quiescent current a side
+OUTPUT_DEVICES = ("xmpop", "xmpon")
 
 # Square cap_cmim sides of the ac bench's phase-2 network, one side: Ci2, and Cs1 and Cs2 in series (Cs/4)
 NETWORK = {"ci2_pf": "ci2_w", "cs_series_pf": "cs_series_w"}
@@ -89,6 +97,28 @@ def capacitive_beta(corner, runs=RUNS):
     return betas["beta_100k"]
 
 
+def stage_currents(text):
+    """Supply current and output-stage current, uA, from a 'show all' listing of the noise bench."""
+    try:
+        rows = second_simulations.parse_show(text)
+    except second_simulations.SecondError as error:
+        raise ValueError(str(error)) from error
+    supply = rows.get("vdd", {}).get("i")
+    if supply is None:
+        raise ValueError("the listing holds no current of vdd")
+    output = [abs(row["ids"]) for name, row in rows.items() if op_report.label(name) in OUTPUT_DEVICES and "ids" in row]
+    if len(output) != len(OUTPUT_DEVICES):
+        raise ValueError(f"the listing holds {len(output)} of the output devices {', '.join(OUTPUT_DEVICES)}")
+    return -supply * 1e6, sum(output) * 1e6
+
+
+def currents(corner, runs=RUNS):
+    """Supply and output-stage currents of the noise bench's operating point at one corner, uA."""
+    folder = Path(runs) / f"{corner.name}_op"
+    ngspice.solve(op_report.op_deck(NOISE_BENCH.read_text()), NOISE_BENCH, corner, folder, outputs=("devices.txt",))
+    return stage_currents((folder / "devices.txt").read_text())
+
+
 def results_text(figures, net):
     """The results file for {corner: {figure: value}} and the network, each figure printed to five digits."""
     lines = [
@@ -144,7 +174,8 @@ def main(argv=None):
             corner = table.corner(name)
             figures[name]["beta_100k"] = capacitive_beta(corner)
             figures[name]["mim_factor"] = mim_factor(corner.cap)
-            print(f"{name}: beta_100k = {figures[name]['beta_100k']:.6g}, mim_factor = {figures[name]['mim_factor']:g}")
+            figures[name]["supply_ua"], figures[name]["output_ua"] = currents(corner)
+            print(f"{name}: beta_100k = {figures[name]['beta_100k']:.6g}, mim_factor = {figures[name]['mim_factor']:g}, supply {figures[name]['supply_ua']:.1f} uA, output stage {figures[name]['output_ua']:.1f} uA")
     except (ngspice.RunError, ngspice.FigureError, limits.LimitsError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

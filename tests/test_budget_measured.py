@@ -32,7 +32,7 @@ def test_measured_file_reads():
         ("vn_uvrms = 12.0", "vn_uvrms = twelve"),
         ("white_nv = 12.5", ""),
         ("ugf_mhz = 12.5", "ugf_mhz = -12.5"),
-        ("beta = 0.9", "beta = 1.5"),
+        ("beta_100k = 0.9", "beta_100k = 1.5"),
         ("[corner.ss_hot]", "[corner.ss_hot"),
     ],
 )
@@ -91,3 +91,21 @@ def test_committed_results_hold_both_corners():
     for corner in ota_noise_results.CORNERS:
         measured = budget.MeasuredOta.load(ROOT / budget.MEASURED, corner)
         assert 5e-6 < measured.inband_v < 15e-6
+
+
+# Currents of the noise bench's operating point
+
+LISTING = ROOT / "tests" / "cases" / "measured" / "listing.txt"
+
+
+def test_stage_currents_from_a_listing():
+    supply, output = ota_noise_results.stage_currents(LISTING.read_text())
+    print(f"supply {supply:.2f} uA, output stage {output:.2f} uA")
+    assert supply == pytest.approx(628.432)
+    assert output == pytest.approx(228.69)
+
+
+@pytest.mark.parametrize("old, new", [("vdd", "vee"), ("xmpon", "xmpxn"), ("-0.000114345 ", "garbled ")])
+def test_stage_currents_fail_on_a_garbled_listing(old, new):
+    with pytest.raises(ValueError):
+        ota_noise_results.stage_currents(LISTING.read_text().replace(old, new, 1))

@@ -436,7 +436,7 @@ PHASE_MARGIN_GOAL = 60.0
 MEASURED = Path("results/ota_fd_noise.toml")
 SWING = Path("results/ota_fd_swing.toml")
 VIRTUAL_GROUND = Path("results/virtual_ground.toml")
-MEASURED_FIGURES = ("vn_uvrms", "white_nv", "density_1k_nv", "ugf_mhz", "beta", "pm_deg", "supply_ua", "output_ua")
+MEASURED_FIGURES = ("vn_uvrms", "white_nv", "density_1k_nv", "ugf_mhz", "beta_100k", "pm_deg", "supply_ua", "output_ua")
 
 # Corners at 3.0 V whose swing bounds the first state, ss at both temperatures
 SWING_CORNERS = ("ss_hot", "ss_cold")
@@ -544,7 +544,11 @@ def corner_table(data, path, corner):
 
 @dataclass(frozen=True)
 class MeasuredOta:
-    """The OTA's measured noise, loop crossing and currents at one corner."""
+    """The OTA's measured noise, loop crossing and currents at one corner.
+
+    beta is the phase-2 network's at 100 kHz, where it is a capacitive divider,
+    so that the loop crossing over beta is the OTA's own gain bandwidth.
+    """
 
     corner: str
     run: str
@@ -588,7 +592,7 @@ class MeasuredOta:
             white_v_per_rthz=values["white_nv"] * 1e-9,
             density_1k_v_per_rthz=values["density_1k_nv"] * 1e-9,
             loop_unity_hz=values["ugf_mhz"] * 1e6,
-            beta=_feedback(f"{path} {corner} beta", values["beta"]),
+            beta=_feedback(f"{path} {corner} beta_100k", values["beta_100k"]),
             phase_margin_deg=values["pm_deg"],
             supply_a=values["supply_ua"] * 1e-6,
             output_a=values["output_ua"] * 1e-6,

@@ -7,7 +7,8 @@ white_nv = 12.5
 density_1k_nv = 125.0
 density_20k_nv = 33.0
 ugf_mhz = 12.5
-beta = 0.9
+beta = 0.89
+beta_100k = 0.9
 pm_deg = 45.0
 supply_ua = 640.0
 output_ua = 240.0
