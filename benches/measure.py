@@ -99,8 +99,9 @@ def read_run(folder, bench, names):
     return timing, waves, waves["time"]
 
 
-def settle(folder, vdd):
-    timing, waves, time = read_run(folder, "settle", ("integrate_ns", "period_ns"))
+def integration(folder, vdd, bench, supply):
+    """Figures of one measured integration whose phase 2 is then held, from BENCH.raw."""
+    timing, waves, time = read_run(folder, bench, ("integrate_ns", "period_ns"))
     start, period = timing["integrate_ns"] * 1e-9, timing["period_ns"] * 1e-9
     difference = [p - n for p, n in zip(waves["v(voutp)"], waves["v(voutn)"])]
 
@@ -112,9 +113,10 @@ def settle(folder, vdd):
     common = [(p + n) / 2 - vcm for p, n, vcm in zip(waves["v(voutp)"], waves["v(voutn)"], waves["v(vcm)"])]
     figures["start_cm_mv"] = transient.average(time, common, start - 20e-9, start) * 1e3
 
-    # Supply current over the period before the measured one
-    supply = [-current for current in waves["i(vdd)"]]
-    figures["idd_ma"] = transient.average(time, supply, start - period / 2 - period, start - period / 2) * 1e3
+    # Supply current over the period before the measured one, where the run has one
+    if supply:
+        current = [-value for value in waves["i(vdd)"]]
+        figures["idd_ma"] = transient.average(time, current, start - period / 2 - period, start - period / 2) * 1e3
 
     # Peaks of the measured phase 2
     vcm = transient.interpolate(time, waves["v(vcm)"], start)
@@ -129,6 +131,38 @@ def settle(folder, vdd):
         for moment in (index * period + period / 4 for index in range(int(start / period) + 1))
     )
     figures.update(scan_nodes(waves, vdd))
+    return figures, timing, waves, difference
+
+
+def settle(folder, vdd):
+    figures, _, _, _ = integration(folder, vdd, "settle", supply=True)
+    return figures
+
+
+def settle_limit(folder, vdd):
+    """The settle figures of one reversing packet from the first state's limit."""
+    state = deck_figures(folder / "run.log", ("state_v",))["state_v"]
+    figures, timing, waves, difference = integration(folder, vdd, "settle_limit", supply=False)
+    time = waves["time"]
+    start, period = timing["integrate_ns"] * 1e-9, timing["period_ns"] * 1e-9
+
+    # State the packet starts from, against the deck's, over the 20 ns before it
+    initial = transient.average(time, difference, start - 20e-9, start)
+    figures["start_dm_mv"] = (initial - state) * 1e3
+    print(f"state {initial:+.6f} V at the start of the packet against the deck's {state:+.6f} V")
+
+    # Where each output starts and how far out it goes in the measured phase 2
+    vcm = transient.interpolate(time, waves["v(vcm)"], start)
+    starts = {side: transient.interpolate(time, waves[f"v(vout{side})"], start) - vcm for side in "pn"}
+    figures["out_start_v"] = max(abs(value) for value in starts.values())
+    for side, value in starts.items():
+        times, points = transient.window(time, waves[f"v(vout{side})"], start, start + period / 2)
+        moment, peak = max(zip(times, points), key=lambda pair: abs(pair[1] - vcm))
+        print(f"VOUT{side.upper()} starts {value:+.4f} V from VCM and goes furthest to {peak - vcm:+.4f} V at {moment * 1e9:.3f} ns")
+
+    # Check that the packet reverses: its settled step points back toward zero
+    if figures["step_v"] * initial >= 0:
+        raise PostError(f"the step of {figures['step_v']:+.4f} V from a state of {initial:+.4f} V does not point back toward zero, so the packet is no reversing one")
     return figures
 
 
@@ -267,7 +301,7 @@ def linearity(folder, vdd):
     return figures
 
 
-BENCHES = {"settle": settle, "startup": startup, "linearity": linearity}
+BENCHES = {"settle": settle, "settle_limit": settle_limit, "startup": startup, "linearity": linearity}
 
 
 def main(argv=None):

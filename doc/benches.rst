@@ -5,7 +5,7 @@ The benches are plain ngspice decks under ``benches/``. Each deck runs on its
 own with the kit's models and under ``signoff``, which replaces models, cells
 and parameters. The ac, noise, offset and swing benches of ota_fd are built,
 and the OTA ota_fd document describes them and their results. The ratio bench of cap_array
-and the settle, startup and linearity benches of cp_integrator are built too,
+and the settle, settle_limit, startup and linearity benches of cp_integrator are built too,
 and the sections below describe them. The modulator bench is not built yet,
 and the row it serves stands in ``signoff/pending``. This page holds the rules
 each bench must keep, including those that the reviews added.
@@ -41,6 +41,11 @@ each bench must keep, including those that the reviews added.
      - cp_integrator
      - Clocks running, largest packet, phase 2 then held.
      - error_pct, idd_ma, slew_ns, vg_peak_v, out_peak_v
+   * - settle_limit
+     - cp_integrator
+     - Output held at the first state's limit, largest reversing packet,
+       phase 2 then held.
+     - error_pct, out_peak_v, vg_peak_v, the node margins
    * - ratio
      - cap_array, extracted
      - .ac at 1 kHz between the labelled plate nets of each group, one group
@@ -239,6 +244,218 @@ You run the bench with::
 
     trowelsize bench cp_integrator settle -j 4
     signoff sim signoff/cp_integrator.toml settle --schematic --corner ss_hot
+
+Settle bench at the state's limit
+---------------------------------
+
+The settle_limit bench serves the project's rows limit_settling,
+limit_node_high, limit_node_low, limit_cm_error and limit_dm_error (design
+review row R11). When phase 2 begins, the DAC edge kicks the virtual ground,
+and the output follows it through Ci2, so the output first jumps the wrong
+way. The settle bench moves its packet from a state near zero. Here the first
+state already sits at its peak when the largest packet that reverses it
+arrives, so the jump pushes one output furthest from VCM. The bench shows how
+far that output goes, whether any node leaves the rails, and whether the
+packet still settles to the settling row's 0.02 %.
+
+Design
+~~~~~~
+
+``benches/settle_limit.sp`` is the settle deck with these differences.
+
+* The DM servo holds VOUTP - VOUTN at ``state_v`` instead of zero, so Ci2
+  starts charged to the state. ``state_v`` is first_swing_v of the ``[budget]``
+  table of ``designs/cp_integrator.toml``, the first integrator's peak that
+  ``trowelsize budget`` reads from the behavioural loop at the peak amplitude
+  (1.07 V differential in this release). The deck holds a copy, and
+  ``tests/test_benches.py`` fails when the two differ, so a new budget
+  needs a new copy.
+* The measured packet is the first phase 2 of the run. It is the largest
+  reversing packet: -0 dBFS (VINP at 1.05 V, VINN at 2.25 V) with the DAC
+  at +1 (DP high). Its settled step is -0.397 V, back toward zero from the
+  +1.07 V state. From 50 ns into that phase 2, the clocks hold, and phase 2
+  runs to 600 ns after it began, as in the settle bench. The input and the
+  decision hold through the run.
+* dm_error_mv is the differential output at the operating point less
+  state_v, in mV. cm_error_mv is as in the settle bench.
+
+Both signs were run on the schematic at the four corners. The packet above
+moves the output back toward zero, and the DAC edge first drives the outputs
+further apart: VOUTN goes from 0.53 V below VCM to 1.08 V to 1.12 V below, and
+VOUTP from about 0.54 V to 0.92 V to 0.95 V above. The other sign, +0 dBFS with DN
+as in the settle bench, steps outward by +0.397 V from the same state. Its
+jump points inward, and no output goes further than 0.76 V to 0.77 V from
+VCM, a few tens of mV past where it settles. ``benches/measure.py settle_limit``
+fails a run whose settled step does not point back toward zero.
+
+Since the measured packet is the first, it starts from the servos' operating
+point, not from a state that the CMFB has run on for a few periods as in the
+settle bench. start_cm_mv therefore lies within 0.02 mV of cm_error_mv. The
+bootstrapped switches drive the first phase 1 as they do in the settle bench
+(boost_v).
+The same deck with state_v set to 0 gives 0.0170 % at ss_hot, against the
+settle bench's 0.0165 %, so the start from the operating point changes the
+figure by about 3 %. With state_v set to 0.5 V it gives 0.0201 %.
+
+Figures
+~~~~~~~
+
+``benches/measure.py settle_limit`` reads ``settle_limit.raw`` and the deck's
+state_v, integrate_ns and period_ns from the log. It prints the settle bench's
+figures error_pct, step_v, slew_ns, settle_ns, start_cm_mv, vg_peak_v,
+out_peak_v, boost_v and the four node margins. idd_ma is left out, since
+there is no clock period before the packet. It adds these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - state_v
+     - The deck's state, VOUTP - VOUTN at the operating point.
+   * - start_dm_mv
+     - VOUTP - VOUTN over the 20 ns before the packet, less state_v.
+   * - out_start_v
+     - Largest distance of either output from VCM when PHI2 rises. out_peak_v
+       less out_start_v is the wrong-way jump.
+
+``post.log`` also prints where each output starts and how far out it goes,
+and when. The post fails when state_v, integrate_ns or period_ns is missing
+from the log or garbled, when the raw file or one of its vectors is missing,
+and when the step does not reverse the state.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/cp_integrator.toml settle_limit --corner C --schematic``
+at C = tt, ss_hot, ss_cold and ff_cold, after ``make netlist``, made every
+figure in this table. ``trowelsize bench cp_integrator settle_limit -j 2``
+printed the same figures, and so did ``signoff run
+signoff/cp_integrator.toml --only spec -j 6``, which left limit_settling open
+on its pending rows.
+
+.. list-table:: settle_limit on the cp_integrator schematic, state_v = 1.07 V
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - error_pct (limit_settling, at most 0.02)
+     - 0.0023
+     - **0.0237**
+     - 0.0008
+     - 0.0092
+   * - settle_ns
+     - 91.3
+     - 98.3
+     - 87.3
+     - 88.8
+   * - slew_ns
+     - 27.3
+     - 31.7
+     - 28.5
+     - 24.1
+   * - step_v
+     - -0.3969
+     - -0.3972
+     - -0.3973
+     - -0.3965
+   * - out_start_v
+     - 0.537
+     - 0.542
+     - 0.538
+     - 0.537
+   * - out_peak_v
+     - 1.114
+     - 1.076
+     - 1.122
+     - 1.114
+   * - range_6db_v / 2, results/ota_fd_swing.toml
+     - 1.146
+     - 0.887
+     - 1.024
+     - above 1.200
+   * - vg_peak_v
+     - 0.680
+     - 0.639
+     - 0.686
+     - 0.682
+   * - boost_v
+     - 2.64
+     - 2.48
+     - 2.50
+     - 2.76
+   * - node_high_margin_v (limit_node_high, at least 0)
+     - 0.092
+     - 0.082
+     - 0.104
+     - 0.107
+   * - node_low_margin_v (limit_node_low, at least 0)
+     - 0.055
+     - 0.084
+     - 0.028
+     - 0.086
+   * - boost_high_margin_v
+     - 0.88
+     - 0.76
+     - 0.73
+     - 1.03
+   * - boost_low_margin_v
+     - 0.28
+     - 0.28
+     - 0.28
+     - 0.27
+   * - cm_error_mv (limit_cm_error, +-10)
+     - -0.32
+     - +4.37
+     - +0.74
+     - -4.08
+   * - dm_error_mv (limit_dm_error, +-10)
+     - -0.0024
+     - -0.0039
+     - -0.0021
+     - -0.0023
+   * - start_dm_mv
+     - -0.0031
+     - -0.0051
+     - -0.0026
+     - -0.0029
+   * - Run, s (trowelsize bench)
+     - 10.3
+     - 6.1
+     - 10.8
+     - 23.0
+
+The packet does not settle to 0.02 % at ss_hot: 0.0237 % against the
+settle bench's 0.0165 % there, so limit_settling is unmet and stands in
+``signoff/pending`` with its figure. The same run at reltol 1e-5 and a
+largest step of 0.2 ns gives 0.0236 %, so the miss is not the solver's. The
+other corners meet the row, within 0.0012 % of the settle bench's 0.0024 %,
+0.0010 % and 0.0081 % at tt, ss_cold and ff_cold.
+
+The wrong-way jump takes VOUTN 0.55 V to 0.59 V further out, to 1.08 V to
+1.12 V from VCM, 2 ns to 4 ns after PHI2 rises. VOUTP moves 0.38 V to 0.41 V
+further out. Against half the OTA's 6 dB range, which the swing bench
+measures with both outputs held apart evenly, the peak lies beyond it at
+ss_hot (121 %) and ss_cold (110 %), and inside it at tt (97 %) and ff_cold
+(below 93 %, where the swing bench reached no 6 dB drop up to 2.4 V). At
+ss_hot the OTA's gain is therefore more than 6 dB down in the first
+nanoseconds of the packet. The outputs reach 0.53 V to 2.60 V, and no node
+leaves the rails: the tightest nodes are PHI1DL and BHP, as in the settle
+bench, and not the outputs.
+
+Each run takes 6 s to 23 s on one thread, and the four took 33.3 s of wall
+time on two workers. In the signoff run they took 53.3 s summed and 23.5 s
+of wall time, against a run budget of 2 minutes in ``scripts/bench_times.py``.
+
+You run the bench with::
+
+    trowelsize bench cp_integrator settle_limit -j 2
+    signoff sim signoff/cp_integrator.toml settle_limit --schematic --corner ss_hot
 
 Startup bench
 -------------

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # Run budget of each bench on CI's two cores, in minutes (design review row R4)
-BUDGETS = {"ac": 2.0, "noise": 2.0, "offset": 6.0, "swing": 1.0, "ratio": 2.0, "settle": 4.0, "startup": 4.0, "linearity": 5.0}
+BUDGETS = {"ac": 2.0, "noise": 2.0, "offset": 6.0, "swing": 1.0, "ratio": 2.0, "settle": 4.0, "settle_limit": 2.0, "startup": 4.0, "linearity": 5.0}
 
 
 class TimesError(RuntimeError):
@@ -56,9 +56,9 @@ def main(argv=None):
         return 1
 
     # Print each bench against its budget
-    print(f"  {'bench':8} {'runs':>5} {'run s':>8} {'longest s':>10} {'wall s':>8} {'budget min':>11}")
+    print(f"  {'bench':12} {'runs':>5} {'run s':>8} {'longest s':>10} {'wall s':>8} {'budget min':>11}")
     for bench, row in rows.items():
-        print(f"  {bench:8} {row['runs']:5d} {row['run_seconds']:8.1f} {row['longest']:10.1f} {row['wall']:8.1f} {BUDGETS[bench]:11.1f}")
+        print(f"  {bench:12} {row['runs']:5d} {row['run_seconds']:8.1f} {row['longest']:10.1f} {row['wall']:8.1f} {BUDGETS[bench]:11.1f}")
     print("  run s is the sum over runs, which on two cores takes about half of it in wall time")
     return 0
 

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -41,3 +42,10 @@ def test_run_without_log_fails(tmp_path):
     (tmp_path / "ac" / "tt" / "run.log").unlink()
     with pytest.raises(bench_times.TimesError):
         bench_times.bench_times(tmp_path, ["ac"])
+
+
+def test_every_bench_of_the_configuration_has_a_budget():
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "cp_integrator.toml").read_text())
+    benches = [entry["name"] for entry in config["bench"]]
+    print(f"benches {benches}, budgets {bench_times.BUDGETS}")
+    assert sorted(benches) == sorted(bench_times.BUDGETS)

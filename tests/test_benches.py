@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from compare import deck_parameters
-from trowelsize import design
+from trowelsize import design, limits, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("ac", "noise", "offset")
@@ -96,3 +96,54 @@ def test_transient_decks_name_their_post_in_the_configuration():
         print(f"{name}: {posts[name]}")
         assert posts[name] == f"python3 benches/measure.py {name}"
         assert f"write {name}.raw" in deck(name)
+
+
+def test_settle_limit_deck_keeps_the_runner_rules_and_the_settle_plan():
+    text = deck("settle_limit")
+    lines = text.splitlines()
+    found, settle = deck_parameters(text), deck_parameters(deck("settle"))
+    print(f"settle_limit: {lines[0]}")
+    assert lines[0].startswith("* settle_limit:")
+    assert lines[1].startswith("* Figures:")
+    names = ngspice.figure_names(text)
+    assert {"cm_error_mv", "dm_error_mv", "state_v", "error_pct", "out_peak_v", "node_high_margin_v", "node_low_margin_v"} <= set(names)
+    assert not re.search(r"(?im)^\s*\.temp|setseed|option seed", text)
+    assert re.search(r"(?m)^\.param vdd=", text)
+    assert ".include ../cells/cp_integrator.spice" in text
+    assert all(found[name] == settle[name] for name in ("tper", "thalf", "tedge", "load"))
+
+    # Check that every servo lets go at the first time step, and that the DM servo holds state_v
+    servos = [line for line in lines if re.match(r"^b(vg|cm|dm)", line)]
+    assert len(servos) == 5 and all("time > 0 ? 0 :" in line for line in servos), servos
+    assert all("v(voutp)-v(voutn)-{state_v}" in line for line in servos if line.startswith("bdm"))
+
+    # Check that the runner prepares it at a corner and finds the rows of its operating point
+    corner = limits.load(ROOT / "signoff" / "cp_integrator.limits.toml").corner("ss_hot")
+    prepared = ngspice.prepare_deck(text, ROOT / "benches" / "settle_limit.sp", corner, 1)
+    assert ".param vdd=3 load=3.3p" in prepared.splitlines()
+    bounds = ngspice.bench_bounds("settle_limit", names, ROOT / "signoff" / "cp_integrator.toml")
+    print(f"operating-point bounds: {bounds}")
+    assert bounds == {"cm_error_mv": (-10.0, 10.0), "dm_error_mv": (-10.0, 10.0)}
+
+
+def test_settle_limit_state_is_the_design_points_first_swing():
+    budget = tomllib.loads((ROOT / "designs" / "cp_integrator.toml").read_text())["budget"]
+    text = deck("settle_limit")
+    state = float(deck_parameters(text)["state_v"])
+    print(f"deck state_v {state} V, design point first_swing_v {budget['first_swing_v']} V")
+    assert state == budget["first_swing_v"]
+    assert "first_swing_v" in text and "designs/cp_integrator.toml" in text
+
+
+def test_settle_limit_rows_and_post():
+    config = tomllib.loads((ROOT / "signoff" / "cp_integrator.toml").read_text())
+    posts = {entry["name"]: entry.get("post") for entry in config["bench"]}
+    rows = {entry["name"]: entry for entry in config["spec"] if entry["figure"].startswith("settle_limit.")}
+    print(f"settle_limit: {posts['settle_limit']}, rows {sorted(rows)}")
+    assert posts["settle_limit"] == "python3 benches/measure.py settle_limit"
+    assert "write settle_limit.raw" in deck("settle_limit")
+    assert rows["limit_settling"]["figure"] == "settle_limit.error_pct" and rows["limit_settling"]["max"] == 0.02
+    for name in ("limit_node_high", "limit_node_low"):
+        assert rows[name]["min"] == 0 and "max" not in rows[name]
+    for name in ("limit_cm_error", "limit_dm_error"):
+        assert (rows[name]["min"], rows[name]["max"]) == (-10, 10)

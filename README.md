@@ -174,6 +174,7 @@ The transient benches write their waveforms to a raw file, and
 | offset | ota_fd | vos_mv, 20 mismatch samples a corner |
 | ratio | cap_array | cs1p_ff to ci2n_ff, error_p_pct, error_n_pct and error_pct, 20 mismatch samples a corner |
 | settle | cp_integrator | error_pct, idd_ma, slew_ns, settle_ns, vg_peak_v, out_peak_v, boost_v, and the node-range margins |
+| settle_limit | cp_integrator | the settle figures (idd_ma aside) for the largest reversing packet from the first state's limit (first_swing_v of the budget), with out_start_v and start_dm_mv |
 | startup | cp_integrator | settled_us, vcm_error_mv, and the end state end_cm_v, end_cmfb_v, end_vcmref_v and end_vg_v, from VDD = 0 with no servo |
 | linearity | cp_integrator | gain_error_pct, dac_gain_error_pct, hd3_db, offset_uv and the steps at both DAC levels, from eleven runs a corner |
 
@@ -190,4 +191,4 @@ The transient benches write their waveforms to a raw file, and
 | doc/cp_integrator.rst | the integrator: circuit, bootstrapped switch, DAC logic, ports, clock timing, sizes, switch resistances, results per corner and misses |
 | doc/second_simulations.rst | the OTA's figures at tt against an open-loop deck, a noise hand calculation, the Pelgrom estimate and `signoff sim`, the capacitor ratio against a sum of the extracted capacitors, and the integrator's realised gain against a hand calculation |
 | doc/design_review.rst | the review findings, their fixes and what covers them |
-| doc/benches.rst | the rules every bench must keep, and the ratio, settle, startup and linearity benches with their results |
+| doc/benches.rst | the rules every bench must keep, and the ratio, settle, settle_limit, startup and linearity benches with their results |
