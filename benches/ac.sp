@@ -8,7 +8,7 @@
 
 * Phase-2 network of the design point (tests/test_benches.py compares it with the design):
 * Ci2 of 60 units a side, Cs1 and Cs2 of 10 units in series from the DAC level, and the load
-.param ci2_w=141.44u cs_series_w=40.83u load=3.3p
+.param ci2_w=129.12u cs_series_w=40.83u load=3.3p
 
 * Supplies, bias and static clocks: PHI2 high, the integration phase
 vdd vdd 0 {vdd}

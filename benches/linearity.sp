@@ -7,8 +7,8 @@
 .param vdd=3.3 load=3.3p
 
 * Unit counts of the design point (tests/test_linearity_bench.py compares them with the design):
-* design ratio a1 = (CS1P + CS2P)/(2 CI2P), 1/6 in this release
-.param cs1_units=10 cs2_units=10 ci2_units=60
+* design ratio a1 = (CS1P + CS2P)/(2 CI2P), 1/5 in this release
+.param cs1_units=10 cs2_units=10 ci2_units=50
 
 * Clock plan: phase 1 from 0 and phase 2 from thalf, 3 ns gaps, PHI1D and PHI2D 1 ns late.
 * The outputs are read at tread into each period, late in phase 1, when every switch of
@@ -59,6 +59,10 @@ bdmn 0 xdut.xota.gpn i=(time > 0 ? 0 : -1e-4*(v(voutp)-v(voutn)))
 
 * Plates that PHI1D drives, at the run's input level while the operating point is found
 .ic v(xdut.cs1p_bot)={vcm+vdiff/2} v(xdut.cs2p_top)={vcm+vdiff/2} v(xdut.cs1n_bot)={vcm-vdiff/2} v(xdut.cs2n_top)={vcm-vdiff/2}
+
+* Starting guesses of the servo-held nodes. Without them the operating point at ff_cold
+* failed at +-0.6 V input with Ci2 of 25 pF, depending on the solver's path.
+.nodeset v(voutp)={vcm} v(voutn)={vcm} v(xdut.vgp)={vcm} v(xdut.vgn)={vcm} v(xdut.xota.cmfb)=0.9
 
 .tran 0.1n {tstop} 0 0.5n
 

@@ -11,7 +11,7 @@
 
 * Unit counts of the design point (tests/test_ratio_bench.py compares them with the design):
 * design ratio (CS1P + CS2P)/(2 CI2P), which the design gives as a1 = 1/6
-.param cs1_units=10 cs2_units=10 ci2_units=60
+.param cs1_units=10 cs2_units=10 ci2_units=50
 .param design_ratio={(cs1_units+cs2_units)/(2*ci2_units)}
 .csparam design_ratio={design_ratio}
 

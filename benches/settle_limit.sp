@@ -9,7 +9,7 @@
 * First state's limit, VOUTP - VOUTN: first_swing_v of the [budget] table of
 * designs/cp_integrator.toml, which trowelsize budget writes (doc/budget.rst). Copy it here
 * when the budget is rerun; tests/test_benches.py fails while the two differ.
-.param state_v=1.07
+.param state_v=1.35
 
 * Clock plan of the settle bench: phase 1 from 0 and phase 2 from thalf, 3 ns gaps, PHI1D and
 * PHI2D 1 ns late. The first phase 2 moves the packet, and from 50 ns into it phase 2 is held.

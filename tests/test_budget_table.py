@@ -43,7 +43,7 @@ def test_design_budget_picks_the_smallest_array_that_reaches_the_goal(computed):
     assert chosen.figures["excursion_v"] >= chosen.figures["state_peak_v"]
 
 
-def test_design_budget_realises_the_committed_design_point(computed):
+def test_design_budget_realises_the_committed_design_point(computed, tmp_path):
     point = design.load(DESIGN)
     text = DESIGN.read_text()
     committed = tomllib.loads(text)["budget"]
@@ -51,12 +51,13 @@ def test_design_budget_realises_the_committed_design_point(computed):
     assert budget.group_units(chosen.half_units, chosen.ci2_halves) == dict(point.cap_array.units)
     assert budget.array_pattern(chosen.ci2_halves) == list(point.cap_array.upper_halves)
 
-    # Compare the table at the committed area, since the area needs the layout generator
+    # Build the chosen array for its area, as the budget command does
+    area = budget.floor_plan_area(budget.design_text(computed, point), tmp_path)
     check = budget.measured_check(computed)
     units = sum(budget.group_units(chosen.half_units, chosen.ci2_halves).values())
     other = budget.other_area_um2([ROOT / "cells" / f"{cell}.spice" for cell in ("ota_fd", "input_pair", "cp_integrator")], computed.assumptions)
-    allowance = budget.area_check(computed, other, committed["array_cell_area_um2"] / units)
-    table = budget.budget_table(computed, committed["array_cell_area_um2"], check, allowance)
+    allowance = budget.area_check(computed, other, area / units)
+    table = budget.budget_table(computed, area, check, allowance)
     found = budget.differences(text, design.replace_tables(text, {"budget": table}))
     print("\n".join(found) or "the computed [budget] table matches the committed one")
     assert found == []

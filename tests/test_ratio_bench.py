@@ -84,7 +84,7 @@ def test_p_side_worse_just_past_the_limit(tmp_path):
     # Count only the capacitor between the plate nets, not the couplings
     check("cs1p_ff", figures["cs1p_ff"], 5000.0, abs=0.01)
     check("cs2n_ff", figures["cs2n_ff"], 5000.0, abs=0.01)
-    check("ci2p_ff", figures["ci2p_ff"], 29937.13, abs=0.1)
+    check("ci2p_ff", figures["ci2p_ff"], 24947.61, abs=0.1)
 
     # Keep the P side, positive and just past the row's max
     check("error_p_pct", figures["error_p_pct"], 0.21, abs=1e-5)

@@ -75,7 +75,7 @@ def test_worse_side_keeps_its_sign_whichever_side_it_is(errors, worse):
 
 
 def test_design_ratio_of_the_design_point():
-    check("design ratio", integrator.design_ratio(ROOT / "designs" / "cp_integrator.toml"), 1 / 6, rel=1e-12)
+    check("design ratio", integrator.design_ratio(ROOT / "designs" / "cp_integrator.toml"), 1 / 5, rel=1e-12)
 
 
 def test_mim_model_from_the_kit():

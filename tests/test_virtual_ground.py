@@ -53,7 +53,7 @@ def test_gate_sum_refuses_a_missing_finger():
 
 def test_network_of_the_ac_bench():
     net = ota_noise_results.network((ROOT / "benches" / "ac.sp").read_text())
-    assert net["ci2_pf"] == pytest.approx(141.44**2 * 1.5e-3)
+    assert net["ci2_pf"] == pytest.approx(129.12**2 * 1.5e-3)
     assert net["cs_series_pf"] == pytest.approx(40.83**2 * 1.5e-3)
     with pytest.raises(ValueError):
         ota_noise_results.network(".param ci2_w=141.44u load=3.3p\n")

@@ -2,10 +2,10 @@
 .subckt cap_array CS1P_TOP CS1P_BOT CS1N_TOP CS1N_BOT CS2P_TOP CS2P_BOT CS2N_TOP CS2N_BOT CI2P_TOP CI2P_BOT CI2N_TOP CI2N_BOT VCM
 CCS1P CS1P_TOP CS1P_BOT 5000f
 CCS2P CS2P_TOP CS2P_BOT 5000f
-CCI2P CI2P_TOP CI2P_BOT 29937.132023f
+CCI2P CI2P_TOP CI2P_BOT 24947.610019f
 CCS1N CS1N_TOP CS1N_BOT 5000f
 CCS2N CS2N_TOP CS2N_BOT 5000f
-CCI2N CI2N_TOP CI2N_BOT 30015.007504f
+CCI2N CI2N_TOP CI2N_BOT 25012.506253f
 
 * Couplings to other nets and to the substrate, which the bench must not count
 Cw0 CS1P_TOP CS2P_TOP 7f
