@@ -102,7 +102,7 @@ meas ac phase_ugf find loop_deg when loop_db=0
 let beta_value = ac1.beta10
 let dc_gain = loop10-20*log10(beta_value)
 let ugf_m = ugf/1e6
-let pm = 180+phase_ugf
+let pm = 180+phase_ugf-360*ceil(phase_ugf/360)
 echo "dc_gain_db = $&dc_gain"
 echo "beta = $&beta_value"
 echo "ugf_mhz = $&ugf_m"
@@ -130,7 +130,7 @@ let unity_deg = 180/pi*cph(unity)
 meas ac unity_ugf when unity_db=0
 meas ac unity_phase find unity_deg when unity_db=0
 let unity_ugf_m = unity_ugf/1e6
-let unity_pm = 180+unity_phase
+let unity_pm = 180+unity_phase-360*ceil(unity_phase/360)
 echo "unity_ugf_mhz = $&unity_ugf_m"
 echo "unity_pm_deg = $&unity_pm"
 
@@ -152,8 +152,12 @@ let cm_db = db(cm_loop)
 let cm_deg = 180/pi*cph(cm_loop)
 meas ac cm_ugf when cm_db=0
 meas ac cm_phase find cm_deg when cm_db=0
+
+* Fold each crossing's phase into -360 to 0 deg before the margin is taken. cph unwraps
+* from 1 Hz, and at ff_cold the CM return ratio's unwrapped phase read +234 deg at the
+* crossing, a margin of 414 deg that would pass any row.
 let cm_ugf_m = cm_ugf/1e6
-let cm_pm = 180+cm_phase
+let cm_pm = 180+cm_phase-360*ceil(cm_phase/360)
 echo "cm_ugf_mhz = $&cm_ugf_m"
 echo "cm_pm_deg = $&cm_pm"
 

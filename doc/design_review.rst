@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table follows the findings of the plan's design review, the second
-review's cases, the review of the budget change and two faults found in the
-OTA's benches, in the project's words. Each row gives the case that fails,
+review's cases, the review of the budget change, the faults found in the
+OTA's benches and those found in the budget, in the project's words. Each row gives the case that fails,
 its severity, the fix, and the test or run that covers it. Where that test or
 run is not built yet, the row says so, and the same item stands in
 ``signoff/pending`` under the key in the last column.
@@ -144,7 +144,7 @@ First review
      - The cap_array generator's floor-plan report (``make layout``),
        tests/test_floorplan.py against a hand calculation, and signoff's
        cap_array.area_um2. The budget builds the chosen array and quotes its
-       area from that floor plan. The array alone is 120,138 um2 in the
+       area from that floor plan. The array alone is 107,324 um2 in the
        signoff run of this release, so the 60,000 um2 row will not close for
        the whole integrator and stands as unmet. The integrator's own area
        comes with its layout, which is not built yet.
@@ -214,9 +214,9 @@ each stands in ``signoff/pending``.
 Review of the budget change
 ---------------------------
 
-Only row R13 of that review is in this table, since it concerns the OTA's
-benches. Rows R10 to R12 and R14 concern the budget and are not tabled here
-yet.
+Rows R10 to R12 and R14 concern the budget and row R13 the OTA's benches.
+Every budget figure below comes from ``trowelsize budget --check`` of this
+release, and every bench figure from the signoff run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +228,56 @@ yet.
      - Fix
      - Covered by
      - Pending key
+   * - R10
+     - A loop in which the first state is a1 times the running sum of the
+       input less the DAC level was said to peak at 1.15 to 1.30 units, so
+       that a1 could be about 1.3.
+     - answered, no change
+     - None. The CRFB loop's signal transfer has a group delay of four to six
+       samples, which the running sum holds as well as the shaped error.
+     - The budget's excursion search, in which the first state peaks at 5.8 to
+       6.75 times a1 times the reference over 16 tones, four levels and four
+       noise draws (1.16 V to 1.35 V differential at a1 = 1/5).
+     - none
+   * - R11
+     - The swing limit ignored the wrong-way jump at the DAC edge. At Ci2 of
+       17 pF the largest reversing packet from a state of 1.0 V a side would
+       drive VOUTN to about 3.48 V at VDD = 3.0 V.
+     - major
+     - The budget bounds a1 so that the first state less its wrong-way jump,
+       sample by sample, stays inside the OTA's range at ss and 3.0 V at both
+       temperatures (1.774 V differential at ss_hot). The jump is 3.8 times the
+       settled step at cap wcs. The search runs 16 tones, four levels at and
+       below the stable limit and four noise draws, and takes the worst
+       sample. a1 = 1/4 gives 1.848 V and a1 = 1/5 gives 1.474 V, so a1 is 1/5
+       and Ci2 is 25 pF a side. The sum of the greatest state and the largest
+       jump, 3.17 V, is met by no a1, since the model's largest jump alone is
+       1.82 V differential. No sample of the loop holds both, so the budget
+       bounds the sample-wise sum and prints the other for the record.
+     - The settle_limit bench starts with Ci2 charged to the state's peak of
+       1.35 V and takes the largest reversing packet. Its node rows are met on
+       the schematic. Its settling row is unmet at ss_hot (0.0808 %), since
+       the OTA is too slow there (row R12). tests/test_budget_swing.py checks
+       the excursion of a one-sample loop by hand and the choice of a1 just
+       past the range.
+     - cp_integrator:spec:limit_settling/schematic
+   * - R12
+     - A smaller Ci2 lowers the phase-2 feedback factor, so the OTA must reach
+       a higher gain bandwidth than the budget's 0.9 gave.
+     - major
+     - The budget takes beta from the design point's own virtual-ground
+       capacitance, 0.443 pF a side at ss_hot (the OTA's input and the
+       virtual-ground switch, measured by two routes in
+       results/virtual_ground.toml), which gives 0.896 at Ci2 of 25 pF. It
+       prints a loop crossing of 18.2 MHz, an OTA gain bandwidth of 20.3 MHz
+       (1.47 times the measured OTA's), a second pole of 31.4 MHz for 60 deg
+       and a supply current of 0.628 mA. The current fits the 1.0 mA row, so
+       no larger Ci2 is taken.
+     - tests/test_budget_swing.py checks the settling need against a hand
+       calculation and just past the current row. The OTA as built does not
+       reach that gain bandwidth, and the settling row is unmet at ss_hot on
+       the schematic (0.0731 %). The optimiser resizes ota_fd.
+     - cp_integrator:spec:settling/schematic
    * - R13
      - A DM servo that senses the OTA's outputs reads into the gain when its
        loop gain is not small where the deck reads. A servo of DC gain 1 with
@@ -247,6 +297,20 @@ yet.
        fails a run whose figure is missing or garbled.
        tests/test_noise_asymmetry.py runs the asymmetry cases.
      - none
+   * - R14
+     - The area row holds 15 to 16.6 pF a side, not 20 pF, once the OTA,
+       switches and clocks are counted.
+     - minor (stretch row)
+     - The budget estimates the OTA and switch area from the gate and plate
+       areas in their netlists (25,186 um2, three times the gate area and 1.2
+       times the plate area), takes 767 um2 per active unit from the array's
+       floor plan, and prints what is left: 11.4 pF a side, a Cs of 3.24 pF at
+       a1 = 1/5. At that Cs the loop reaches 100 dB with no OTA noise level
+       run down to 2.0 uVrms in band.
+     - ``trowelsize budget --check`` prints the allowance, and
+       tests/test_budget_swing.py checks it and the area estimate against hand
+       calculations. The area row stays unmet.
+     - row:cp_integrator:area
 
 Faults in the OTA's benches
 ---------------------------
@@ -338,14 +402,17 @@ Faults in the budget
        11.97 uVrms at ss_hot, most of it flicker noise of the input pair, so
        the budget's 101.4 dB peak SNDR rests on an OTA that was not built.
      - major
-     - The budget reads the measured OTA from a results file that names its
-       run, prints the loop's peak SNDR with it at the chosen Cs and says when
-       that misses the goal, and prints the in-band OTA noise that the goal
-       needs. Choosing Cs with the measured OTA is not built yet.
-     - ``trowelsize budget --check`` in CI prints 98.90 dB with the measured
-       OTA at Cs 10 pF and a need of 7.45 uVrms (Budget, section The loop with
-       the measured OTA). tests/test_budget_measured.py covers the reader and
-       the interpolation of the needed noise.
+     - The budget reads the measured OTA's white density, flicker fit, loop
+       crossing, phase margin and currents from a results file that names its
+       run. The OTA's targets take the measured white density, so the cut
+       falls on the flicker noise. The loop runs every candidate Cs with the
+       measured OTA, says plainly that none reaches the goal, names the rule
+       that chose Cs, and prints the in-band OTA noise the goal needs there.
+     - ``trowelsize budget --check`` in CI prints 99.35 dB with the measured
+       OTA at Cs 10 pF, 99.58 dB at best (14 pF), and a need of 7.40 uVrms
+       (Budget, section The loop with the measured OTA).
+       tests/test_budget_measured.py and test_budget_design.py cover the
+       reader, the split of the target and the needed noise.
      - row:cp_integrator:sndr
    * - Swing unmeasured
      - The budget scales the first state to the +-1.2 V reference, while the
@@ -353,11 +420,11 @@ Faults in the budget
      - major
      - The swing bench (benches/swing.sp) measures the DC gain at held
        differential outputs and prints where it has fallen by 6 dB.
-       ``scripts/swing_results.py`` writes results/ota_fd_swing.toml. The
-       budget does not read it yet, and a1 and Ci2 are not rescaled.
-     - The project's row swing_cm_error and tests/test_swing.py, which also
-       sets the swing deck's gain against the ac bench at tt (OTA ota_fd,
-       section Output swing). The rescaling is not built.
+       ``scripts/swing_results.py`` writes results/ota_fd_swing.toml, and the
+       budget bounds a1 by the least range of ss_hot and ss_cold (row R11).
+     - The project's row swing_cm_error, tests/test_swing.py, which also sets
+       the swing deck's gain against the ac bench at tt (OTA ota_fd, section
+       Output swing), and tests/test_budget_swing.py.
      - row:cp_integrator:area
    * - SNDR against SNR
      - The trend study set the loop's SNDR, floored by its third harmonic at

@@ -3,6 +3,8 @@
 import math
 import re
 import tomllib
+
+import pytest
 from pathlib import Path
 
 from compare import deck_parameters
@@ -147,3 +149,17 @@ def test_settle_limit_rows_and_post():
         assert rows[name]["min"] == 0 and "max" not in rows[name]
     for name in ("limit_cm_error", "limit_dm_error"):
         assert (rows[name]["min"], rows[name]["max"]) == (-10, 10)
+
+
+def test_ac_deck_folds_each_phase_before_the_margin():
+    # An unwrapped phase of +234 deg once read as a margin of 414 deg
+    text = deck("ac")
+    for margin, phase in (("pm", "phase_ugf"), ("unity_pm", "unity_phase"), ("cm_pm", "cm_phase")):
+        line = f"let {margin} = 180+{phase}-360*ceil({phase}/360)"
+        print(line)
+        assert re.search(rf"(?m)^{re.escape(line)}$", text)
+
+
+@pytest.mark.parametrize("phase, margin", [(-121.78, 58.22), (234.13, 54.13), (-360.0, 180.0), (-361.0, 179.0)])
+def test_phase_fold_by_hand(phase, margin):
+    assert 180 + phase - 360 * math.ceil(phase / 360) == pytest.approx(margin)
