@@ -1,6 +1,5 @@
 """Design budget, its table and the design-point comparison."""
 
-import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -46,7 +45,6 @@ def test_design_budget_picks_the_smallest_array_that_reaches_the_goal(computed):
 def test_design_budget_realises_the_committed_design_point(computed, tmp_path):
     point = design.load(DESIGN)
     text = DESIGN.read_text()
-    committed = tomllib.loads(text)["budget"]
     chosen = computed.chosen
     assert budget.group_units(chosen.half_units, chosen.ci2_halves) == dict(point.cap_array.units)
     assert budget.array_pattern(chosen.ci2_halves) == list(point.cap_array.upper_halves)
