@@ -382,6 +382,18 @@ Faults in the OTA's benches
        dB, 59.7 and 57.3 degrees in the signoff run of this release). The
        crossings table of OTA ota_fd, section Crossings, names the runs.
      - cp_integrator:spec:ota_gain_ff_hot
+   * - Phase unwrap
+     - The ac deck took each phase margin as 180 deg plus the phase that cph
+       unwraps from 1 Hz. With Ci2 of 25 pF the CM return ratio's phase at
+       ff_cold unwrapped onto another branch and read +234 deg at the
+       crossing, a margin of 414 deg that passed the 45 deg row.
+     - major
+     - The deck folds each crossing's phase into -360 to 0 deg before the
+       margin is taken, for the DM, unity-gain and CM loops alike.
+     - tests/test_benches.py checks the three lines of the deck and the fold
+       by hand at -121.8, +234.1, -360 and -361 deg. The CM margin at ff_cold
+       reads 54.1 deg in the signoff run of this release.
+     - none
 
 Faults in the budget
 --------------------
