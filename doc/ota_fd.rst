@@ -855,7 +855,74 @@ route. It runs the swing deck with its reading moved to 10 Hz and the ac bench,
 whose dc_gain_db is the Tian loop gain at 10 Hz over the network's feedback
 factor. At tt the swing deck read 122.65 dB and the ac bench 122.97 dB, 0.32 dB
 apart, against a tolerance of 0.5 dB. ``tests/test_swing.py`` runs the
-comparison. The 6 dB point has no second route yet.
+comparison.
+
+``scripts/swing_range_check.py`` gives the 6 dB points a second route at one
+corner, tt unless you name another with ``--corner``. Its deck
+``scripts/second/swing_range.sp`` runs ota_fd open loop with the swing deck's
+CM servo and no DM servo, and sweeps the differential input with ``.dc``. A
+coarse sweep of +-20 uV in 100 nV steps finds the input at which the output
+passes zero and how far the input must go for the gain to fall by 20 dB. A
+fine sweep then takes 1000 steps on each side of that input, 2 nV to 4 nV each.
+The script takes the gain from the differences of neighbouring points, divides
+it by its value at zero output and finds the outputs at which it has fallen by
+6 dB. It then runs the swing bench at the same corner and compares three
+things. Each 6 dB point of the sweep must lie within 150 mV of the bench's. The
+sweep read at the bench's own points, with the bench's straight line between
+them, must give the bench's points within 10 mV. The two gains at zero output
+must lie within 0.1 dB. The script fails when either route's gain never falls
+by 6 dB on a side, and on a failed run or a line it cannot read.
+``tests/test_swing_range.py`` tests its arithmetic on made-up curves without
+a simulation.
+
+``python scripts/swing_range_check.py --corner CORNER`` printed these figures
+at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gain at zero output, sweep and bench, dB
+     - 125.124, 125.123
+     - 119.201, 119.200
+     - 127.109, 127.109
+     - 126.519, 126.520
+   * - 6 dB points of the sweep, V
+     - +2.305, -2.305
+     - +1.847, -1.847
+     - +2.072, -2.072
+     - +2.451, -2.451
+   * - the sweep read at the bench's points, V
+     - +2.291, -2.291
+     - +1.774, -1.774
+     - +2.047, -2.047
+     - not reached
+   * - the swing bench's 6 dB points, V
+     - +2.291, -2.291
+     - +1.774, -1.774
+     - +2.047, -2.047
+     - not reached
+   * - verdict
+     - agree
+     - agree
+     - agree
+     - fails
+
+The bench reads its 6 dB points low, by 14 mV at tt, 73 mV at ss_hot and 25 mV
+at ss_cold. Its points lie 0.2 V or 0.4 V apart, and the drop rises ever more
+steeply between them, so the straight line in dB reaches 6 dB before the curve
+does. The 150 mV tolerance is about twice the largest of these gaps. A factor
+of 2 in either route moves a point by 0.89 V or more, and an edge given to the
+wrong side changes its sign, a gap of 3.5 V or more. Read at the bench's points,
+the sweep agrees with the bench within 0.05 mV, so the two methods give the
+same gain at each point. The range the budget reads at ss_hot, 1.77 V, is
+therefore about 4 % below the swept 6 dB point, on the safe side. At ff_cold the
+check fails, since the bench's gain never falls by 6 dB within +-2.4 V and its
+figure is only a lower bound. The sweep puts the point at +-2.451 V there.
 
 Misses
 ------
@@ -880,8 +947,10 @@ Misses
   for, gave KLU's "singular matrix" warning for a few samples at ss_cold, before
   and after this change, and the runner voids such a run.
 * The swing bench's 6 dB point at ff_cold lies beyond the sweep, and its
-  figure there is only the largest point swept. The 6 dB point is not
-  compared with a second route.
+  figure there is only the largest point swept. The second route for the
+  6 dB points therefore fails at ff_cold, where the open-loop sweep puts them
+  at +-2.451 V. In the symmetric schematic both sides give the same magnitude,
+  so the second route cannot see two edges swapped with their signs kept.
 * The half-width fault does not reach the layout. The layout generator draws the
   pair as one nmosHV whose fingers all have one width.
 * The unity-gain frequency at ss_hot is 12.6 MHz, against the budget's 19.9 MHz

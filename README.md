@@ -92,6 +92,7 @@ place. Other targets are listed below.
 | `scripts/op_report.py` | prints the operating point of every ota_fd device at the locked corners, at a crossing (`--crossing`) or at the OTA's five crossings (`--crossings`), names the tightest device, and fails below 50 mV of saturation margin |
 | `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (doc/second_simulations.rst) |
 | `scripts/second_integrator.py` | compares the integrator's figures at tt with a second route: the ratio bench with the sum of the extracted capacitors, the linearity bench's gains with the charge pump worked by hand, the settling time with a single pole, the supply current with ota_fd's bias sum (doc/second_simulations.rst) |
+| `scripts/swing_range_check.py` | compares the swing bench's 6 dB points at one corner (`--corner`, tt by default) with an open-loop `.dc` sweep of the differential input, whose gain comes from differences (OTA ota_fd, section Output swing) |
 | `scripts/switch_resistance.py` | prints each integrator switch's largest on-resistance over its node range at tt, ss_hot and ss_cold (doc/cp_integrator.rst) |
 | `scripts/linearity_accuracy.py` | runs the linearity bench with other solver options, or at half the clock rate, and compares each step with a tighter run (Benches, section Linearity bench) |
 | `make lock` | copies the locked limits into `signoff/` |
