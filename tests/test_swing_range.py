@@ -165,3 +165,11 @@ def test_deck_sweeps_are_set_and_checked():
 
 def test_unknown_corner_fails():
     assert check.main(["--corner", "nonesuch"]) == 1
+
+
+def test_both_routes_agree_at_tt(tmp_path, capsys):
+    # Run the whole check once, about 7 s of ngspice
+    status = check.main(["--corner", "tt", "--runs", str(tmp_path / "runs")])
+    said = capsys.readouterr()
+    print(said.out[-2000:], said.err)
+    assert status == 0
