@@ -8,7 +8,6 @@ Each figure comes by two routes, and the script fails and writes nothing when th
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +17,7 @@ for folder in (ROOT, ROOT / "scripts"):
 
 import op_report  # noqa: E402
 import second_simulations  # noqa: E402
-from trowelsize import design, limits, ngspice  # noqa: E402
+from trowelsize import budget, design, limits, ngspice  # noqa: E402
 
 RESULTS = Path("results/virtual_ground.toml")
 MEASURED = Path("results/ota_fd_noise.toml")
@@ -169,24 +168,17 @@ def _figure(table, name, where):
 
 
 def _read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise VirtualGroundError(f"no file at {path}")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise VirtualGroundError(f"{path}: {error}") from error
-    run = data.get("run")
-    if not isinstance(run, str) or not run.strip():
-        raise VirtualGroundError(f"{path} does not name the run that made it")
-    return data
+        return budget.read_results(path)
+    except ValueError as error:
+        raise VirtualGroundError(str(error)) from error
 
 
 def _corner_table(data, path, corner):
-    table = data.get("corner", {}).get(corner)
-    if not isinstance(table, dict):
-        raise VirtualGroundError(f"{path} has no [corner.{corner}]")
-    return table
+    try:
+        return budget.corner_table(data, path, corner)
+    except ValueError as error:
+        raise VirtualGroundError(str(error)) from error
 
 
 def measured_ota(path, corner):
