@@ -66,6 +66,11 @@ each bench must keep, including those that the reviews added.
        and the noise terms below.
      - sndr_db
 
+The ac bench folds each crossing's phase into -360 to 0 deg before it takes a
+phase margin, because ngspice unwraps the phase from 1 Hz and at ff_cold the
+CM return ratio's unwrapped phase once read +234 deg at its crossing, a
+margin of 414 deg that would pass any row.
+
 Ratio bench
 -----------
 
@@ -87,7 +92,7 @@ one .ac point for each of the six groups.
 
 Each side's error is ((Cs1 + Cs2)/(2 Ci2) / design ratio - 1) x 100, and
 error_pct is the side of larger magnitude with its sign. The design ratio is
-1/6, from the design point's 10, 10 and 60 units a side. The unit counts are
+1/5, from the design point's 10, 10 and 50 units a side. The unit counts are
 parameters of the deck, and ``tests/test_ratio_bench.py`` compares them with
 the design point.
 
@@ -104,8 +109,9 @@ Results
 ~~~~~~~
 
 The nominal column comes from the first command above and the sample columns
-from the second. ``signoff run signoff/cp_integrator.toml -j 3`` gave the same
-mean plus and minus 3 sigma at every corner, and met the row.
+from the second, both run on the extraction of this release. The signoff run
+of this release (``signoff run signoff/cp_integrator.toml -j 4``) gave the
+same mean plus and minus 3 sigma at every corner, and met the row.
 
 .. list-table:: error_pct on the extracted array, %
    :header-rows: 1
@@ -118,46 +124,46 @@ mean plus and minus 3 sigma at every corner, and met the row.
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - tt
-     - -0.0105
-     - -0.0173
-     - 0.0149
-     - -0.0621
-     - 0.0275
+     - -0.0095
+     - -0.0209
+     - 0.0136
+     - -0.0616
+     - 0.0198
    * - ss_hot
-     - -0.0095
-     - -0.0163
-     - 0.0149
-     - -0.0612
-     - 0.0285
+     - -0.0087
+     - -0.0201
+     - 0.0136
+     - -0.0608
+     - 0.0207
    * - ss_cold
-     - -0.0095
-     - -0.0164
-     - 0.0149
-     - -0.0612
-     - 0.0285
+     - -0.0087
+     - -0.0201
+     - 0.0136
+     - -0.0608
+     - 0.0207
    * - ff_cold
-     - -0.0116
-     - -0.0204
-     - 0.0121
-     - -0.0567
-     - 0.0160
+     - -0.0106
+     - -0.0220
+     - 0.0136
+     - -0.0627
+     - 0.0187
 
 The nominal error is negative because the wiring between the plate nets adds
-0.482 % to Ci2 (145.6 fF, its edge capacitance) and 0.472 % to each Cs group
+0.482 % to Ci2 (121.1 fF, its edge capacitance) and 0.472 % to each Cs group
 (23.7 fF). The extracted wiring does not follow the MIM's corner, so the error
 moves a little with the MIM's 0.9 and 1.1 scale at ff and ss. The kit draws
 one mismatch value for each cap_cmim instance, 1 % over the square root of its
 area in um2, which is 0.055 % for the 18.26 um unit. The same seed draws the
 same values at every corner, so the spread repeats, and the mean is offset
 from the nominal by the choice of the worse side. With one CI2P unit left
-out, the missing_cf_unit_ratio fault reaches 1.58 % to 1.66 %, and the row
-fails at every corner.
+out, the missing_cf_unit_ratio fault reaches 1.91 % to 2.00 % in the signoff
+run of this release, and the row fails at every corner.
 
 Each run takes about 0.1 s on one thread. With ``trowelsize bench`` on three
-workers, the row's 80 runs took 2.4 s and 3.4 s of wall time in two runs of
-the second command. In ``signoff run signoff/cp_integrator.toml -j 3`` they
-took 14.8 s summed and 6.6 s of wall time, against a run budget of 2 minutes
-in ``scripts/bench_times.py``.
+workers, the row's 80 runs took 3.4 s of wall time in the second command. In
+the signoff run of this release they took 17.7 s summed and 5.7 s of wall
+time on four cores, as ``scripts/bench_times.py`` printed, against a run
+budget of 2 minutes.
 
 Settle bench
 ------------
@@ -171,11 +177,12 @@ each period moves the largest packet, then measures the fifth, in which phase
 Design
 ~~~~~~
 
-The clocks follow the plan in doc/cp_integrator.rst, with PHI1 already high at
-t = 0 so that the operating point leaves no plate of the sampling capacitors
-floating. The input swings to +0 dBFS and -0 dBFS in turn (VINP at 2.25 V and
-1.05 V) and the decision to DN and DP in turn, so every period integrates the
-largest packet, 0.4 V differential, and the output returns to where it began.
+The clocks follow the plan in Charge-pump integrator, section Clock timing,
+with PHI1 already high at t = 0 so that the operating point leaves no plate of
+the sampling capacitors floating. The input swings to +0 dBFS and -0 dBFS in
+turn (VINP at 2.25 V and 1.05 V) and the decision to DN and DP in turn, so
+every period integrates the largest packet, 0.48 V differential, and the
+output returns to where it began.
 The input changes in phase 2 and the decision in phase 1, when their switches
 are open. The fifth period takes +0 dBFS with DN, and from 50 ns into its phase
 2 the clocks and the decision hold, so phase 2 runs on for 600 ns. Each output
@@ -245,6 +252,12 @@ You run the bench with::
     trowelsize bench cp_integrator settle -j 4
     signoff sim signoff/cp_integrator.toml settle --schematic --corner ss_hot
 
+In this release the first command refuses the ff_cold run, whose operating
+point converges only through ngspice's transient fallback, while ``signoff``
+keeps it with a note. The section Results of the linearity bench below says
+more. The settle bench's figures are in Charge-pump integrator, section
+Results.
+
 Settle bench at the state's limit
 ---------------------------------
 
@@ -267,13 +280,13 @@ Design
   starts charged to the state. ``state_v`` is first_swing_v of the ``[budget]``
   table of ``designs/cp_integrator.toml``, the first integrator's peak that
   ``trowelsize budget`` reads from the behavioural loop at the peak amplitude
-  (1.07 V differential in this release). The deck holds a copy, and
+  (1.35 V differential in this release). The deck holds a copy, and
   ``tests/test_benches.py`` fails when the two differ, so a new budget
   needs a new copy.
 * The measured packet is the first phase 2 of the run. It is the largest
   reversing packet: -0 dBFS (VINP at 1.05 V, VINN at 2.25 V) with the DAC
-  at +1 (DP high). Its settled step is -0.397 V, back toward zero from the
-  +1.07 V state. From 50 ns into that phase 2, the clocks hold, and phase 2
+  at +1 (DP high). Its settled step is -0.476 V, back toward zero from the
+  +1.35 V state. From 50 ns into that phase 2, the clocks hold, and phase 2
   runs to 600 ns after it began, as in the settle bench. The input and the
   decision hold through the run.
 * dm_error_mv is the differential output at the operating point less
@@ -281,21 +294,27 @@ Design
 
 Both signs were run on the schematic at the four corners. The packet above
 moves the output back toward zero, and the DAC edge first drives the outputs
-further apart: VOUTN goes from 0.53 V below VCM to 1.08 V to 1.12 V below, and
-VOUTP from about 0.54 V to 0.92 V to 0.95 V above. The other sign, +0 dBFS with DN
-as in the settle bench, steps outward by +0.397 V from the same state. Its
-jump points inward, and no output goes further than 0.76 V to 0.77 V from
-VCM, a few tens of mV past where it settles. ``benches/measure.py settle_limit``
-fails a run whose settled step does not point back toward zero.
+further apart. In the signoff run of this release VOUTN goes from 0.67 V below
+VCM to 1.21 V to 1.26 V below, and VOUTP from about 0.68 V to 1.06 V to 1.09 V
+above. The other sign steps outward by 0.476 V from a state of the same size.
+``trowelsize bench cp_integrator settle_limit`` on a copy of the deck with
+state_v at -1.35 V, the mirror image of +0 dBFS with DN from +1.35 V, shows
+that its jump points inward. No output goes further than 0.93 V to 0.95 V
+from VCM there, a few tens of mV past where it settles.
+``benches/measure.py settle_limit`` fails a run whose settled step does not
+point back toward zero, so those runs end in an error after their
+``post.log`` has printed each output's path.
 
 Since the measured packet is the first, it starts from the servos' operating
 point, not from a state that the CMFB has run on for a few periods as in the
 settle bench. start_cm_mv therefore lies within 0.02 mV of cm_error_mv. The
 bootstrapped switches drive the first phase 1 as they do in the settle bench
 (boost_v).
-The same deck with state_v set to 0 gives 0.0170 % at ss_hot, against the
-settle bench's 0.0165 %, so the start from the operating point changes the
-figure by about 3 %. With state_v set to 0.5 V it gives 0.0201 %.
+The same deck with state_v set to 0 gives 0.0734 % at ss_hot, against the
+settle bench's 0.0731 %, so the start from the operating point changes the
+figure by less than 1 %. With state_v set to 0.5 V it gives 0.0761 %.
+``trowelsize bench cp_integrator settle_limit --corner ss_hot`` made both
+figures on copies of the deck with state_v changed.
 
 Figures
 ~~~~~~~
@@ -328,14 +347,12 @@ and when the step does not reverse the state.
 Results
 ~~~~~~~
 
-``signoff sim signoff/cp_integrator.toml settle_limit --corner C --schematic``
-at C = tt, ss_hot, ss_cold and ff_cold, after ``make netlist``, made every
-figure in this table. ``trowelsize bench cp_integrator settle_limit -j 2``
-printed the same figures, and so did ``signoff run
-signoff/cp_integrator.toml --only spec -j 6``, which left limit_settling open
-on its pending rows.
+The signoff run of this release made every figure in this table, and
+``trowelsize bench cp_integrator settle_limit -j 2`` printed the same figures
+and the run times. The signoff run left limit_settling open on its pending
+row.
 
-.. list-table:: settle_limit on the cp_integrator schematic, state_v = 1.07 V
+.. list-table:: settle_limit on the cp_integrator schematic, state_v = 1.35 V
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -345,45 +362,45 @@ on its pending rows.
      - ss_cold
      - ff_cold
    * - error_pct (limit_settling, at most 0.02)
-     - 0.0023
-     - **0.0237**
-     - 0.0008
-     - 0.0092
+     - 0.0121
+     - **0.0808**
+     - 0.0143
+     - 0.0004
    * - settle_ns
-     - 91.3
-     - 98.3
-     - 87.3
-     - 88.8
+     - 95.6
+     - 108.5
+     - 95.4
+     - 92.2
    * - slew_ns
-     - 27.3
-     - 31.7
-     - 28.5
-     - 24.1
+     - 30.9
+     - 35.6
+     - 32.3
+     - 27.4
    * - step_v
-     - -0.3969
-     - -0.3972
-     - -0.3973
-     - -0.3965
+     - -0.4763
+     - -0.4767
+     - -0.4768
+     - -0.4758
    * - out_start_v
-     - 0.537
-     - 0.542
-     - 0.538
-     - 0.537
+     - 0.677
+     - 0.682
+     - 0.678
+     - 0.677
    * - out_peak_v
-     - 1.114
-     - 1.076
-     - 1.122
-     - 1.114
+     - 1.247
+     - 1.211
+     - 1.258
+     - 1.248
    * - range_6db_v / 2, results/ota_fd_swing.toml
      - 1.146
      - 0.887
      - 1.024
      - above 1.200
    * - vg_peak_v
-     - 0.680
-     - 0.639
-     - 0.686
-     - 0.682
+     - 0.693
+     - 0.650
+     - 0.699
+     - 0.696
    * - boost_v
      - 2.64
      - 2.48
@@ -415,42 +432,46 @@ on its pending rows.
      - +0.74
      - -4.08
    * - dm_error_mv (limit_dm_error, +-10)
-     - -0.0024
-     - -0.0039
-     - -0.0021
-     - -0.0023
-   * - start_dm_mv
-     - -0.0031
-     - -0.0051
+     - -0.0030
+     - -0.0050
      - -0.0026
-     - -0.0029
+     - -0.0030
+   * - start_dm_mv
+     - -0.0039
+     - -0.0067
+     - -0.0034
+     - -0.0038
    * - Run, s (trowelsize bench)
-     - 10.3
-     - 6.1
-     - 10.8
-     - 23.0
+     - 7.6
+     - 6.0
+     - 8.9
+     - 10.5
 
-The packet does not settle to 0.02 % at ss_hot: 0.0237 % against the
-settle bench's 0.0165 % there, so limit_settling is unmet and stands in
-``signoff/pending`` with its figure. The same run at reltol 1e-5 and a
-largest step of 0.2 ns gives 0.0236 %, so the miss is not the solver's. The
-other corners meet the row, within 0.0012 % of the settle bench's 0.0024 %,
-0.0010 % and 0.0081 % at tt, ss_cold and ff_cold.
+The packet does not settle to 0.02 % at ss_hot. It reads 0.0808 % there,
+against the settle bench's 0.0731 %, so limit_settling is unmet and stands in
+``signoff/pending`` with its figure. The OTA's loop crosses at 12.4 MHz at
+ss_hot, below the 18.2 MHz that the budget's settling need asks for
+(``trowelsize budget`` of this release), and the optimiser of the next issue
+resizes ota_fd. The same run at reltol 1e-5 and a largest step of 0.2 ns, on
+a copy of the deck, gives 0.0808 % too, so the miss is not the solver's. The
+other corners meet the row, within 0.0008 % of the settle bench's 0.0123 %,
+0.0136 % and 0.0012 % at tt, ss_cold and ff_cold.
 
-The wrong-way jump takes VOUTN 0.55 V to 0.59 V further out, to 1.08 V to
-1.12 V from VCM, 2 ns to 4 ns after PHI2 rises. VOUTP moves 0.38 V to 0.41 V
+The wrong-way jump takes VOUTN 0.54 V to 0.59 V further out, to 1.21 V to
+1.26 V from VCM, 2 ns to 4 ns after PHI2 rises. VOUTP moves 0.38 V to 0.41 V
 further out. Against half the OTA's 6 dB range, which the swing bench
 measures with both outputs held apart evenly, the peak lies beyond it at
-ss_hot (121 %) and ss_cold (110 %), and inside it at tt (97 %) and ff_cold
-(below 93 %, where the swing bench reached no 6 dB drop up to 2.4 V). At
+ss_hot (137 %), ss_cold (123 %) and tt (109 %). At ff_cold it lies below
+104 %, since the swing bench reached no 6 dB drop up to 2.4 V there. At
 ss_hot the OTA's gain is therefore more than 6 dB down in the first
-nanoseconds of the packet. The outputs reach 0.53 V to 2.60 V, and no node
-leaves the rails: the tightest nodes are PHI1DL and BHP, as in the settle
+nanoseconds of the packet. The outputs reach 0.39 V to 2.74 V, and no node
+leaves the rails. The tightest nodes are PHI1DL and BHP, as in the settle
 bench, and not the outputs.
 
-Each run takes 6 s to 23 s on one thread, and the four took 33.3 s of wall
-time on two workers. In the signoff run they took 53.3 s summed and 23.5 s
-of wall time, against a run budget of 2 minutes in ``scripts/bench_times.py``.
+Each run takes 6 s to 11 s on one thread, and the four took 18.1 s of wall
+time on two workers. In the signoff run of this release they took 27.5 s
+summed and 14.2 s of wall time, as ``scripts/bench_times.py`` printed,
+against a run budget of 2 minutes.
 
 You run the bench with::
 
@@ -537,9 +558,9 @@ with::
 Results
 ~~~~~~~
 
-The block starts at every corner on the schematic. The first command above
-made every figure in this table and the run times, and ``signoff sim`` at each
-of the four corners gave the same figures and met both rows.
+The block starts at every corner on the schematic. The signoff run of this
+release made every figure in this table and met both rows. The first command
+above printed the same figures and the run times.
 
 .. list-table:: Startup on the cp_integrator schematic
    :header-rows: 1
@@ -555,39 +576,39 @@ of the four corners gave the same figures and met both rows.
      - Run, s
    * - tt
      - 2.144
-     - +11.86
+     - +11.85
      - 1.6549
      - 0.9101
      - 0.9104
-     - 1.6410
-     - 73.3
+     - 1.6395
+     - 81.7
    * - ss_hot
-     - 1.859
-     - +13.15
-     - 1.6575
+     - 1.860
+     - +13.19
+     - 1.6576
      - 0.9272
      - 0.9228
-     - 1.6383
-     - 68.6
+     - 1.6370
+     - 72.2
    * - ss_cold
-     - 2.053
-     - +9.29
+     - 2.054
+     - +9.25
      - 1.6540
      - 0.9877
      - 0.9870
-     - 1.6410
-     - 78.9
+     - 1.6394
+     - 71.9
    * - ff_cold
      - 2.340
      - -13.38
      - 1.6540
      - 0.8781
      - 0.8822
-     - 1.6440
-     - 83.2
+     - 1.6422
+     - 79.7
 
 The common mode comes within 25 mV of VCM 0.86 us to 1.34 us after the ramp
-ends, against the row's 5 us. Over the last period it sits 4.0 mV to 7.5 mV
+ends, against the row's 5 us. Over the last period it sits 4.0 mV to 7.6 mV
 above VCM on average. Its largest error comes just after phase 2 begins
 (7.715 us) at tt, ss_hot and ss_cold, and at the end of phase 2 (7.809 us,
 -13.4 mV) at ff_cold, as each corner's ``post.log`` prints.
@@ -595,20 +616,21 @@ above VCM on average. Its largest error comes just after phase 2 begins
 The settle bench's servo sets CMFB to VCMREF plus the output common mode's
 error, which is the SC CMFB's relation with ideal switches. At the end of the
 startup run CMFB lies between 4.1 mV below and 4.3 mV above VCMREF, while the
-output common mode lies 4.0 mV to 7.5 mV above VCM. The real state therefore
+output common mode lies 4.0 mV to 7.6 mV above VCM. The real state therefore
 departs from that relation by up to 8.1 mV, at ff_cold. The settle and
 linearity benches do not start from the startup state yet.
 
 No loop holds the virtual grounds' common mode, which is the OTA's input
 common mode. Each phase 2 shares it with Cs1 and Cs2 in series, which phase 1
-has reset to VCM, so it relaxes by Ci2/(Ci2 + Cs1 Cs2/(Cs1 + Cs2)) = 30/32.5
-a period, a time constant of 12.5 periods (2.4 us). It ends 6 mV to 12 mV
-below VCM and is still moving at the end of the run. No row holds it.
+has reset to VCM, so it relaxes by Ci2/(Ci2 + Cs1 Cs2/(Cs1 + Cs2)) = 25/27.5
+a period, a time constant of 10.5 periods (2.0 us). In the signoff run of
+this release it ends 8 mV to 13 mV below VCM and still falls by 0.3 mV to
+0.4 mV a period at the end of the run, as ``startup.raw`` shows. No row holds
+it.
 
-The four runs take 68.6 s to 83.2 s each on one thread, and 156.5 s of wall
-time on two workers. The run
-budget in ``scripts/bench_times.py`` is 4 minutes of wall time on CI's two
-cores.
+The four runs take 72 s to 82 s each on one thread, and 161.4 s of wall
+time on two workers. The run budget in ``scripts/bench_times.py`` is 4 minutes
+of wall time on CI's two cores.
 
 Linearity bench
 ---------------
@@ -655,13 +677,14 @@ the reference and the unit counts for the post.
 ngspice's ``reset`` drops the options that the ``option`` command set, so the
 deck sets its options after each ``reset``, and a test checks that order.
 With the options set before the loop, every run used ngspice's reltol of
-1e-3, and HD3 read -95.0 dB instead of -101.1 dB at tt.
+1e-3. At reltol 1e-3 HD3 reads -88.4 dB instead of -99.3 dB at tt (Accuracy
+below).
 
 Figures
 ~~~~~~~
 
 The design ratio a1 comes from the unit counts in the deck,
-(CS1P + CS2P)/(2 CI2P) = 1/6, and ``tests/test_linearity_bench.py`` compares
+(CS1P + CS2P)/(2 CI2P) = 1/5, and ``tests/test_linearity_bench.py`` compares
 them with the design point. The full scale is 1.2 V, the deck's vref.
 
 .. list-table::
@@ -706,9 +729,14 @@ deck through signoff at tt::
 Results
 ~~~~~~~
 
-The first command above made every figure in this table, on the cp_integrator
-schematic. Its four runs took 129.7 s of wall time on two workers. The second
-command printed the same tt figures to its five digits.
+The signoff run of this release made every figure in this table, on the
+cp_integrator schematic, and the run times come from its logs. The first
+command above printed the same figures at tt, ss_hot and ss_cold in 185.0 s
+of wall time on two workers, and refused the ff_cold run. At ff_cold each of
+the eleven operating points converged only through ngspice's transient
+fallback, after source stepping and gmin stepping failed. ``signoff`` keeps
+such a run and notes it, while the runner counts the fallback's warnings as
+errors. The settle bench does the same at ff_cold.
 
 .. list-table:: Linearity on the schematic
    :header-rows: 1
@@ -720,30 +748,30 @@ command printed the same tt figures to its five digits.
      - ss_cold
      - ff_cold
    * - gain_error_pct
-     - -0.2153
-     - -0.2261
-     - -0.2052
+     - -0.2158
+     - -0.2208
+     - -0.2048
      - -0.2358
    * - dac_gain_error_pct
-     - -1.3675
-     - -1.2043
-     - -1.1660
-     - -1.5520
+     - -1.3684
+     - -1.1987
+     - -1.1655
+     - -1.5517
    * - hd3_db
-     - -100.6
-     - -86.3
-     - -109.0
-     - -102.1
+     - -99.3
+     - -85.8
+     - -106.2
+     - -105.1
    * - offset_uv
-     - 0.01
-     - 0.00
-     - -0.02
-     - -0.09
+     - 0.09
+     - -0.03
+     - -0.03
+     - 0.06
    * - fit_residual_uv
-     - 0.28
-     - 1.79
-     - 0.26
-     - 0.41
+     - 0.32
+     - 2.16
+     - 0.43
+     - 0.32
    * - cm_error_mv
      - -0.32
      - 4.37
@@ -755,12 +783,12 @@ command printed the same tt figures to its five digits.
      - below 1e-9
      - below 1e-9
    * - Run time
-     - 60.6 s
-     - 56.5 s
-     - 67.5 s
-     - 69.1 s
+     - 67.2 s
+     - 65.1 s
+     - 69.2 s
+     - 109.5 s
 
-The input gain is 0.21 % to 0.24 % low and the DAC gain 1.17 % to 1.55 % low.
+The input gain is 0.20 % to 0.24 % low and the DAC gain 1.17 % to 1.55 % low.
 Both come mostly from the middle node's capacitance, and Second simulations,
 section Realised gain of the integrator, works them out by hand at tt. The
 DAC gain is lower because the whole capacitance of the middle node in phase 2,
@@ -770,31 +798,30 @@ loop sees the difference of 1.0 % to 1.3 % as a change of the signal
 transfer's gain, so the modulator bench should feed both figures to the
 behavioural loop.
 
-HD3 is -101 dB or better at tt and at both cold corners, well below the -80 dB
+HD3 is -99 dB or better at tt and at both cold corners, well below the -80 dB
 to -69 dB that design review row R1 gives for a transmission gate at the Cs2
-input. At ss_hot it is -86.3 dB, and the residuals of the cubic fit follow a
-wave of about 2.7 uV, which a cubic cannot follow. The OTA's settling sets it.
-The same deck at half the clock rate gives -126.0 dB and a gain error of
--0.207 % at ss_hot (the third command under Accuracy below). The settle
-bench's error at ss_hot is 0.0165 % against its row of 0.02 % (signoff run of
-this release), so the largest packets there end phase 2 only just settled,
-and the part that is left grows faster than the packet.
+input. At ss_hot it is -85.8 dB, and the residuals of the cubic fit follow a
+wave of about 3.5 uV, which a cubic cannot follow. The OTA's settling sets it.
+The same deck at half the clock rate gives -112.9 dB and a gain error of
+-0.207 % at ss_hot (the second command under Accuracy below). The settle
+bench's error at ss_hot is 0.0731 %, over its row of 0.02 % (signoff run of
+this release), so the largest packets there end phase 2 unsettled, and the
+part that is left grows faster than the packet.
 
 Accuracy
 ~~~~~~~~
 
-At -100 dB the third harmonic of a 0 dBFS sine is 2 uV of output against a
-fundamental of 0.2 V, and 1 uV on one step moves it by up to 0.19 uV. HD3 near
--100 dB therefore needs each step to about 1 uV. The same 1 uV at +1.2 V moves
-gain_error_pct by 1.3e-4 %. ``scripts/linearity_accuracy.py`` runs the deck with other solver
-options and compares each run's step with a reference run at reltol 1e-5 and
-a largest time step of 0.2 ns. The two tables of solver settings come from
-runs on the design point before this release changed the OTA's cascode bias
-and CMFB. They were not run again, since they judge the solver and not the
-circuit. The clock-rate table was run again on the present design::
+At -100 dB the third harmonic of a 0 dBFS sine is 2.4 uV of output against a
+fundamental of 0.24 V, and 1 uV on one step moves it by up to 0.19 uV. HD3
+near -100 dB therefore needs each step to about 1 uV. The same 1 uV at +1.2 V
+moves gain_error_pct by 1.1e-4 %. ``scripts/linearity_accuracy.py`` runs the
+deck with other solver options and compares each run's step with a reference
+run at reltol 1e-5 and a largest time step of 0.2 ns. These two commands made
+the three tables below on the design point of this release. They ran four
+variants at once, so each run time includes the load of the others::
 
-    .venv/bin/python scripts/linearity_accuracy.py --corner tt
-    .venv/bin/python scripts/linearity_accuracy.py --corner ss_hot --variant bench --variant reltol_1e-5 --variant reltol_1e-5_step_0.2n
+    .venv/bin/python scripts/linearity_accuracy.py --corner tt -j 4
+    .venv/bin/python scripts/linearity_accuracy.py --corner ss_hot --variant bench --variant half_rate --variant reltol_1e-5 --variant reltol_1e-5_step_0.2n -j 4
 
 .. list-table:: Solver settings at tt, first command
    :header-rows: 1
@@ -808,53 +835,53 @@ circuit. The clock-rate table was run again on the present design::
      - Residual (uV)
      - Largest step difference (uV)
    * - reltol 1e-3
-     - 53.8
-     - -0.2205
-     - -1.3672
-     - -95.0
-     - 2.36
-     - 13.7
+     - 50.3
+     - -0.2189
+     - -1.3694
+     - -88.4
+     - 4.39
+     - 18.2
    * - bench: reltol 1e-4, abstol 1e-14, step 0.5 ns
-     - 59.4
-     - -0.2153
-     - -1.3676
-     - -101.1
-     - 0.17
+     - 75.4
+     - -0.2158
+     - -1.3684
+     - -99.3
+     - 0.32
      - 0.71
    * - reltol 2e-4
-     - 51.6
-     - -0.2152
-     - -1.3678
-     - -101.9
-     - 0.31
-     - 1.27
+     - 68.4
+     - -0.2159
+     - -1.3686
+     - -98.6
+     - 0.36
+     - 0.60
    * - reltol 1e-4, abstol 1e-12
-     - 59.9
-     - -0.2152
-     - -1.3676
-     - -100.5
-     - 0.12
-     - 1.13
+     - 71.7
+     - -0.2157
+     - -1.3686
+     - -100.0
+     - 0.31
+     - 1.86
    * - reltol 1e-4, step 2 ns
-     - 51.3
-     - -0.2151
-     - -1.3674
-     - -100.7
-     - 0.18
-     - 1.08
+     - 55.0
+     - -0.2155
+     - -1.3681
+     - -99.0
+     - 0.36
+     - 1.47
    * - reltol 1e-5
-     - 103.0
-     - -0.2156
-     - -1.3675
-     - -100.9
-     - 0.21
-     - 0.03
+     - 120.7
+     - -0.2161
+     - -1.3684
+     - -98.9
+     - 0.39
+     - 0.04
    * - reltol 1e-5, step 0.2 ns (reference)
-     - 128.5
-     - -0.2156
-     - -1.3675
-     - -100.9
-     - 0.21
+     - 144.1
+     - -0.2161
+     - -1.3685
+     - -98.9
+     - 0.38
      - 0
 
 .. list-table:: Solver settings at ss_hot, second command
@@ -869,44 +896,44 @@ circuit. The clock-rate table was run again on the present design::
      - Residual (uV)
      - Largest step difference (uV)
    * - bench
-     - 58.0
-     - -0.2263
-     - -1.2016
-     - -86.30
-     - 1.79
-     - 1.14
+     - 65.5
+     - -0.2208
+     - -1.1987
+     - -85.79
+     - 2.16
+     - 1.37
    * - reltol 1e-5
-     - 98.0
-     - -0.2267
-     - -1.2018
-     - -86.32
-     - 1.67
-     - 0.05
+     - 110.0
+     - -0.2213
+     - -1.1988
+     - -85.77
+     - 2.10
+     - 0.03
    * - reltol 1e-5, step 0.2 ns (reference)
-     - 124.5
-     - -0.2267
-     - -1.2018
-     - -86.33
-     - 1.67
+     - 147.8
+     - -0.2213
+     - -1.1989
+     - -85.79
+     - 2.10
      - 0
 
 The bench keeps reltol 1e-4, abstol 1e-14 and a largest step of 0.5 ns. Each
-step then lies within 0.7 uV of the reference at tt and 1.1 uV at ss_hot. The
-gain errors move by less than 0.0005 %, and HD3 by 0.2 dB at tt and 0.04 dB at
-ss_hot. Near -100 dB, HD3 is good to about 1 dB, as the spread of the
-variants at reltol 1e-4 and 2e-4 shows. Figures below -105 dB say that the
-third harmonic lies below the steps' resolution rather than where it lies. A
-run takes about a minute a corner. Tightening to reltol 1e-5 doubles that and
-moves nothing that matters. At reltol 1e-6 ngspice stops with "Timestep too
-small" at 191 ns of a run at tt, and the runner refuses the run
-(``scripts/linearity_accuracy.py --corner tt --variant reltol_1e-6``).
+step then lies within 0.7 uV of the reference at tt and 1.4 uV at ss_hot. The
+gain errors move by less than 0.001 %, and HD3 by 0.4 dB at tt and less than
+0.01 dB at ss_hot. Near -100 dB, HD3 is good to about 1.5 dB, as the spread of
+the variants at reltol 1e-4 and 2e-4 shows. Figures below -105 dB say that
+the third harmonic lies below the steps' resolution rather than where it
+lies. A run takes about a minute a corner. Tightening to reltol 1e-5 takes
+1.6 to 1.7 times as long and moves nothing that matters. At reltol 1e-6
+ngspice stops with "Timestep too small" at 289 ns of a run at tt, after
+217 s, and the runner refuses the run (``scripts/linearity_accuracy.py
+--corner tt --variant reltol_1e-6``).
 
 The half_rate variant doubles the clock period and keeps everything else,
-which shows what the OTA's settling costs::
+which shows what the OTA's settling costs. The second command above ran it
+beside the bench.
 
-    .venv/bin/python scripts/linearity_accuracy.py --corner ss_hot --variant bench --variant half_rate
-
-.. list-table:: Clock rate at ss_hot, third command
+.. list-table:: Clock rate at ss_hot, second command
    :header-rows: 1
    :widths: 28 10 16 16 14 16
 
@@ -917,17 +944,17 @@ which shows what the OTA's settling costs::
      - hd3_db
      - Residual (uV)
    * - bench, 5.12 MHz
-     - 58.2
-     - -0.2261
-     - -1.2043
-     - -86.3
-     - 1.79
+     - 65.5
+     - -0.2208
+     - -1.1987
+     - -85.8
+     - 2.16
    * - half_rate, 2.56 MHz
-     - 73.6
-     - -0.2074
-     - -1.1944
-     - -126.0
-     - 0.07
+     - 81.3
+     - -0.2075
+     - -1.1943
+     - -112.9
+     - 0.58
 
 Operating point
 ---------------

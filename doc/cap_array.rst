@@ -20,18 +20,18 @@ wire crosses another group's unit.
 
 .. code-block:: text
 
-   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
-   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
-   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
-   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
-   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
-   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2P CI2N CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
-   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
-   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
-   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
-   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
-   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2N CI2P CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
-   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
+   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2P CI2P CI2P CS1P CS2P CI2P CI2P CI2N CI2N CS2N CS1N CI2N CI2N CI2N VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  CI2N CI2N CI2N CS1N CS2N CI2N CI2N CI2P CI2P CS2P CS1P CI2P CI2P CI2P VCM
+   VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM  VCM
 
 The generator reads the rule values from the kit's rule table. These figures
 are the ones ``make layout`` prints for the present design point.
@@ -54,13 +54,13 @@ are the ones ``make layout`` prints for the present design point.
      - 20.06 um
      - M5.f between the Metal5 plates of two half-columns
    * - Grid
-     - 18 x 12 units, 16 x 10 active
+     - 16 x 12 units, 14 x 10 active
      - design point, one dummy ring
    * - Array outline
-     - 402.98 x 240.12 um, 96,764 um2
+     - 357.86 x 240.12 um, 85,929 um2
      - the unit Metal5 plates
    * - Cell
-     - 423.02 x 284.00 um, 120,138 um2
+     - 377.90 x 284.00 um, 107,324 um2
      - collectors, shields and joiners included
 
 Exits and collectors
@@ -90,8 +90,8 @@ Coupling
 The figures below come from the extracted netlist of ``signoff run
 signoff/cp_integrator.toml`` (``build/signoff/cp_integrator/netlists/cap_array.spice``),
 summed over the wiring capacitors between each pair of nets. The first column
-is the 8 x 8 array of the first release, the second the 16 x 10 array of this
-design point.
+is the 8 x 8 array of the first release. The second is the 14 x 10 array of
+this design point, from the signoff run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +99,10 @@ design point.
 
    * - Nets (P side, N is the same within 0.1 fF)
      - 8 x 8
-     - 16 x 10
+     - 14 x 10
    * - Middle node to virtual ground
      - 10.3 fF
-     - 13.5 fF
+     - 13.3 fF
    * - Cs1 bottom to Ci2 bottom (output)
      - 3.8 fF
      - 4.7 fF
@@ -114,12 +114,12 @@ design point.
      - 4.6 fF
    * - Virtual ground to output
      - 39.3 fF
-     - 145.6 fF
+     - 121.1 fF
 
 The virtual ground to output figure is the edge capacitance of Ci2 itself,
-about 2.4 fF a unit, which no routing change moves. In the 16 x 10 array the
-middle node carries 260 fF to all other nets, the virtual ground 305 fF and
-the output 546 fF, each without the Ci2 edge capacitance, and most of it to
+about 2.4 fF a unit, which no routing change moves. In the 14 x 10 array the
+middle node carries 250 fF to all other nets, the virtual ground 273 fF and
+the output 482 fF, each without the Ci2 edge capacitance, and most of it to
 the VCM shields and the substrate.
 
 Pins

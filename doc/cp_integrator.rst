@@ -14,8 +14,8 @@ are simulated are the ones that are drawn or signed off on their own.
 The circuit
 -----------
 
-Each side has Cs1 and Cs2 of 10 units each (5 pF) and Ci2 of 60 units
-(30 pF), so a1 = Cs/Ci = 1/6. The charge that one side delivers in phase 2 is
+Each side has Cs1 and Cs2 of 10 units each (5 pF) and Ci2 of 50 units
+(25 pF), so a1 = Cs/Ci = 1/5. The charge that one side delivers in phase 2 is
 (Cs/2)(VIN - (VCM + Vdac)/2), and the differential output gains
 a1 (VINP - VINN - D x 1.2 V) a period, where D is +1, 0 or -1.
 
@@ -321,9 +321,9 @@ The virtual-ground gate conducts over the whole kicked range, which an NMOS
 alone did not (design review row R5). In phase 2 the charge flows through the
 DAC switch, the series gate and the virtual-ground gate, about 1.2 kOhm at
 ss_hot, into Cs/4 = 2.5 pF. That pole, near 53 MHz, sits four times above the
-loop's unity-gain frequency at ss_hot. Larger switches moved the settling
-error little in trial runs of the settle bench at ss_hot, so the OTA sets the
-settling time.
+loop's unity-gain frequency at ss_hot, 12.4 MHz in the signoff run of this
+release. Larger switches moved the settling error little in trial runs of the
+settle bench at ss_hot, so the OTA sets the settling time.
 
 Results
 -------
@@ -331,7 +331,8 @@ Results
 The signoff run of this release made every figure below, on the
 cp_integrator schematic (``signoff run signoff/cp_integrator.toml``, where
 each row's item ROW/schematic holds the schematic until the layout exists).
-``trowelsize bench cp_integrator BENCH`` prints the same values.
+``trowelsize bench cp_integrator BENCH`` prints the same values, but it
+refuses the settle and linearity runs at ff_cold (see Misses).
 
 .. list-table:: Rows of the specification and of the project
    :header-rows: 1
@@ -344,13 +345,19 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - ff_cold
    * - settle.error_pct (settling)
      - <= 0.02
-     - 0.0024
-     - 0.0165
-     - 0.0010
-     - 0.0081
+     - 0.0123
+     - **0.0731**
+     - 0.0136
+     - 0.0012
+   * - settle_limit.error_pct (limit_settling)
+     - <= 0.02
+     - 0.0121
+     - **0.0808**
+     - 0.0143
+     - 0.0004
    * - settle.idd_ma (current)
      - <= 1.0
-     - 0.687
+     - 0.688
      - 0.678
      - 0.679
      - 0.701
@@ -365,19 +372,19 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - 0.092
      - 0.082
      - 0.049
-     - 0.106
+     - 0.107
    * - settle.node_low_margin_v
      - >= 0
-     - 0.053
+     - 0.054
      - 0.071
      - 0.028
-     - 0.052
+     - 0.051
    * - settle.boost_high_margin_v
      - >= 0
      - 0.88
      - 0.76
      - 0.73
-     - 1.03
+     - 1.02
    * - settle.boost_low_margin_v
      - >= 0
      - 0.28
@@ -392,7 +399,7 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - 2.34
    * - startup.vcm_error_mv
      - +-25
-     - 11.9
+     - 11.8
      - 13.2
      - 9.3
      - -13.4
@@ -406,30 +413,30 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - ss_cold
      - ff_cold
    * - settle.step_v
-     - 0.3969
-     - 0.3972
-     - 0.3973
-     - 0.3965
+     - 0.4763
+     - 0.4767
+     - 0.4768
+     - 0.4758
    * - settle.slew_ns
+     - 30.6
+     - 35.4
+     - 32.0
      - 27.1
-     - 31.6
-     - 28.2
-     - 23.9
    * - settle.settle_ns
-     - 91.5
-     - 97.1
-     - 85.9
-     - 88.8
+     - 95.7
+     - 107.1
+     - 94.8
+     - 92.2
    * - settle.vg_peak_v
-     - 0.685
-     - 0.646
-     - 0.692
-     - 0.685
+     - 0.702
+     - 0.661
+     - 0.707
+     - 0.701
    * - settle.out_peak_v
-     - 0.581
-     - 0.546
-     - 0.590
-     - 0.577
+     - 0.576
+     - 0.543
+     - 0.586
+     - 0.572
    * - settle.boost_v
      - 2.64
      - 2.48
@@ -437,17 +444,17 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - 2.76
    * - settle.start_cm_mv
      - 7.1
-     - 9.6
-     - 5.5
+     - 9.7
+     - 5.6
      - 7.7
    * - startup.phase1_cm_mv
      - 9.4
      - 10.5
-     - 7.0
+     - 6.9
      - 10.3
    * - linearity.gain_error_pct
-     - -0.215
-     - -0.226
+     - -0.216
+     - -0.221
      - -0.205
      - -0.236
    * - linearity.dac_gain_error_pct
@@ -456,19 +463,19 @@ each row's item ROW/schematic holds the schematic until the layout exists).
      - -1.17
      - -1.55
    * - linearity.hd3_db
-     - -100.6
-     - -86.3
-     - -109.0
-     - -102.1
+     - -99.3
+     - -85.8
+     - -106.2
+     - -105.1
 
-The step is 0.8 % short of the ideal 0.4 V at every corner. Most of that is
-the DAC gain, which is low by 1.2 % to 1.6 %, while the input gain is low by
-about 0.2 %. The linearity bench and Second simulations, section Realised gain
-of the integrator, trace both to the middle node's capacitance. The highest
-ordinary node is CS1N_BOT or PHI1DL and the lowest BHN or NDP_S, a NAND's
-inner node, as each corner's ``post.log`` prints.
+The step is 0.7 % to 0.9 % short of the ideal 0.48 V at every corner. Most of
+that is the DAC gain, which is low by 1.2 % to 1.6 %, while the input gain is
+low by about 0.2 %. The linearity bench and Second simulations, section
+Realised gain of the integrator, trace both to the middle node's capacitance.
+The highest ordinary node is a Cs1 bottom plate or PHI1DL and the lowest BHN,
+BHP or NDP_S, a NAND's inner node, as each corner's ``post.log`` prints.
 
-The measured integration starts 0.9 mV to 2.6 mV from the common mode that
+The measured integration starts 0.8 mV to 2.7 mV from the common mode that
 the startup run, which has no servo, reaches at the same point of the period
 (settle.start_cm_mv against startup.phase1_cm_mv). The settle and linearity
 benches therefore start from the state that the block's own CMFB holds, to
@@ -478,7 +485,7 @@ Second simulations
 ------------------
 
 ``scripts/second_integrator.py`` checks each kind of figure at tt by a second
-route, and doc/second_simulations.rst gives the details.
+route, and the document Second simulations gives the details.
 
 .. list-table::
    :header-rows: 1
@@ -488,12 +495,12 @@ route, and doc/second_simulations.rst gives the details.
      - Second number
      - Tolerance
    * - settle_ns, to 0.02 %
-     - 91.5 ns, the settle bench
-     - 98.2 ns, one pole at the ac bench's 16.3 MHz loop crossing, with
+     - 95.7 ns, the settle bench
+     - 98.1 ns, one pole at the ac bench's 16.1 MHz loop crossing, with
        slewing above the slope the settle run shows
      - 30 %
    * - idd_ma
-     - 0.687 mA, the settle bench
+     - 0.688 mA, the settle bench
      - 0.637 mA, the bias currents of ota_fd's branches from VDD and IBIAS
      - 10 %
    * - gain_error_pct, dac_gain_error_pct
@@ -505,27 +512,39 @@ route, and doc/second_simulations.rst gives the details.
      - the sum of the extracted MIM and wiring capacitance
      - 0.01 %
 
-The supply current runs 7.9 % above the OTA's bias. The clock inverters, the
-DAC logic, the boost capacitors' recharge and the class-AB stage's extra
-current while it slews make up the difference.
+``scripts/second_integrator.py`` printed every figure of this table at tt in
+this release, and all four comparisons passed. The supply current runs 8.0 %
+above the OTA's bias. The clock inverters, the DAC logic, the boost
+capacitors' recharge and the class-AB stage's extra current while it slews
+make up the difference.
 
 Misses
 ------
 
-* Every row is met on the schematic only. cp_integrator has no layout, so
-  every row it serves stands in ``signoff/pending`` until the layout and its
-  extraction exist.
-* The settling row holds at ss_hot by 18 % of its limit (0.0165 % against
-  0.02 %). The OTA's loop, at 12.6 MHz there, sets it, and a small change of
-  the OTA's bias moves the figure by a few tens of percent (OTA ota_fd,
-  section Misses).
-* HD3 at ss_hot is -86.3 dB against -101 dB to -109 dB at the other corners.
+* The settling row is unmet at ss_hot, 0.0731 % against 0.02 %, and so is
+  the project's limit_settling row, 0.0808 % (signoff run of this release).
+  Both are met at tt, ss_cold and ff_cold. The OTA's loop crosses at
+  12.4 MHz at ss_hot, below the 18.2 MHz that the budget's settling need asks
+  for (``trowelsize budget`` of this release), and with Ci2 of 25 pF the
+  largest packet moves the output 20 % further than it did at 30 pF. The
+  optimiser of the next issue resizes ota_fd, and both rows stand in
+  ``signoff/pending`` until then.
+* Every other row is met on the schematic only. cp_integrator has no layout,
+  so every row it serves stands in ``signoff/pending`` until the layout and
+  its extraction exist.
+* At ff_cold the operating points of the settle bench and of all eleven
+  linearity runs converge only through ngspice's transient fallback, after
+  source stepping and gmin stepping fail. The signoff run of this release
+  keeps those runs and notes that a node may float or be unsettled, while
+  ``trowelsize bench`` refuses them. The ff_cold figures above therefore rest
+  on an operating point that ngspice found only by that route.
+* HD3 at ss_hot is -85.8 dB against -99 dB to -106 dB at the other corners.
   It beats the -80 dB to -69 dB of a transmission gate at the Cs2 input
   (design review row R1), but the linearity bench's accuracy study traces it to
   the incomplete settling at ss_hot.
-* The node-range margins are thin: 49 mV above at ss_cold (CS1N_BOT) and
-  28 mV below at ss_cold (BHN, the gate of BPASS, which the falling gate
-  couples down).
+* The node-range margins are thin. The highest node keeps 49 mV at ss_cold
+  (the Cs1 bottom plates, at 3.25 V), and the lowest 28 mV at ss_cold (BHN,
+  the gate of BPASS, which the falling gate couples down).
 * The boosted nodes BT and BG are held to their rise above the input, not to
   VDD + 0.3 V, since a bootstrapped switch lifts them there by design.
 * The architecture asks that the OTA's input pair stay in saturation through
@@ -539,5 +558,6 @@ Misses
   is the series gate's channel, and the input gain, which only the Cs2 top
   plate's 26 fF lowers, is low by about 0.2 %. The modulator bench must take
   both gains, not one.
-* Against the charge pump worked by hand, both gains leave 0.037 % that no
-  element of the circuit accounts for yet, inside the check's 0.1 %.
+* Against the charge pump worked by hand, the gains leave 0.037 % and
+  0.038 % that no element of the circuit accounts for yet, inside the check's
+  0.1 %.

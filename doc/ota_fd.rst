@@ -55,7 +55,9 @@ choices keep it small.
   of 30 uA). That keeps MP1B's share of the fold current while MC's gm/Id
   rose, so the CM loop gain stays where it was. The pole at VBPC, which MPD
   drives, moves up with MPD's current, and the CM phase margin at ff_cold rose
-  from 47.1 to 54.0 degrees.
+  from 47.1 to 54.0 degrees in the ac network of that release. It reads
+  54.1 degrees in the signoff run of this release, with Ci2 of 50 units and
+  the phase folded before the margin is taken.
 
 Before this change MC was 12 / 4 um at 30 uA and MBR 4.2 / 4 um at 10 uA, and the
 offset bench's 20 mismatch samples a corner read a CM error with a sigma of
@@ -66,7 +68,8 @@ an OTA whose inputs fall to ground cannot rest with its outputs at ground. The
 clock complements come from two hv inverters in the cell.
 
 The signed-off output stage is class AB, as ``output_stage`` says, because the
-budget gives class A 1.046 mA against the 1.0 mA current row.
+budget gives class A 1.169 mA against the 1.0 mA current row (``trowelsize
+budget --check`` of this release).
 
 Ports
 -----
@@ -185,9 +188,10 @@ splits those 60 uA, about 30 uA each, and the stacks put 11 x 10 uA = 110 uA
 into each output device. The supply current is then the 120 uA of the tail, the
 2 x 60 uA of the cascode branches, the 2 x 110 uA of the outputs, 60 uA in the
 CMFB's control path, 40 uA in MBR and 5 x 10 uA of other bias branches: 610 uA,
-plus the 10 uA of IBIAS. The budget allowed 496 uA with class AB. The settle
-bench measures the supply current of the whole integrator against the 1.0 mA
-row (doc/cp_integrator.rst).
+plus the 10 uA of IBIAS. The budget of this release allows 609 uA with class
+AB (``trowelsize budget --check``). The settle bench measures the supply
+current of the whole integrator against the 1.0 mA row (Charge-pump
+integrator, section Results).
 
 The headroom sets the PMOS cascode gate. The output gate GP sits one Vsg of MPO
 below VDD, and MP1 and MP2 share what is left. MP1's drain-source voltage is
@@ -276,13 +280,13 @@ prints every device. The margin is ``|Vds| - Vdsat``.
 MP1A at ss_cold is the tightest device of the locked corners, with 91 mV of
 margin, and MP2 at ff, 125 C and 3.0 V is the tightest of all, with 88 mV.
 
-The settle bench will need the outputs to swing VCM +- 0.6 V a side at the
-largest state, and about 0.7 V more for a moment after the DAC edge, since the
-output first jumps the wrong way. At ss_hot the output devices leave saturation
-at about Vdsat(MNO) = 0.31 V and VDD - Vdsat(MPO) = 2.73 V, so the needed
-1.05 V to 2.25 V is inside the range. The wrong-way jump from the upper end
-would reach about 2.95 V, beyond it. The settle bench will show how far the
-output is then held in triode.
+The outputs swing about VCM +- 0.68 V a side at the first state's peak,
+1.35 V differential in this release, and further for a moment after the DAC
+edge, since the output first jumps the wrong way. At ss_hot the output devices
+leave saturation at about Vdsat(MNO) = 0.31 V and VDD - Vdsat(MPO) = 2.73 V.
+In the settle_limit bench of the signoff run of this release the outputs reach
+0.44 V to 2.74 V at ss_hot, so VOUTP touches the upper edge for a moment
+(Benches, section Settle bench at the state's limit).
 
 The benches
 -----------
@@ -300,7 +304,7 @@ high, the integration phase.
      - Configuration
      - Figures
    * - ac
-     - Phase-2 network of the design point (Ci2 of 60 units from each output to
+     - Phase-2 network of the design point (Ci2 of 50 units from each output to
        the opposite input, Cs1 and Cs2 in series to the DAC level, 3.3 pF load),
        Tian probes at both outputs with DM excitation. A second pair of runs
        closes unity gain through 1 F. The CM loop is opened at CMFB.
@@ -446,10 +450,10 @@ the same values.
      - 3.44
    * - pm_deg
      - >= 45
-     - 60.8
-     - 71.8
-     - 72.8
-     - 53.3
+     - 61.3
+     - 72.1
+     - 73.1
+     - 53.9
    * - unity_pm_deg
      - >= 45
      - 58.4
@@ -458,10 +462,10 @@ the same values.
      - 50.5
    * - cm_pm_deg
      - >= 45
-     - 58.1
-     - 64.7
-     - 65.1
-     - 54.0
+     - 58.2
+     - 64.8
+     - 65.2
+     - 54.1
 
 The other figures of the ac and noise benches, from the same run:
 
@@ -474,10 +478,10 @@ The other figures of the ac and noise benches, from the same run:
      - ss_cold
      - ff_cold
    * - ugf_mhz
-     - 16.3
-     - 12.6
-     - 16.9
-     - 20.5
+     - 16.1
+     - 12.4
+     - 16.6
+     - 20.3
    * - unity_ugf_mhz
      - 17.4
      - 13.5
@@ -489,10 +493,10 @@ The other figures of the ac and noise benches, from the same run:
      - 8.3
      - 9.7
    * - beta
-     - 0.912
-     - 0.907
-     - 0.916
-     - 0.911
+     - 0.896
+     - 0.890
+     - 0.901
+     - 0.895
    * - white_nv
      - 9.6
      - 12.4
@@ -540,10 +544,10 @@ gives the range over the 20 samples.
      - below 1e-9
    * - dm_servo_gain, ac (10 Hz)
      - <= 0.01
-     - 4.4e-13
-     - 5.4e-13
-     - 4.0e-13
-     - 3.8e-13
+     - 4.5e-13
+     - 5.5e-13
+     - 4.1e-13
+     - 3.9e-13
    * - dm_servo_gain, noise (20 Hz)
      - <= 0.01
      - 2.0e-13
@@ -648,8 +652,8 @@ Crossings
 ~~~~~~~~~
 
 The locked corners pair slow devices with 3.0 V and fast devices with 3.6 V and
--40 C. Five crossings outside them were run once, outside CI, on the ota_fd
-schematic. These commands made every figure of the table.
+-40 C. Five crossings outside them were run outside CI, on the ota_fd
+schematic, for this release. These commands made every figure of the table.
 
 * ``trowelsize bench ota_fd ac -j 2`` and ``trowelsize bench ota_fd noise -j 2``,
   each with ``--crossing ss,-40,3.0,typ --crossing ss,-40,3.0,bcs --crossing
@@ -669,47 +673,47 @@ schematic. These commands made every figure of the table.
      - cm_error_mv
      - Tightest device
    * - ss, -40 C, 3.0 V, typ
-     - 124.4
-     - 18.3
-     - 70.8
+     - 124.3
+     - 18.1
+     - 71.2
      - 69.0
-     - 63.4
+     - 63.5
      - 8.75
      - +0.74
      - MP1A, 91 mV
    * - ss, -40 C, 3.0 V, bcs
      - 124.8
-     - 20.1
-     - 68.6
+     - 19.8
+     - 68.9
      - 66.6
-     - 61.4
+     - 61.5
      - 8.75
      - +0.74
      - MP1A, 91 mV
    * - ff, 125 C, 3.0 V, wcs
      - 113.0
-     - 12.8
-     - 63.7
+     - 12.7
+     - 64.1
      - 61.4
-     - 60.2
+     - 60.3
      - 11.06
      - +2.72
      - MP2, 88 mV
    * - ss, 125 C, 3.0 V, bcs
      - 118.4
-     - 15.0
-     - 67.6
+     - 14.8
+     - 68.0
      - 65.5
-     - 60.9
+     - 61.0
      - 11.97
      - +4.37
      - MP1A, 110 mV
    * - ff, -40 C, 3.6 V, wcs
      - 123.9
-     - 17.2
-     - 56.9
+     - 17.0
+     - 57.4
      - 54.2
-     - 57.2
+     - 57.3
      - 8.03
      - -4.08
      - MP1A, 92 mV
@@ -723,7 +727,7 @@ project's own rows ota_gain_ff_hot, dm_phase_margin_ff_hot and
 unity_phase_margin_ff_hot also hold the gain and both DM phase margins at ff,
 125 C and 3.0 V in ``signoff run``. They run on the ff_cold corner with
 ``at = {temp = 125, vdd = 3.0}``, which keeps ff_cold's bcs passives, so they
-read 113.1 dB, 59.7 degrees and 57.3 degrees (signoff run of this release).
+read 113.1 dB, 60.2 degrees and 57.3 degrees (signoff run of this release).
 
 ``scripts/servo_corners.py --bench offset --samples 20 -j 8`` runs the offset
 bench with 20 mismatch samples at the locked corners and at the five crossings.
@@ -853,9 +857,10 @@ since it has no row. You time a signoff run of it with
 ``scripts/swing_gain_check.py`` compares the gain at zero output with a second
 route. It runs the swing deck with its reading moved to 10 Hz and the ac bench,
 whose dc_gain_db is the Tian loop gain at 10 Hz over the network's feedback
-factor. At tt the swing deck read 122.65 dB and the ac bench 122.97 dB, 0.32 dB
-apart, against a tolerance of 0.5 dB. ``tests/test_swing.py`` runs the
-comparison. The 6 dB point has no second route yet.
+factor. At tt in this release the swing deck read 122.65 dB and the ac bench
+122.96 dB, 0.31 dB apart, against a tolerance of 0.5 dB.
+``tests/test_swing.py`` runs the comparison. The 6 dB point has no second
+route yet.
 
 Misses
 ------
@@ -884,15 +889,20 @@ Misses
   compared with a second route.
 * The half-width fault does not reach the layout. The layout generator draws the
   pair as one nmosHV whose fingers all have one width.
-* The unity-gain frequency at ss_hot is 12.6 MHz, against the budget's 19.9 MHz
-  target for a tau of 8.77 ns. The settle bench still meets the settling row
-  there (doc/cp_integrator.rst).
+* The OTA is too slow for the integrator of this release at ss_hot. Its loop
+  crosses at 12.4 MHz there in the ac bench's phase-2 network (signoff run of
+  this release), below the 18.2 MHz that the budget's settling need asks for
+  at a tau of 8.77 ns (``trowelsize budget --check`` of this release). The
+  settling row is unmet at ss_hot on the cp_integrator schematic, 0.0731 %
+  against 0.02 %, and so is limit_settling, 0.0808 % (Charge-pump integrator,
+  section Misses). The optimiser of the next issue resizes ota_fd.
 * The in-band noise, 9.7 uVrms at tt and 12.0 uVrms at ss_hot, meets the 15 uVrms
-  row but not the budget's 4.43 uVrms target, which assumed a 10 kHz flicker
-  corner. The density at 1 kHz is over ten times the white density. The SNDR
-  estimate of the budget rests on the smaller figure.
+  row but not the budget's 5.87 uVrms target (``trowelsize budget --check`` of
+  this release). The density at 1 kHz is over ten times the white density.
+  The budget's SNDR estimate of 101.3 dB rests on the smaller figure, and with
+  the measured OTA its loop gives 99.35 dB at Cs 10 pF.
 * The MBP2 change alone, with the CMFB at its former sizes, moved the settling
   error at ss_hot from 0.0197 % to 0.0259 %, over the row. The CMFB change then
-  brought it to 0.0165 %. The row stays close to its limit at ss_hot, and
-  small changes of bias move it by a few tens of percent, because the error at
-  97.66 ns lies on the steep part of a slightly underdamped response.
+  brought it to 0.0165 %, with Ci2 of 30 pF. Small changes of bias move the
+  figure by a few tens of percent, because the error at 97.66 ns lies on the
+  steep part of a slightly underdamped response.

@@ -108,11 +108,11 @@ with that line. The nominal offset of either tool is solver residue near
 Results
 -------
 
-These are the figures of the script at tt on the present design. The whole
-script ran once, and its loop_gain check failed there because
-``scripts/second_integrator.py`` ran at the same time and wrote the same run
-folder, build/second/ac. ``--check loop_gain`` alone then passed, and gives
-the first row.
+These are the figures that the whole script printed at tt on the design
+point of this release (``scripts/second_simulations.py -j 4``), and every
+comparison passed. The last column names the check that gives each row on its
+own. Do not run the script beside ``scripts/second_integrator.py``, since both
+write the run folder build/second/ac.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +125,9 @@ the first row.
      - Verdict
      - Command
    * - loop_gain
-     - 122.965 dB
+     - 122.956 dB
      - 122.647 dB
-     - 0.32 dB
+     - 0.31 dB
      - PASS
      - ``--check loop_gain``
    * - noise
@@ -225,7 +225,8 @@ The script exits non-zero when a comparison fails or cannot run, which
 includes a missing netlist, a line it cannot read, a group with no MIM unit
 and a figure the bench did not print.
 
-These are the figures that the command above printed.
+These are the figures that ``scripts/second_integrator.py -j 4``, which runs
+all four checks, printed in this release on the extraction of this release.
 
 .. list-table:: Groups at tt
    :header-rows: 1
@@ -244,11 +245,11 @@ These are the figures that the command above printed.
      - 5054.372
      - 5054.37
    * - CI2P, CI2N
-     - 60
-     - 30183.780
-     - 145.630
-     - 30329.410
-     - 30329.4
+     - 50
+     - 25153.150
+     - 121.120
+     - 25274.270
+     - 25274.3
 
 .. list-table:: Ratio error at tt
    :header-rows: 1
@@ -260,19 +261,19 @@ These are the figures that the command above printed.
      - Difference
      - Verdict
    * - error_p_pct
-     - -0.0104723 %
-     - -0.0104723 %
-     - 4.4e-8 %
+     - -0.00952945 %
+     - -0.00952945 %
+     - 4.3e-9 %
      - PASS
    * - error_n_pct
-     - -0.0104723 %
-     - -0.0104723 %
-     - 4.4e-8 %
+     - -0.00952945 %
+     - -0.00952945 %
+     - 4.3e-9 %
      - PASS
    * - error_pct
-     - -0.0104723 %
-     - -0.0104723 %
-     - 4.4e-8 %
+     - -0.00952945 %
+     - -0.00952945 %
+     - 4.3e-9 %
      - PASS
 
 The two routes share the netlist and the model constants, so they agree to
@@ -341,8 +342,8 @@ operating point here, since the OTA reaches no plate of Cs1 or Cs2.
 Results
 ~~~~~~~
 
-The command above printed these figures. The two sides are equal on the
-schematic.
+The same run of ``scripts/second_integrator.py -j 4`` printed these figures
+in this release. The two sides are equal on the schematic.
 
 .. list-table:: Capacitances at tt, each side
    :header-rows: 1
@@ -396,19 +397,19 @@ C_mid falls to about 82 fF. The middle node moves by +0.5912 V at DAC +1 and
      - Tolerance
      - Verdict
    * - gain_error_pct
-     - -0.2153 %
+     - -0.2158 %
      - -0.2524 %
-     - +0.0371 %
+     - +0.0366 %
      - 0.1 %
      - PASS
    * - dac_gain_error_pct
-     - -1.3676 %
+     - -1.3684 %
      - -1.3304 %
-     - -0.0372 %
+     - -0.0380 %
      - 0.1 %
      - PASS
 
-With C_mid at VCM alone, the DAC gain error would be -1.4673 %, 0.0997 % from
+With C_mid at VCM alone, the DAC gain error would be -1.4673 %, 0.0989 % from
 the bench, so the swing of C_mid matters at the tolerance.
 
 The input gain is lowered by C_top2, 25.8 fF, and not by the whole C_mid of
@@ -421,7 +422,7 @@ on the input, so the overlap carries no charge that depends on v, while the
 .ac after phase 1 sees the gate at 0 V and counts it in C_top2. The kit's hv
 NMOS has an overlap of 63.9 nm under 7.43 nm of oxide, about 3.0 fF on the
 switch's 10 um, which is 0.029 % of Cs + C_mid. The bench's DAC gain lies
-0.037 % below the hand value, as if the middle node held 3.8 fF more in
+0.038 % below the hand value, as if the middle node held 3.9 fF more in
 phase 2. That part is not traced to an element.
 
 ``tests/test_second_integrator.py`` covers the sweep parser on a made-up log

@@ -12,15 +12,15 @@ fs = 5.12 MHz.
 One design point, `designs/cp_integrator.toml`, holds every size. The
 schematics in `cells/` and the layouts in `build/gds/` are generated from it
 and from nothing else, so a change of size reaches schematic and layout
-together. The capacitor sizes come from `trowelsize budget` (see
-doc/budget.rst), which sizes Cs from the noise sum and the behavioural loop and
-the integrating capacitor from the scaled CRFB coefficients. The OTA's sizes
-come from a hand calculation on the budget's targets (see doc/ota_fd.rst); no
-optimiser has run on them yet.
+together. The capacitor sizes come from `trowelsize budget` (see the document
+Budget), which sizes Cs from the noise sum and the behavioural loop and the
+integrating capacitor from the scaled CRFB coefficients. The OTA's sizes
+come from a hand calculation on the budget's targets (see the document OTA
+ota_fd). No optimiser has run on them yet.
 
 | Cell | What it is | Schematic | Layout |
 |---|---|---|---|
-| cap_array | the integrator's MIM array: six groups in common centroid, 160 active units of 0.5 pF (Cs 10 pF and Ci2 30 pF a side), a ring of dummy units on VCM | cells/cap_array.spice | build/gds/cap_array.gds |
+| cap_array | the integrator's MIM array: six groups in common centroid, 140 active units of 0.5 pF (Cs 10 pF and Ci2 25 pF a side, a1 = 1/5), a ring of dummy units on VCM | cells/cap_array.spice | build/gds/cap_array.gds |
 | input_pair | the OTA's hv NMOS input pair, interdigitated ABBA with dummy gates, in a closed ptap guard ring, from the kit's nmosHV, ptap1 and via_stack PCells | cells/input_pair.spice | build/gds/input_pair.gds |
 | ota_fd | the fully differential two-stage OTA: NMOS-input folded cascode, class-AB outputs with RC Miller compensation, SC CMFB, with input_pair inside | cells/ota_fd.spice | not built yet |
 | cp_integrator | the whole integrator: cap_array and ota_fd with the phase-1 and phase-2 switches, the bootstrapped Cs2 input switch, the DAC switches and their clock and select logic | cells/cp_integrator.spice | not built yet |
@@ -90,9 +90,9 @@ place. Other targets are listed below.
 | `trowelsize bench CELL BENCH` | runs `benches/BENCH.sp` at the locked corners (`--corner`) or at a crossing outside them (`--crossing ff,125,3.0,wcs`), with `--samples N` mismatch samples and `-j N` workers, and prints every run's figures and a summary |
 | `scripts/ota_noise_results.py` | runs the noise and ac benches at tt and ss_hot and writes `results/ota_fd_noise.toml`, the measured OTA that `trowelsize budget` checks the loop with |
 | `scripts/op_report.py` | prints the operating point of every ota_fd device at the locked corners, at a crossing (`--crossing`) or at the OTA's five crossings (`--crossings`), names the tightest device, and fails below 50 mV of saturation margin |
-| `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (doc/second_simulations.rst) |
-| `scripts/second_integrator.py` | compares the integrator's figures at tt with a second route: the ratio bench with the sum of the extracted capacitors, the linearity bench's gains with the charge pump worked by hand, the settling time with a single pole, the supply current with ota_fd's bias sum (doc/second_simulations.rst) |
-| `scripts/switch_resistance.py` | prints each integrator switch's largest on-resistance over its node range at tt, ss_hot and ss_cold (doc/cp_integrator.rst) |
+| `scripts/second_simulations.py` | compares each kind of OTA figure at tt with a second simulation or a hand calculation (Second simulations) |
+| `scripts/second_integrator.py` | compares the integrator's figures at tt with a second route: the ratio bench with the sum of the extracted capacitors, the linearity bench's gains with the charge pump worked by hand, the settling time with a single pole, the supply current with ota_fd's bias sum (Second simulations) |
+| `scripts/switch_resistance.py` | prints each integrator switch's largest on-resistance over its node range at tt, ss_hot and ss_cold (Charge-pump integrator, section Switch resistance) |
 | `scripts/linearity_accuracy.py` | runs the linearity bench with other solver options, or at half the clock rate, and compares each step with a tighter run (Benches, section Linearity bench) |
 | `make lock` | copies the locked limits into `signoff/` |
 
@@ -139,6 +139,16 @@ limits files unchanged. `signoff run` checks DRC, LVS and extraction of every
 laid-out cell, the specification's rows over the corners, and the planted
 faults below. What is not met or not built yet stands in `signoff/pending`, a
 row each, so the verdict is `SIGNOFF OPEN` until that list is empty.
+
+In the signoff run of this release the specification's settling row and the
+project's limit_settling row are unmet at ss_hot on the cp_integrator
+schematic, at 0.0731 % and 0.0808 % against 0.02 %. The OTA's loop crosses at
+12.4 MHz there, below the 18.2 MHz that the budget's settling need asks for
+(`trowelsize budget` of this release), so the optimiser of the next issue
+resizes ota_fd. The cap_array cell alone is 107,324 um2, which leaves the
+60,000 um2 stretch row for the integrator's area unmet as well. Every other
+row of cp_integrator and ota_fd is met on the schematic and waits for that
+cell's layout.
 
 | Fault | Patch | Must fail |
 |---|---|---|
