@@ -537,7 +537,14 @@ Misses
   source stepping and gmin stepping fail. The signoff run of this release
   keeps those runs and notes that a node may float or be unsettled, while
   ``trowelsize bench`` refuses them. The ff_cold figures above therefore rest
-  on an operating point that ngspice found only by that route.
+  on an operating point that ngspice found only by that route. In the settle
+  run of this release that point is the state that gmin stepping reached in
+  the previous release's settle run at ff_cold (fold node 3.251 V, GPP
+  2.686 V, CMFB 0.878 V), and the fold node stays there through the run. A
+  direct ``op`` of the same deck with a 1 ns transient found a second state
+  with the fold node at 2.952 V, which no run here settles into. Why the two
+  states exist, and whether MP1 keeps its saturation margin at ff_cold in
+  the integrator, was not studied further.
 * HD3 at ss_hot is -85.8 dB against -99 dB to -106 dB at the other corners.
   It beats the -80 dB to -69 dB of a transmission gate at the Cs2 input
   (design review row R1), but the linearity bench's accuracy study traces it to
