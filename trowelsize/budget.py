@@ -890,6 +890,8 @@ def size_candidate(half_units, unit_f, swing, swing_halves, measured, goals, ass
             break
     else:
         size = candidate(half_units, swing_halves, unit_f, measured, goals, assumptions)
+
+    # The search stops at the swing bound, so a smaller a1 keeps the bound's excursion, an upper bound
     size.figures.update(swing.get((half_units, size.ci2_halves), swing[(half_units, swing_halves)]))
     size.figures["swing_halves"] = swing_halves
     return size
