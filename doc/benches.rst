@@ -217,7 +217,8 @@ measured integration that the deck prints.
      - Differential output 97.66 ns after PHI2 rises against the settled step,
        the mean of the last 20 ns of the held phase, as a magnitude in % of
        the step. The step counts from PHI2's edge, so the DAC's 1.5 ns of
-       gate delay comes out of the settling time.
+       gate delay comes out of the settling time. PHI2 falls 4 ns before
+       this instant. Read there, the output fails 0.02 % at tt.
    * - idd_ma
      - Mean current from VDD over the clock period before the measured one,
        which moves the largest packet the other way. It includes the 10 uA

@@ -7,9 +7,9 @@ them in series between the DAC level and the virtual ground in phase 2, so the
 sampled voltage is doubled and integrated onto Ci2. Every size lives in the
 ``[integrator]`` tables of ``designs/cp_integrator.toml``, and
 ``templates/cp_integrator.spice.j2`` renders ``cells/cp_integrator.spice``
-from them when you run ``make netlist``. The cell instantiates the laid-out
-``cap_array`` and the amplifier ``ota_fd``, so the capacitors and the OTA that
-are simulated are the ones that are drawn or signed off on their own.
+from them when you run ``make netlist``. The cell instantiates ``cap_array``
+and ``ota_fd``. The benches of this release run the schematic ``cap_array``,
+which leaves out the drawn array's wiring capacitance.
 
 The circuit
 -----------
@@ -472,6 +472,8 @@ The step is 0.7 % to 0.9 % short of the ideal 0.48 V at every corner. Most of
 that is the DAC gain, which is low by 1.2 % to 1.6 %, while the input gain is
 low by about 0.2 %. The linearity bench and Second simulations, section
 Realised gain of the integrator, trace both to the middle node's capacitance.
+These gains are for the schematic cap_array. The drawn array's wiring
+capacitance on the middle-node plates lowers both.
 The highest ordinary node is a Cs1 bottom plate or PHI1DL and the lowest BHN,
 BHP or NDP_S, a NAND's inner node, as each corner's ``post.log`` prints.
 
@@ -523,12 +525,14 @@ Misses
 
 * The settling row is unmet at ss_hot, 0.0731 % against 0.02 %, and so is
   the project's limit_settling row, 0.0808 % (signoff run of this release).
-  Both are met at tt, ss_cold and ff_cold. The OTA's loop crosses at
-  12.4 MHz at ss_hot, below the 18.2 MHz that the budget's settling need asks
-  for (``trowelsize budget`` of this release), and with Ci2 of 25 pF the
-  largest packet moves the output 20 % further than it did at 30 pF. The
-  optimiser of the next issue resizes ota_fd, and both rows stand in
-  ``signoff/pending`` until then.
+  Both are met at tt, ss_cold and ff_cold. This holds on the schematic
+  cap_array. With the extracted cap_array in its place the settling row
+  fails at tt as well. It also fails at ff, 125 C, at 3.0 V and at 3.6 V.
+  The OTA's loop crosses at 12.4 MHz at ss_hot, below the 18.2 MHz that the
+  budget's settling need asks for (``trowelsize budget`` of this release),
+  and with Ci2 of 25 pF the largest packet moves the output 20 % further
+  than it did at 30 pF. The optimiser of the next issue resizes ota_fd, and
+  both rows stand in ``signoff/pending`` until then.
 * Every other row is met on the schematic only. cp_integrator has no layout,
   so every row it serves stands in ``signoff/pending`` until the layout and
   its extraction exist.
@@ -563,8 +567,10 @@ Misses
 * The DAC gain is low by 1.17 % to 1.55 %, beyond the 0.2 % to 1 % that the
   architecture expects from the middle node. Most of the middle node's 150 fF
   is the series gate's channel, and the input gain, which only the Cs2 top
-  plate's 26 fF lowers, is low by about 0.2 %. The modulator bench must take
-  both gains, not one.
+  plate's 26 fF lowers, is low by about 0.2 %. These gains are for the
+  schematic cap_array. The drawn array's wiring capacitance on the
+  middle-node plates lowers both. The modulator bench must take both gains,
+  not one.
 * Against the charge pump worked by hand, the gains leave 0.037 % and
   0.038 % that no element of the circuit accounts for yet, inside the check's
   0.1 %.

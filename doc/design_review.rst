@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 This table follows the findings of the plan's design review, the second
-review's cases, the review of the budget change, the faults found in the
-OTA's benches and those found in the budget, in the project's words. Each row gives the case that fails,
-its severity, the fix, and the test or run that covers it. Where that test or
-run is not built yet, the row says so, and the same item stands in
-``signoff/pending`` under the key in the last column.
+review's cases, the review of the budget change, and the faults found in the
+OTA's benches, in the budget and in the documents, in the project's words.
+Each row gives the case that fails, its severity, the fix, and the test or
+run that covers it. Where that test or run is not built yet, the row says
+so, and the same item stands in ``signoff/pending`` under the key in the last
+column.
 
 First review
 ------------
@@ -463,3 +464,24 @@ Faults in the budget
      - tests/test_ngspice.py, test_pelgrom.py, test_second_simulations.py,
        test_budget_table.py and test_layoutcheck.py.
      - none
+
+Faults in the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 22 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending key
+   * - Schematic array
+     - The settling met at tt and the integrator's gains rested on the
+       schematic cap_array, without the drawn array's wiring capacitance.
+     - major
+     - The documents say so and name the extracted array's misses.
+     - cp_integrator's extraction, not built yet
+     - cp_integrator:spec:settling/schematic

@@ -143,7 +143,9 @@ row each, so the verdict is `SIGNOFF OPEN` until that list is empty.
 
 In the signoff run of this release the specification's settling row and the
 project's limit_settling row are unmet at ss_hot on the cp_integrator
-schematic, at 0.0731 % and 0.0808 % against 0.02 %. The OTA's loop crosses at
+schematic, at 0.0731 % and 0.0808 % against 0.02 %. With the extracted
+cap_array in place of its schematic, the settling row fails at tt as well. It
+also fails at ff, 125 C, at 3.0 V and at 3.6 V. The OTA's loop crosses at
 12.4 MHz there, below the 18.2 MHz that the budget's settling need asks for
 (`trowelsize budget` of this release), so the optimiser of the next issue
 resizes ota_fd. The cap_array cell alone is 107,324 um2, which leaves the
