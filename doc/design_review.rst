@@ -479,7 +479,7 @@ Faults in the documents
      - Covered by
      - Pending key
    * - Schematic array
-     - The settling met at tt and the integrator's gains rested on the
+     - Settling passes at tt and the integrator's gains came from the
        schematic cap_array, without the drawn array's wiring capacitance.
      - major
      - The documents say so and name the extracted array's misses.
